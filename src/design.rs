@@ -1,0 +1,220 @@
+use crate::device::{Mos, MosKind};
+use crate::layout::pattern::Pattern;
+use crate::layout::rules;
+use serde::Deserialize;
+use std::fmt;
+use std::path::Path;
+
+/// the only kit that pomgen draws for
+pub const KIT: &str = "sky130";
+
+#[derive(Debug, PartialEq, Eq)]
+pub struct DesignError(pub String);
+
+impl fmt::Display for DesignError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}", self.0)
+    }
+}
+
+impl std::error::Error for DesignError {}
+
+fn fail<T>(message: String) -> Result<T, DesignError> {
+    Err(DesignError(message))
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DesignFile {
+    kit: String,
+    block: String,
+    #[serde(default)]
+    row: Vec<RowFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RowFile {
+    cell: String,
+    kind: MosKind,
+    finger_width_um: f64,
+    length_um: f64,
+    pattern: String,
+    rail: String,
+    ports: Vec<String>,
+    device: Vec<DeviceFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DeviceFile {
+    name: String,
+    letter: String,
+    gate: String,
+    drain: String,
+    source: String,
+    fingers: u32,
+}
+
+/// a matched row of one device kind, ready to draw
+#[derive(Clone, Debug)]
+pub struct RowSpec {
+    pub cell: String,
+    pub kind: MosKind,
+    /// finger width in nm
+    pub finger_width: i64,
+    /// gate length in nm
+    pub length: i64,
+    pub pattern: Pattern,
+    pub rail: String,
+    pub ports: Vec<String>,
+    /// the matched devices, in the order of their letters in the design file
+    pub devices: Vec<(char, Mos)>,
+}
+
+impl RowSpec {
+    pub fn device(&self, letter: char) -> Option<&Mos> {
+        self.devices.iter().find(|(l, _)| *l == letter).map(|(_, m)| m)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Design {
+    pub block: String,
+    pub rows: Vec<RowSpec>,
+}
+
+/// micrometres from the design file to whole nanometres on the kit's grid
+fn to_nm(value: f64, what: &str) -> Result<i64, DesignError> {
+    if !value.is_finite() || value <= 0.0 {
+        return fail(format!("{what} must be a positive number of micrometres, not {value}"));
+    }
+    let nm = (value * 1000.0).round() as i64;
+    if ((nm as f64) - value * 1000.0).abs() > 1e-6 || nm % rules::GRID != 0 {
+        return fail(format!(
+            "{what} = {value} um is not on the {} nm grid",
+            rules::GRID
+        ));
+    }
+    Ok(nm)
+}
+
+impl Design {
+    pub fn read(path: &Path) -> Result<Design, DesignError> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| DesignError(format!("cannot read {}: {e}", path.display())))?;
+        Design::parse(&text).map_err(|e| DesignError(format!("{}: {}", path.display(), e.0)))
+    }
+
+    pub fn parse(text: &str) -> Result<Design, DesignError> {
+        let file: DesignFile =
+            toml::from_str(text).map_err(|e| DesignError(e.to_string().trim_end().to_string()))?;
+        if file.kit != KIT {
+            return fail(format!(
+                "kit '{}' is not supported: pomgen draws for {KIT} only",
+                file.kit
+            ));
+        }
+        if file.row.is_empty() {
+            return fail("the design has no [[row]]".into());
+        }
+        let mut rows = Vec::new();
+        for row in &file.row {
+            let spec = row_spec(row).map_err(|e| DesignError(format!("row {}: {}", row.cell, e.0)))?;
+            if rows.iter().any(|r: &RowSpec| r.cell == spec.cell) {
+                return fail(format!("cell {} is given twice", spec.cell));
+            }
+            rows.push(spec);
+        }
+        Ok(Design {
+            block: file.block,
+            rows,
+        })
+    }
+}
+
+fn row_spec(row: &RowFile) -> Result<RowSpec, DesignError> {
+    let finger_width = to_nm(row.finger_width_um, "finger_width_um")?;
+    let length = to_nm(row.length_um, "length_um")?;
+    if finger_width < rules::GATE_WIDTH.nm {
+        return fail(format!(
+            "finger width {} nm is below {} nm ({})",
+            finger_width,
+            rules::GATE_WIDTH.nm,
+            rules::GATE_WIDTH.name
+        ));
+    }
+    if length < rules::GATE_LENGTH_HV.nm {
+        return fail(format!(
+            "length {} nm is below {} nm ({})",
+            length,
+            rules::GATE_LENGTH_HV.nm,
+            rules::GATE_LENGTH_HV.name
+        ));
+    }
+    let pattern = Pattern::parse(&row.pattern).map_err(DesignError)?;
+    if !row.ports.contains(&row.rail) {
+        return fail(format!("rail {} is not a port", row.rail));
+    }
+    let mut devices = Vec::new();
+    for device in &row.device {
+        let mut letters = device.letter.chars();
+        let letter = match (letters.next(), letters.next()) {
+            (Some(c), None) if c.is_ascii_uppercase() && c != Pattern::DUMMY => c,
+            _ => {
+                return fail(format!(
+                    "device {}: letter '{}' must be one capital other than {}",
+                    device.name,
+                    device.letter,
+                    Pattern::DUMMY
+                ))
+            }
+        };
+        if devices.iter().any(|(l, _): &(char, Mos)| *l == letter) {
+            return fail(format!("letter {letter} is given to two devices"));
+        }
+        for net in [&device.gate, &device.drain, &device.source] {
+            if !row.ports.contains(net) {
+                return fail(format!("device {}: net {net} is not a port", device.name));
+            }
+        }
+        let units = pattern.count(letter) as u32;
+        if device.fingers != 2 * units {
+            return fail(format!(
+                "device {} has {} fingers but the pattern holds {} units of two",
+                device.name, device.fingers, units
+            ));
+        }
+        devices.push((
+            letter,
+            Mos {
+                name: device.name.clone(),
+                kind: row.kind,
+                finger_width,
+                length,
+                fingers: device.fingers,
+                drain: device.drain.clone(),
+                gate: device.gate.clone(),
+                source: device.source.clone(),
+                body: row.rail.clone(),
+                dummy: false,
+            },
+        ));
+    }
+    for letter in pattern.letters() {
+        if !devices.iter().any(|(l, _)| *l == letter) {
+            return fail(format!("pattern letter {letter} names no device"));
+        }
+    }
+    pattern.check_centroids().map_err(DesignError)?;
+    Ok(RowSpec {
+        cell: row.cell.clone(),
+        kind: row.kind,
+        finger_width,
+        length,
+        pattern,
+        rail: row.rail.clone(),
+        ports: row.ports.clone(),
+        devices,
+    })
+}

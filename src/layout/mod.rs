@@ -1,0 +1,6 @@
+pub mod geometry;
+pub mod mos;
+pub mod pattern;
+pub mod ring;
+pub mod row;
+pub mod rules;

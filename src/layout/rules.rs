@@ -1,0 +1,193 @@
+/// a design rule of the kit in nanometres (square nanometres for an area)
+///
+/// Values are read from the kit's KLayout deck and Magic's technology file; where the
+/// two differ, the stricter one is kept.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rule {
+    /// the kit's rule name
+    pub name: &'static str,
+    pub nm: i64,
+}
+
+/// manufacturing grid in nanometres (x.1b; magic cifoutput `gridlimit 5`)
+pub const GRID: i64 = 5;
+
+// diffusion and tap inside hvi
+pub const DIFF_WIDTH_HV: Rule = Rule { name: "diff/tap.14", nm: 290 }; // signoff klayout checks only 0.15 (difftap.1)
+pub const DIFF_SPACE_HV: Rule = Rule { name: "diff/tap.15a", nm: 300 }; // signoff klayout checks only 0.27 (difftap.3)
+pub const TAP_WIDTH_HV: Rule = Rule { name: "diff/tap.1", nm: 150 }; // hv tap keeps the lv minimum
+pub const DIFF_TAP_SPACE_HV: Rule = Rule { name: "diff/tap.15b", nm: 370 }; // n+ diff to p+ tap; p+ diff to n+ tap is 0.27 (diff/tap.3)
+pub const GATE_WIDTH: Rule = Rule { name: "diff/tap.2", nm: 420 };
+pub const TAP_AREA: Rule = Rule { name: "nsd.10b/psd.10b", nm: 70_110 }; // magic's label; a tap rule, there is no diff area rule
+
+// poly
+pub const GATE_LENGTH_HV: Rule = Rule { name: "poly.13", nm: 500 };
+pub const POLY_WIDTH: Rule = Rule { name: "poly.1a", nm: 150 };
+pub const POLY_SPACE: Rule = Rule { name: "poly.2", nm: 210 };
+pub const POLY_ENDCAP: Rule = Rule { name: "poly.8", nm: 130 };
+pub const DIFF_EXTENSION: Rule = Rule { name: "poly.7", nm: 250 };
+pub const POLY_DIFF_SPACE: Rule = Rule { name: "poly.4", nm: 75 };
+pub const POLY_TAP_SPACE: Rule = Rule { name: "poly.5", nm: 55 };
+
+// licon
+pub const LICON_SIZE: Rule = Rule { name: "licon.1", nm: 170 }; // signoff klayout labels the width check licon.3
+pub const LICON_SPACE: Rule = Rule { name: "licon.2", nm: 170 };
+pub const LICON_DIFF_ENCLOSURE: Rule = Rule { name: "licon.5a", nm: 40 };
+pub const LICON_DIFF_ENCLOSURE_END: Rule = Rule { name: "licon.5c", nm: 60 };
+pub const LICON_TAP_ENCLOSURE_END: Rule = Rule { name: "licon.7", nm: 120 };
+pub const LICON_POLY_ENCLOSURE: Rule = Rule { name: "licon.8", nm: 50 };
+pub const LICON_POLY_ENCLOSURE_END: Rule = Rule { name: "licon.8a", nm: 80 };
+pub const LICON_GATE_SPACE: Rule = Rule { name: "licon.11", nm: 55 };
+pub const LICON_POLY_DIFF_SPACE: Rule = Rule { name: "licon.14", nm: 190 }; // n+ diff/tap only; p+ needs LICON_POLY_PDIFF_SPACE
+pub const LICON_POLY_PDIFF_SPACE: Rule = Rule { name: "licon.9 + psdm.5a", nm: 235 }; // magic only
+pub const LICON_PSDM_SPACE: Rule = Rule { name: "licon.9", nm: 110 }; // magic's 0.235 less psdm.5a; no deck checks it alone
+
+// npc
+pub const NPC_LICON_ENCLOSURE: Rule = Rule { name: "licon.15", nm: 100 }; // signoff klayout checks only 0.045 in core (licon.6)
+pub const NPC_WIDTH: Rule = Rule { name: "npc.1", nm: 270 };
+pub const NPC_SPACE: Rule = Rule { name: "npc.2", nm: 270 };
+pub const NPC_DIFF_LICON_SPACE: Rule = Rule { name: "licon.13", nm: 90 }; // signoff klayout labels it licon.4
+pub const NPC_GATE_SPACE: Rule = Rule { name: "npc.4", nm: 90 }; // only sky130A.lydrc checks it
+
+// local interconnect
+pub const LI_WIDTH: Rule = Rule { name: "li.1", nm: 170 };
+pub const LI_SPACE: Rule = Rule { name: "li.3", nm: 170 };
+pub const LI_LICON_ENCLOSURE_END: Rule = Rule { name: "li.5", nm: 80 };
+pub const LI_AREA: Rule = Rule { name: "li.6", nm: 56_100 };
+
+// mcon and metal 1
+pub const MCON_SIZE: Rule = Rule { name: "ct.1", nm: 170 };
+pub const MCON_SPACE: Rule = Rule { name: "ct.2", nm: 190 };
+pub const MET1_MCON_ENCLOSURE: Rule = Rule { name: "m1.4", nm: 30 }; // signoff klayout labels it 791_m1.4
+pub const MET1_MCON_ENCLOSURE_END: Rule = Rule { name: "m1.5", nm: 60 };
+pub const MET1_WIDTH: Rule = Rule { name: "m1.1", nm: 140 };
+pub const MET1_SPACE: Rule = Rule { name: "m1.2", nm: 140 };
+pub const MET1_AREA: Rule = Rule { name: "m1.6", nm: 83_000 };
+
+// nwell
+pub const NWELL_WIDTH: Rule = Rule { name: "nwell.1", nm: 840 };
+pub const NWELL_SPACE: Rule = Rule { name: "nwell.2a", nm: 1270 }; // between hv nwells magic wants NWELL_SPACE_HV
+pub const NWELL_SPACE_HV: Rule = Rule { name: "nwell.8", nm: 2000 }; // magic only, even on the same net
+pub const NWELL_PDIFF_ENCLOSURE_HV: Rule = Rule { name: "diff/tap.17", nm: 330 };
+pub const NWELL_NTAP_ENCLOSURE_HV: Rule = Rule { name: "diff/tap.19", nm: 330 };
+pub const NWELL_NDIFF_SPACE_HV: Rule = Rule { name: "diff/tap.18", nm: 430 }; // magic checks only 0.34 (diff/tap.9)
+pub const NWELL_PTAP_SPACE_HV: Rule = Rule { name: "diff/tap.20", nm: 430 }; // magic: 0.13 direct, 0.76 from p+ diff in the well
+
+// hvi
+pub const HVI_WIDTH: Rule = Rule { name: "hvi.1", nm: 600 };
+pub const HVI_SPACE: Rule = Rule { name: "hvi.2a", nm: 700 };
+pub const HVI_DIFF_ENCLOSURE: Rule = Rule { name: "diff/tap.22", nm: 180 }; // only sky130A.lydrc checks it; magic draws 0.185
+pub const HVI_NWELL_SPACE: Rule = Rule { name: "hvi.5", nm: 700 };
+
+// hvntm
+pub const HVNTM_WIDTH: Rule = Rule { name: "hvntm.1", nm: 700 };
+pub const HVNTM_SPACE: Rule = Rule { name: "hvntm.2", nm: 700 };
+pub const HVNTM_NDIFF_ENCLOSURE: Rule = Rule { name: "hvntm.3", nm: 185 }; // magic ignores drawn hvntm; no signoff check
+pub const HVNTM_PDIFF_SPACE: Rule = Rule { name: "hvntm.5", nm: 185 };
+pub const HVNTM_PTAP_SPACE: Rule = Rule { name: "hvntm.6a", nm: 185 };
+
+// nsdm and psdm
+pub const IMPLANT_WIDTH: Rule = Rule { name: "nsdm.1/psdm.1", nm: 380 }; // signoff klayout labels width .2 and spacing .1
+pub const IMPLANT_SPACE: Rule = Rule { name: "nsdm.2/psdm.2", nm: 380 };
+pub const IMPLANT_DIFF_ENCLOSURE: Rule = Rule { name: "n/psdm.5a", nm: 125 };
+pub const IMPLANT_TAP_ENCLOSURE: Rule = Rule { name: "n/psdm.5b", nm: 125 };
+pub const IMPLANT_OPPOSITE_SPACE: Rule = Rule { name: "n/psdm.7", nm: 130 };
+pub const IMPLANT_AREA: Rule = Rule { name: "n/psdm.10a", nm: 265_000 }; // only sky130A.lydrc checks it
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LENGTHS: &[Rule] = &[
+        DIFF_WIDTH_HV,
+        DIFF_SPACE_HV,
+        TAP_WIDTH_HV,
+        DIFF_TAP_SPACE_HV,
+        GATE_WIDTH,
+        GATE_LENGTH_HV,
+        POLY_WIDTH,
+        POLY_SPACE,
+        POLY_ENDCAP,
+        DIFF_EXTENSION,
+        POLY_DIFF_SPACE,
+        POLY_TAP_SPACE,
+        LICON_SIZE,
+        LICON_SPACE,
+        LICON_DIFF_ENCLOSURE,
+        LICON_DIFF_ENCLOSURE_END,
+        LICON_TAP_ENCLOSURE_END,
+        LICON_POLY_ENCLOSURE,
+        LICON_POLY_ENCLOSURE_END,
+        LICON_GATE_SPACE,
+        LICON_POLY_DIFF_SPACE,
+        LICON_POLY_PDIFF_SPACE,
+        LICON_PSDM_SPACE,
+        NPC_LICON_ENCLOSURE,
+        NPC_WIDTH,
+        NPC_SPACE,
+        NPC_DIFF_LICON_SPACE,
+        NPC_GATE_SPACE,
+        LI_WIDTH,
+        LI_SPACE,
+        LI_LICON_ENCLOSURE_END,
+        MCON_SIZE,
+        MCON_SPACE,
+        MET1_MCON_ENCLOSURE,
+        MET1_MCON_ENCLOSURE_END,
+        MET1_WIDTH,
+        MET1_SPACE,
+        NWELL_WIDTH,
+        NWELL_SPACE,
+        NWELL_SPACE_HV,
+        NWELL_PDIFF_ENCLOSURE_HV,
+        NWELL_NTAP_ENCLOSURE_HV,
+        NWELL_NDIFF_SPACE_HV,
+        NWELL_PTAP_SPACE_HV,
+        HVI_WIDTH,
+        HVI_SPACE,
+        HVI_DIFF_ENCLOSURE,
+        HVI_NWELL_SPACE,
+        HVNTM_WIDTH,
+        HVNTM_SPACE,
+        HVNTM_NDIFF_ENCLOSURE,
+        HVNTM_PDIFF_SPACE,
+        HVNTM_PTAP_SPACE,
+        IMPLANT_WIDTH,
+        IMPLANT_SPACE,
+        IMPLANT_DIFF_ENCLOSURE,
+        IMPLANT_TAP_ENCLOSURE,
+        IMPLANT_OPPOSITE_SPACE,
+    ];
+
+    const AREAS: &[Rule] = &[TAP_AREA, LI_AREA, MET1_AREA, IMPLANT_AREA];
+
+    #[test]
+    fn lengths_are_positive_multiples_of_the_grid() {
+        for rule in LENGTHS {
+            assert!(rule.nm > 0, "{} is not positive", rule.name);
+            assert_eq!(rule.nm % GRID, 0, "{} is off the {} nm grid", rule.name, GRID);
+        }
+    }
+
+    #[test]
+    fn areas_are_positive() {
+        for rule in AREAS {
+            assert!(rule.nm > 0, "{} is not positive", rule.name);
+        }
+    }
+
+    #[test]
+    fn every_rule_is_checked() {
+        let source = include_str!("rules.rs");
+        // the needle is split so that this line does not match itself
+        let declared = source.matches(concat!(": Rule", " = Rule {")).count();
+        assert_eq!(declared, LENGTHS.len() + AREAS.len());
+    }
+
+    #[test]
+    fn every_rule_is_named() {
+        for rule in LENGTHS.iter().chain(AREAS) {
+            assert!(!rule.name.is_empty());
+        }
+    }
+}

@@ -1,0 +1,5 @@
+pub mod blocks;
+pub mod design;
+pub mod device;
+pub mod layout;
+pub mod views;

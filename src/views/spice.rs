@@ -1,0 +1,44 @@
+use crate::device::Mos;
+
+/// the schematic netlist of one cell: a subcircuit of its devices in drawing order
+pub fn subckt(name: &str, ports: &[String], devices: &[Mos]) -> String {
+    let mut text = String::new();
+    text.push_str(&format!("* {name}\n"));
+    text.push_str("* written by pomgen from design/vreg.toml; make views rewrites it\n");
+    text.push_str(&format!(".subckt {name} {}\n", ports.join(" ")));
+    for device in devices {
+        if device.dummy {
+            text.push_str("* dummy fingers, every terminal on the rail\n");
+        }
+        text.push_str(&device.spice_line());
+        text.push('\n');
+    }
+    text.push_str(&format!(".ends {name}\n"));
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::MosKind;
+
+    #[test]
+    fn subckt_lists_ports_and_devices() {
+        let device = Mos {
+            name: "ma".into(),
+            kind: MosKind::Pfet5v,
+            finger_width: 5000,
+            length: 2000,
+            fingers: 4,
+            drain: "D".into(),
+            gate: "D".into(),
+            source: "VIN".into(),
+            body: "VIN".into(),
+            dummy: false,
+        };
+        let text = subckt("cell", &["D".into(), "VIN".into()], &[device]);
+        assert!(text.contains(".subckt cell D VIN\n"));
+        assert!(text.contains("Xma D D VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 m=4\n"));
+        assert!(text.ends_with(".ends cell\n"));
+    }
+}

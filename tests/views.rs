@@ -1,0 +1,144 @@
+use pomgen::design::Design;
+use pomgen::layout::geometry::Layer;
+use pomgen::layout::row;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn design() -> Design {
+    Design::read(Path::new("design/vreg.toml")).expect("the design file parses")
+}
+
+/// gates of one device as the layout draws them: poly tagged with the device, cut by diffusion
+fn drawn_gates(cell: &pomgen::layout::geometry::Cell, device: &str) -> Vec<(i64, i64)> {
+    let mut gates = Vec::new();
+    for poly in cell.on(Layer::Poly).filter(|s| s.device.as_deref() == Some(device)) {
+        for diff in cell.on(Layer::Diff) {
+            if let Some(gate) = poly.rect.intersection(&diff.rect) {
+                gates.push((gate.height(), gate.width()));
+            }
+        }
+    }
+    gates
+}
+
+#[test]
+fn netlist_sizes_equal_drawn_gates() {
+    for spec in &design().rows {
+        let drawn = row::draw(spec);
+        assert!(drawn.devices.len() >= 4, "{} lists its dummies", spec.cell);
+        for device in &drawn.devices {
+            let gates = drawn_gates(&drawn.cell, &device.name);
+            assert_eq!(
+                gates.len(),
+                device.fingers as usize,
+                "{}: {} has {} fingers in the netlist and {} drawn",
+                spec.cell,
+                device.name,
+                device.fingers,
+                gates.len()
+            );
+            for (width, length) in gates {
+                assert_eq!(width, device.finger_width, "{}: {} finger width", spec.cell, device.name);
+                assert_eq!(length, device.length, "{}: {} gate length", spec.cell, device.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn every_port_is_labelled_on_metal1() {
+    for spec in &design().rows {
+        let drawn = row::draw(spec);
+        for port in &drawn.ports {
+            let label = drawn
+                .cell
+                .labels
+                .iter()
+                .find(|l| &l.text == port)
+                .unwrap_or_else(|| panic!("{}: port {port} has no label", spec.cell));
+            assert_eq!(label.layer, Layer::Met1);
+            let on_net = drawn.cell.on(Layer::Met1).any(|s| {
+                s.net.as_deref() == Some(port.as_str()) && s.rect.contains(&label.rect)
+            });
+            assert!(on_net, "{}: label {port} is not on its own metal 1", spec.cell);
+        }
+    }
+}
+
+#[test]
+fn cells_sit_at_the_origin_on_the_grid() {
+    for spec in &design().rows {
+        let drawn = row::draw(spec);
+        let bbox = drawn.cell.bbox().unwrap();
+        assert_eq!((bbox.x0, bbox.y0), (0, 0), "{}", spec.cell);
+        for shape in &drawn.cell.shapes {
+            let r = shape.rect;
+            for v in [r.x0, r.y0, r.x1, r.y1] {
+                assert_eq!(v % 5, 0, "{}: {:?} off the 5 nm grid", spec.cell, shape);
+            }
+        }
+    }
+}
+
+fn pomgen(design: &Path, out: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_pomgen"))
+        .args(["views", design.to_str().unwrap(), "--out", out.to_str().unwrap()])
+        .output()
+        .expect("pomgen runs")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("pomgen-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+/// a bad design file fails with a message naming the fault and writes nothing
+#[test]
+fn bad_design_files_fail_and_write_nothing() {
+    let cases = [
+        ("missing_kit.toml", "missing field `kit`"),
+        ("nokit.toml", "kit 'nokit' is not supported"),
+        ("garbled_length.toml", "invalid type: string \"two\", expected f64"),
+        ("unknown_key.toml", "unknown field `rial`"),
+        ("missing_pattern.toml", "missing field `pattern`"),
+        ("broken_centroid.toml", "centroid of B is 2.50 but centroid of A is 0.50"),
+        ("short_length.toml", "length 495 nm is below 500 nm"),
+        ("truncated.toml", "key with no value"),
+    ];
+    for (case, message) in cases {
+        let out = scratch(case);
+        let result = pomgen(&Path::new("tests/cases").join(case), &out);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert!(!result.status.success(), "{case} was accepted");
+        assert!(stderr.contains(message), "{case}: expected '{message}' in: {stderr}");
+        assert!(stderr.contains(case), "{case}: the message does not name the file: {stderr}");
+        assert!(!out.exists(), "{case}: something was written to {}", out.display());
+    }
+}
+
+#[test]
+fn missing_design_file_fails() {
+    let out = scratch("missing");
+    let result = pomgen(Path::new("tests/cases/no_such_design.toml"), &out);
+    assert!(!result.status.success());
+    assert!(String::from_utf8_lossy(&result.stderr).contains("cannot read"));
+    assert!(!out.exists());
+}
+
+#[test]
+fn views_are_written_for_every_cell() {
+    let out = scratch("good");
+    let result = pomgen(Path::new("design/vreg.toml"), &out);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    for cell in ["vreg_pair", "vreg_mirror"] {
+        for (folder, ext) in [("gds", "gds"), ("spice", "spice"), ("lef", "lef")] {
+            let path = out.join(folder).join(format!("{cell}.{ext}"));
+            assert!(path.exists(), "{} missing", path.display());
+        }
+        let gds = gds21::GdsLibrary::open(out.join("gds").join(format!("{cell}.gds"))).unwrap();
+        assert_eq!(gds.structs.len(), 1);
+        assert_eq!(gds.structs[0].name, cell);
+    }
+    std::fs::remove_dir_all(&out).unwrap();
+}
