@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of vreg was reviewed twice. Each finding below is listed with the
-case that fails without its fix and with the test that must catch it if it
+Two reviews of the plan of vreg filed the findings below. Each is listed with
+the case that fails without its fix and with the test that must catch it if it
 returns.
 
 Two cells exist so far, the OTA's NMOS input pair vreg_pair and its PMOS
@@ -188,7 +188,7 @@ First review
      - minor
      - Decks set no default for a row's parameter.
      - Every testbench row, each of which runs at conditions that signoff
-       supplies. Not built yet (``vreg:spec:*``).
+       supplies. Not built yet (every ``vreg:spec`` row on the pending list).
 
 Second review
 -------------

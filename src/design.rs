@@ -201,6 +201,21 @@ fn row_spec(row: &RowFile) -> Result<RowSpec, DesignError> {
             },
         ));
     }
+    if let Some((_, first)) = devices.first() {
+        if let Some((_, other)) = devices.iter().find(|(_, m)| m.source != first.source) {
+            return fail(format!(
+                "devices {} and {} have different sources ({} and {}), but the units of a row share them",
+                first.name, other.name, first.source, other.source
+            ));
+        }
+    }
+    for port in &row.ports {
+        let used = port == &row.rail
+            || devices.iter().any(|(_, m)| [&m.gate, &m.drain, &m.source].contains(&port));
+        if !used {
+            return fail(format!("port {port} is not on any device"));
+        }
+    }
     for letter in pattern.letters() {
         if !devices.iter().any(|(l, _)| *l == letter) {
             return fail(format!("pattern letter {letter} names no device"));

@@ -45,6 +45,23 @@ fn netlist_sizes_equal_drawn_gates() {
     }
 }
 
+/// the outermost gates of every row are dummies tied to the rail
+#[test]
+fn dummies_close_both_ends() {
+    for spec in &design().rows {
+        let drawn = row::draw(spec);
+        let mut gates: Vec<_> = drawn.cell.on(Layer::Poly).filter(|s| s.device.is_some()).collect();
+        gates.sort_by_key(|s| s.rect.x0);
+        for end in [gates[0], gates[gates.len() - 1]] {
+            let device = end.device.as_deref().unwrap();
+            let mos = drawn.devices.iter().find(|m| m.name == device).unwrap();
+            assert!(mos.dummy, "{}: the end gate belongs to {device}", spec.cell);
+            assert_eq!(end.net.as_deref(), Some(spec.rail.as_str()));
+            assert!([&mos.drain, &mos.gate, &mos.source, &mos.body].iter().all(|n| **n == spec.rail));
+        }
+    }
+}
+
 #[test]
 fn every_port_is_labelled_on_metal1() {
     for spec in &design().rows {
@@ -105,6 +122,10 @@ fn bad_design_files_fail_and_write_nothing() {
         ("broken_centroid.toml", "centroid of B is 2.50 but centroid of A is 0.50"),
         ("short_length.toml", "length 495 nm is below 500 nm"),
         ("truncated.toml", "key with no value"),
+        ("narrow_finger.toml", "finger width 415 nm is below 420 nm"),
+        ("finger_count.toml", "device mref has 6 fingers but the pattern holds 2 units of two"),
+        ("two_sources.toml", "devices mref and mfb have different sources (TAIL and GND)"),
+        ("off_grid.toml", "length_um = 2.002 um is not on the 5 nm grid"),
     ];
     for (case, message) in cases {
         let out = scratch(case);
