@@ -133,25 +133,18 @@ impl Design {
     }
 }
 
+fn at_least(value: i64, rule: rules::Rule, what: &str) -> Result<(), DesignError> {
+    if value < rule.nm {
+        return fail(format!("{what} {value} nm is below {} nm ({})", rule.nm, rule.name));
+    }
+    Ok(())
+}
+
 fn row_spec(row: &RowFile) -> Result<RowSpec, DesignError> {
     let finger_width = to_nm(row.finger_width_um, "finger_width_um")?;
     let length = to_nm(row.length_um, "length_um")?;
-    if finger_width < rules::GATE_WIDTH.nm {
-        return fail(format!(
-            "finger width {} nm is below {} nm ({})",
-            finger_width,
-            rules::GATE_WIDTH.nm,
-            rules::GATE_WIDTH.name
-        ));
-    }
-    if length < rules::GATE_LENGTH_HV.nm {
-        return fail(format!(
-            "length {} nm is below {} nm ({})",
-            length,
-            rules::GATE_LENGTH_HV.nm,
-            rules::GATE_LENGTH_HV.name
-        ));
-    }
+    at_least(finger_width, rules::GATE_WIDTH, "finger width")?;
+    at_least(length, rules::GATE_LENGTH_HV, "length")?;
     let pattern = Pattern::parse(&row.pattern).map_err(DesignError)?;
     if !row.ports.contains(&row.rail) {
         return fail(format!("rail {} is not a port", row.rail));

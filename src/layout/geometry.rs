@@ -90,22 +90,6 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 13] = [
-        Layer::Diff,
-        Layer::Tap,
-        Layer::Nwell,
-        Layer::Poly,
-        Layer::Licon,
-        Layer::Npc,
-        Layer::Li,
-        Layer::Mcon,
-        Layer::Met1,
-        Layer::Nsdm,
-        Layer::Psdm,
-        Layer::Hvi,
-        Layer::Hvntm,
-    ];
-
     /// GDS layer and datatype of the drawing purpose
     pub fn gds(self) -> (i16, i16) {
         match self {
