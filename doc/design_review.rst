@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan of vreg filed the findings below. Each is listed with
+Two reviews of the first design of vreg filed the findings below. Each is listed with
 the case that fails without its fix and with the test that must catch it if it
 returns.
 
@@ -193,11 +193,11 @@ First review
 Second review
 -------------
 
-The second review filed three cases from reading the plan. Cases 1 and 2 were
+The second review filed three cases from reading the first design. Cases 1 and 2 were
 simulated with plain study decks at tt and 27 C, with the kit's
 nfet_g5v0d10v5 and pfet_g5v0d10v5 models and ideal sources elsewhere. Case 3
 needs parts that are not built, so it rests on a hand estimate. All three held
-for the plan.
+for the first design.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ for the plan.
        off, M3 may be open and the gate of M5 floats. Half a milliampere in
        M5 would put about 50 mA into a shorted output.
      - Not simulated, because the comparator, M3 and the reference are not
-       built. The 50 mA is the case's own hand estimate. The plan has no
+       built. The 50 mA is the case's own hand estimate. The first design has no
        element that holds M3 on before VREF is valid, every bench uses an
        ideal reference, and the short bench runs only operating points.
      - M3 must be on by default until VREF and the comparator's bias are
@@ -312,7 +312,7 @@ for the five-transistor OTA and -86 to -225 for the current-mirror OTA.
 The five-transistor OTA's mirror node sits at 1.54 V for VIN = 2.7 V and at
 4.35 V for VIN = 5.5 V, while the gate of M5 spans 0.62 to 1.99 V over the
 four conditions. With this unsized M5 that span is about twice the 0.6 V swing
-from which the plan derives A1 of at least 60.
+from which the first design derives A1 of at least 60.
 
 The current-mirror OTA still shows a small supply term, and it comes from the
 second stage. The gate voltage that M5 needs for 20 mA falls from 1.99 V to

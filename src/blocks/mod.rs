@@ -1,5 +1,5 @@
 use crate::design::Design;
-use crate::layout::row;
+use crate::layout::{checks, row};
 use crate::views::{gds, lef, spice};
 use std::path::Path;
 
@@ -15,6 +15,7 @@ pub fn render(design: &Design) -> Result<Vec<Views>, String> {
     let mut out = Vec::new();
     for spec in &design.rows {
         let drawn = row::draw(spec);
+        checks::high_voltage_marks(&drawn.cell)?;
         let netlist = spice::subckt(&spec.cell, &drawn.ports, &drawn.devices);
         let lef = lef::text(&drawn.cell, &drawn.ports, std::slice::from_ref(&spec.rail))?;
         out.push(Views {

@@ -1,3 +1,4 @@
+pub mod checks;
 pub mod geometry;
 pub mod mos;
 pub mod pattern;

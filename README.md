@@ -59,6 +59,8 @@ Two rules follow from the second review for parts that are not drawn yet. The st
 
 Every rule value in src/layout/rules.rs names the kit's rule. Database units are 1 nm, and every coordinate lies on the 5 nm grid.
 
+Neither the kit's KLayout deck nor Magic checks that hvntm is drawn around the n+ diffusion of a 5 V NMOS, and LVS matches without it. pomgen therefore checks its own shapes before it writes a cell: every diffusion inside hvi by 0.18 um (diff/tap.22), every n+ diffusion inside hvntm by 0.185 um (hvntm.3), and hvntm 0.185 um clear of every p+ tap (hvntm.6a).
+
 ## Files
 
 | path | contents |
