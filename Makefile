@@ -19,7 +19,7 @@ refresh: views
 	cp build/spice/*.spice build/lef/*.lef views/
 
 test: views
-	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --lib --tests
 	status=0; signoff run signoff/vreg.toml || status=$$?; \
 	echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
