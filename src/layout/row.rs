@@ -10,10 +10,12 @@ pub fn track_width() -> i64 {
     MCON_SIZE.nm + 2 * MET1_MCON_ENCLOSURE.nm
 }
 
-/// centre-to-centre distance of routing tracks
+/// centre-to-centre distance of routing tracks, with slack over the metal 1 spacing
 pub fn track_pitch() -> i64 {
-    track_width() + MET1_SPACE.nm + 4 * GRID * 10
+    track_width() + MET1_SPACE.nm + TRACK_SLACK
 }
+
+const TRACK_SLACK: i64 = 200;
 
 /// clearance from the diffusion to the first track, above and below
 const TRACK_GAP: i64 = 400;
