@@ -125,6 +125,8 @@ fn bad_design_files_fail_and_write_nothing() {
         ("narrow_finger.toml", "finger width 415 nm is below 420 nm"),
         ("finger_count.toml", "device mref has 6 fingers but the pattern holds 2 units of two"),
         ("two_sources.toml", "devices mref and mfb have different sources (TAIL and GND)"),
+        ("unused_port.toml", "port SPARE is not on any device"),
+        ("rail_not_port.toml", "rail GND is not a port"),
         ("off_grid.toml", "length_um = 2.002 um is not on the 5 nm grid"),
     ];
     for (case, message) in cases {
