@@ -30,6 +30,9 @@ struct DesignFile {
     block: String,
     #[serde(default)]
     row: Vec<RowFile>,
+    #[serde(default)]
+    #[allow(dead_code)]
+    tables: Option<toml::Value>,
 }
 
 #[derive(Debug, Deserialize)]

@@ -2,4 +2,6 @@ pub mod blocks;
 pub mod design;
 pub mod device;
 pub mod layout;
+pub mod plot;
+pub mod tables;
 pub mod views;

@@ -1,9 +1,19 @@
 use pomgen::blocks;
 use pomgen::design::Design;
+use pomgen::tables::{self, spice::Simulator};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: pomgen views DESIGN.toml --out FOLDER";
+const USAGE: &str = "usage: pomgen views DESIGN.toml --out FOLDER\n       pomgen tables DESIGN.toml --out FOLDER [--jobs N]";
+
+fn jobs(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(n) if n > 0 => Ok(n),
+        _ => Err(format!(
+            "--jobs takes a whole number above zero, not '{text}'"
+        )),
+    }
+}
 
 fn run(args: &[String]) -> Result<(), String> {
     match args {
@@ -14,6 +24,18 @@ fn run(args: &[String]) -> Result<(), String> {
             for view in &views {
                 println!("pomgen: wrote {}", view.cell.name);
             }
+            Ok(())
+        }
+        [command, design, flag, out, rest @ ..] if command == "tables" && flag == "--out" => {
+            let mut simulator = Simulator::default();
+            match rest {
+                [] => {}
+                [flag, count] if flag == "--jobs" => simulator.jobs = jobs(count)?,
+                _ => return Err(USAGE.to_string()),
+            }
+            let out = PathBuf::from(out);
+            tables::build(&PathBuf::from(design), &out, &simulator).map_err(|e| e.to_string())?;
+            println!("pomgen: wrote the device tables to {}", out.display());
             Ok(())
         }
         _ => Err(USAGE.to_string()),

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds pomgen and the netlist, GDS and LEF of every cell under build/. `make test` runs pomgen's tests, then `signoff run signoff/vreg.toml`, and prints the open items of signoff/pending.
+`make` builds pomgen, the device tables under build/tables/, and the netlist, GDS and LEF of every cell under build/. `make test` runs pomgen's tests, then `signoff run signoff/vreg.toml`, and prints the open items of signoff/pending. `make JOBS=2` limits the table build to two ngspice workers; by default it uses every core that the process may run on.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs DRC, LVS, extraction and the testbenches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
@@ -61,14 +61,29 @@ Every rule value in src/layout/rules.rs names the kit's rule. Database units are
 
 Neither the kit's KLayout deck nor Magic checks that hvntm is drawn around the n+ diffusion of a 5 V NMOS, and LVS matches without it. pomgen therefore checks its own shapes before it writes a cell: every diffusion inside hvi by 0.18 um (diff/tap.22), every n+ diffusion inside hvntm by 0.185 um (hvntm.3), and hvntm 0.185 um clear of every p+ tap (hvntm.6a).
 
+## Device tables
+
+`pomgen tables design/vreg.toml --out build/tables` characterises nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po, res_high_po and cap_mim_m3_1 in ngspice, with the kit's libs.tech/combined/sky130.lib.spice as the only model source. The [tables] section of the design file sets what is swept, and the Monte Carlo seeds and counts. Each section and temperature of the transistors is one deck that holds every length, width and bias on a shared gate sweep, so the models load once per run. The runs are shared among a pool of workers, each one ngspice process with one thread in its own folder under build/tables/runs/.
+
+The tables are built into build/tables.partial and renamed to build/tables only when every run has been read and every check of the tables has passed. An ngspice that cannot be started, a deck that reports an error, an output file that is missing, truncated or garbled, or a missing column fails the build with the run folder named. A lookup interpolates inside the swept grid and fails outside it.
+
+| table | contents |
+|---|---|
+| mos/DEVICE/SECTION_TEMP.tsv | ID, gm, gds from two drain voltages, the model's gds and VT, per length, width, source bias and gate voltage |
+| mos/DEVICE/vt.tsv | the constant-current threshold of every curve |
+| passives/SECTION_TEMP.tsv | sheet and end resistance per width, resistance against the voltage across a short body, MIM capacitance per area and per perimeter |
+| mismatch.tsv | sigma of VT and of R/R per area, the fitted A of sigma = A/sqrt(WL), and the held-out area |
+
+The transistor sections load nominal passives, so passives are measured in the tt, hh and ll sections. A corner of signoff/vreg.limits.toml pairs its process with hh when res and cap are high, with ll when they are low, and with tt when neither is given, as signoff does. The report doc/device-tables.md is generated with the tables and holds the thresholds, the passive values, the mismatch constants, gm/ID plots and the results of the checks that every build makes: a direct operating point of each device against its table point, the order ll < tt < hh of every sheet resistance, the fs section's NMOS threshold as the highest at -40 C, and the resistor mismatch fit against a Monte Carlo run of an area left out of it.
+
 ## Files
 
 | path | contents |
 |---|---|
 | src/ | pomgen: design file, devices, layout generators, views |
-| design/vreg.toml | sizes and orders of the drawn cells |
+| design/vreg.toml | sizes and orders of the drawn cells, and what the device tables sweep |
 | views/ | committed netlists and LEF, equal to the build (signoff's rebuilt check); `make refresh` copies the build over them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | benches/vreg/studies/ | study decks of the design review, run by their run.sh |
-| doc/ | design review, CI step times |
-| tests/cases/ | design files with faults, for pomgen's tests |
+| doc/ | design review, device tables (generated, with its plots), CI step times |
+| tests/cases/ | design files with faults and a small table sweep, for pomgen's tests |
