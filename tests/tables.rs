@@ -214,3 +214,17 @@ fn deck_without_its_output_fails() {
     assert!(error.to_string().contains("wrote no out.raw"), "{error}");
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+#[test]
+fn failed_build_leaves_no_tables() {
+    let root = scratch("partial");
+    let out = root.join("tables");
+    std::fs::create_dir_all(out.join("mos")).unwrap();
+    std::fs::write(out.join("mos/stale.tsv"), "from an earlier build\n").unwrap();
+    let simulator = Simulator { program: "/nonexistent/ngspice".into(), jobs: 2 };
+    let error = pomgen::tables::build(Path::new("design/vreg.toml"), &out, &simulator).unwrap_err();
+    assert!(error.to_string().contains("cannot start /nonexistent/ngspice"), "{error}");
+    assert!(error.folder.is_some_and(|f| f.starts_with(root.join("tables.partial/runs"))));
+    assert!(!out.exists(), "a failed build left {}", out.display());
+    std::fs::remove_dir_all(&root).unwrap();
+}

@@ -705,11 +705,25 @@ pub fn check_run(config: &TablesConfig) -> Run {
             check.resistor_length_um
         ),
         format!("vres res 0 dc {}", config.passives.low_v),
+        format!(
+            "xshort_low short_low 0 0 {} w={} l={}",
+            subckt(&check.resistor_device),
+            check.resistor_width_um,
+            config.passives.short_length_um
+        ),
+        format!("vshort_low short_low 0 dc {}", config.passives.low_v),
+        format!(
+            "xshort_high short_high 0 0 {} w={} l={}",
+            subckt(&check.resistor_device),
+            check.resistor_width_um,
+            config.passives.short_length_um
+        ),
+        format!("vshort_high short_high 0 dc {}", highest(config)),
         format!("xmim mim 0 {} w={width} l={length}", subckt(MIM)),
         "vmim mim 0 dc 0 ac 1".to_string(),
         ".control".to_string(),
         spice::control_head().trim_end().to_string(),
-        "save i(vres)".to_string(),
+        "save i(vres) i(vshort_low) i(vshort_high)".to_string(),
         "op".to_string(),
         format!("write {RESISTORS_RAW}"),
         "delete all".to_string(),
@@ -725,19 +739,46 @@ pub fn check_run(config: &TablesConfig) -> Run {
     }
 }
 
-/// the resistance and capacitance that the check run measured
-pub fn read_check(config: &TablesConfig, folders: &[PathBuf]) -> Result<(f64, f64), TableError> {
+/// the highest voltage across a short body
+pub fn highest(config: &TablesConfig) -> f64 {
+    voltages(config)
+        .into_iter()
+        .fold(f64::NEG_INFINITY, f64::max)
+}
+
+/// what the passive check run measured
+#[derive(Clone, Copy, Debug)]
+pub struct PassiveCheck {
+    pub ohms: f64,
+    pub farads: f64,
+    /// R at the highest voltage across a short body over R at low_v
+    pub ratio: f64,
+}
+
+pub fn read_check(config: &TablesConfig, folders: &[PathBuf]) -> Result<PassiveCheck, TableError> {
     let folder = spice::folder(folders, "check_passives")?;
     let fail = |message: String| TableError::run(folder, message);
     let resistors = raw::read(&folder.join(RESISTORS_RAW))?;
     let mim = raw::read(&folder.join(MIM_RAW))?;
-    let current = resistors
-        .vector("i(vres)")
-        .map_err(fail)?
-        .first()
-        .copied()
-        .unwrap_or(f64::NAN);
-    let ohms = -config.passives.low_v / current;
+    let resistance = |name: &str, volts: f64| -> Result<f64, TableError> {
+        let current = resistors
+            .vector(name)
+            .map_err(fail)?
+            .first()
+            .copied()
+            .unwrap_or(f64::NAN);
+        let ohms = -volts / current;
+        if ohms.is_finite() && ohms > 0.0 {
+            Ok(ohms)
+        } else {
+            Err(fail(format!(
+                "{name} is {current} A at {volts} V, which gives no resistance"
+            )))
+        }
+    };
+    let ohms = resistance("i(vres)", config.passives.low_v)?;
+    let ratio = resistance("i(vshort_high)", highest(config))?
+        / resistance("i(vshort_low)", config.passives.low_v)?;
     let imaginary = mim
         .imaginary("i(vmim)")
         .map_err(fail)?
@@ -745,10 +786,30 @@ pub fn read_check(config: &TablesConfig, folders: &[PathBuf]) -> Result<(f64, f6
         .copied()
         .unwrap_or(f64::NAN);
     let farads = imaginary.abs() / (2.0 * std::f64::consts::PI * config.passives.mim_frequency_hz);
-    if !(ohms.is_finite() && ohms > 0.0 && farads.is_finite() && farads > 0.0) {
-        return Err(fail(format!("the check gives {ohms} ohm and {farads} F")));
+    if !(farads.is_finite() && farads > 0.0) {
+        return Err(fail(format!(
+            "i(vmim) has an imaginary part of {imaginary} A, which gives no capacitance"
+        )));
     }
-    Ok((ohms, farads))
+    Ok(PassiveCheck {
+        ohms,
+        farads,
+        ratio,
+    })
+}
+
+/// the tables of every passive section and temperature that `config` sweeps; one missing is an error
+pub fn load_all(config: &TablesConfig, dir: &Path) -> Result<PassiveTables, TableError> {
+    let tables = load(dir)?;
+    for section in &config.passive_sections {
+        for &temp in &config.temperatures {
+            if tables.get(section, temp).is_err() {
+                let missing = dir.join(file_name(section, temp));
+                return Err(TableError::new(format!("{} is missing", missing.display())));
+            }
+        }
+    }
+    Ok(tables)
 }
 
 #[cfg(test)]
@@ -866,6 +927,23 @@ mod tests {
             error.contains("tt_27.tsv: line 5: value '3.71x500e2' is not a number"),
             "{error}"
         );
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn whole_missing_section_is_named() {
+        let dir = folder("section");
+        let text = std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/tables_small.toml"),
+        )
+        .unwrap();
+        let mut config = super::super::config::parse(&text, Path::new("/opt/pdk")).unwrap();
+        config.passive_sections = vec!["ll".into(), "tt".into()];
+        config.temperatures = vec![-40.0, 27.0];
+        assert!(load_all(&config, &dir).is_ok());
+        config.passive_sections.push("hh".into());
+        let error = load_all(&config, &dir).unwrap_err().to_string();
+        assert!(error.contains("hh_m40.tsv is missing"), "{error}");
         std::fs::remove_dir_all(&dir).ok();
     }
 }

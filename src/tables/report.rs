@@ -32,6 +32,15 @@ pub fn relative(reference: f64, measured: f64, tolerance: f64) -> (f64, bool) {
     )
 }
 
+/// difference of `measured` from `reference`; fails past `tolerance` or on a non-finite figure
+pub fn absolute(reference: f64, measured: f64, tolerance: f64) -> (f64, bool) {
+    let difference = measured - reference;
+    (
+        difference,
+        difference.is_finite() && difference.abs() <= tolerance,
+    )
+}
+
 /// true when the values rise strictly in the order given
 pub fn rising(values: &[f64]) -> bool {
     values.iter().all(|v| v.is_finite()) && values.windows(2).all(|w| w[0] < w[1])
@@ -120,7 +129,8 @@ impl Checks {
                     passed,
                 });
             }
-            let difference = direct.vth - table.vth;
+            let (difference, passed) =
+                absolute(table.vth, direct.vth, config.checks.vth_tolerance_v);
             list.push(Check {
                 name: format!("{device} VT (model) against a direct operating point"),
                 detail: format!(
@@ -131,7 +141,7 @@ impl Checks {
                     sig(1000.0 * config.checks.vth_tolerance_v)
                 ),
                 run: direct.run.clone(),
-                passed: difference.abs() <= config.checks.vth_tolerance_v,
+                passed,
             });
         }
 
@@ -187,7 +197,8 @@ impl Checks {
         });
 
         // a resistor length and a MIM size outside the fits
-        let (ohms, farads) = passive::read_check(config, check_folders)?;
+        let measured = passive::read_check(config, check_folders)?;
+        let (ohms, farads) = (measured.ohms, measured.farads);
         let check = &config.checks;
         let (passive_section, temp) = (&check.section, check.temperature);
         let resistor = passives.resistor(
@@ -236,6 +247,36 @@ impl Checks {
                 passed,
             });
         }
+
+        // the voltage dependence against its own run
+        let top = passive::highest(config);
+        let table_ratio = resistor
+            .voltage
+            .iter()
+            .find(|(v, _)| mos::same(*v, top))
+            .map(|(_, ratio)| *ratio)
+            .ok_or_else(|| {
+                TableError::new(format!("the passive table holds no ratio at {top} V"))
+            })?;
+        let (difference, passed) = relative(table_ratio, measured.ratio, check.passive_tolerance);
+        list.push(Check {
+            name: format!(
+                "{} {} x {} um R({top} V)/R({} V) against a direct simulation",
+                check.resistor_device,
+                check.resistor_width_um,
+                config.passives.short_length_um,
+                config.passives.low_v
+            ),
+            detail: format!(
+                "table {}, direct {}, difference {:+.2} % (limit {} %)",
+                sig(table_ratio),
+                sig(measured.ratio),
+                100.0 * difference,
+                sig(100.0 * check.passive_tolerance)
+            ),
+            run: "check_passives".into(),
+            passed,
+        });
 
         // transistor fits against the kit's own constant
         for device in &config.mos.devices {
@@ -627,6 +668,16 @@ mod tests {
         assert!(!relative(1.0, -1.0, 0.02).1);
         assert!(!relative(0.0, 1.0, 0.02).1);
         assert!(!relative(1.0, f64::NAN, 0.02).1);
+    }
+
+    #[test]
+    fn absolute_difference_against_its_limit() {
+        assert!(absolute(1.0, 1.0019, 0.002).1);
+        assert!(!absolute(1.0, 1.0021, 0.002).1);
+        assert!(absolute(1.0, 0.9981, 0.002).1);
+        assert!(!absolute(1.0, 0.9979, 0.002).1);
+        assert!(!absolute(1.0, -1.0, 0.002).1);
+        assert!(!absolute(1.0, f64::NAN, 0.002).1);
     }
 
     #[test]

@@ -154,6 +154,7 @@ The area 2.85 x 7 um of res_xhigh_po was left out of the fit and run on its own 
 | the highest NMOS threshold at -40 C is fs | tt 0.864 V, ss 0.900 V, ff 0.828 V, sf 0.786 V, fs 0.943 V | mos_*_m40 | pass |
 | res_xhigh_po 1.41 x 30 um from the sheet and end fit against a direct simulation | fit 4.44e4 ohm, direct 4.44e4 ohm, difference +0.00 % (limit 1.00 %) | check_passives | pass |
 | cap_mim_m3_1 30 x 15 um from the area and perimeter fit against a direct simulation | fit 914 fF, direct 914 fF, difference +0.00 % (limit 1.00 %) | check_passives | pass |
+| res_xhigh_po 1.41 x 4.6 um R(5.4 V)/R(0.1 V) against a direct simulation | table 0.914, direct 0.914, difference +0.00 % (limit 1.00 %) | check_passives | pass |
 | nfet_g5v0d10v5 VT mismatch fit against the kit's sw_mm_vth0 | kit 8.20 mV um, fit 8.37 mV um, difference +2.1 % (limit 15.0 %) | mismatch | pass |
 | pfet_g5v0d10v5 VT mismatch fit against the kit's sw_mm_vth0 | kit 12.0 mV um, fit 13.2 mV um, difference +10.4 % (limit 15.0 %) | mismatch | pass |
 | res_xhigh_po mismatch fit against a held-out 2.85 x 7 um run | fit 1.04 %, Monte Carlo 1.13 % (limit 25.0 % of the fit) | mismatch_held_out | pass |
