@@ -74,7 +74,7 @@ The tables are built into build/tables.partial and renamed to build/tables only 
 | passives/SECTION_TEMP.tsv | sheet and end resistance per width, resistance against the voltage across a short body, MIM capacitance per area and per perimeter |
 | mismatch.tsv | sigma of VT and of R/R per area, the fitted A of sigma = A/sqrt(WL), and the held-out area |
 
-The transistor sections load nominal passives, so passives are measured in the tt, hh and ll sections. A corner of signoff/vreg.limits.toml pairs its process with hh when res and cap are high, with ll when they are low, and with tt when neither is given, as signoff does. The report doc/device-tables.md is generated with the tables and holds the thresholds, the passive values, the mismatch constants, gm/ID plots and the results of the checks that every build makes: a direct operating point of each device against its table point, the order ll < tt < hh of every sheet resistance, the fs section's NMOS threshold as the highest at -40 C, and the resistor mismatch fit against a Monte Carlo run of an area left out of it.
+The transistor sections load nominal passives, so passives are measured in the tt, hh and ll sections. A corner of signoff/vreg.limits.toml pairs its process with hh when res and cap are high, with ll when they are low, and with tt when neither is given, as signoff does. The report doc/device-tables.md is generated with the tables and holds the thresholds, the passive values, the mismatch constants, gm/ID plots and the results of the checks that every build makes: a direct operating point of each transistor against its table point, a resistor length, a short body at the highest voltage and a MIM size that the passive fits did not see against direct simulations, the order ll < tt < hh of every sheet resistance, the fs section's NMOS threshold as the highest at -40 C, the transistor mismatch constants against the kit's sw_mm_vth0 parameters, and the resistor mismatch fit against a Monte Carlo run of an area left out of it.
 
 ## Files
 
