@@ -1,6 +1,6 @@
 use super::TableError;
 use super::config::{TablesConfig, subckt};
-use super::passive::Tsv;
+use super::passive::{Tsv, resistance};
 use super::raw::{self, RawPlot};
 use super::spice::{self, Run};
 use std::path::{Path, PathBuf};
@@ -265,24 +265,10 @@ fn resistances(
     nodes: &[String],
     volts: f64,
 ) -> Result<Vec<f64>, TableError> {
-    let mut ohms = Vec::new();
-    for node in nodes {
-        let name = format!("i(v{node})");
-        let current = first(
-            plot.vector(&name).map_err(|e| TableError::run(folder, e))?,
-            folder,
-            &name,
-        )?;
-        let r = -volts / current;
-        if !(r.is_finite() && r > 0.0) {
-            return Err(TableError::run(
-                folder,
-                format!("i(v{node}) is {current} A at {volts} V, which gives no resistance"),
-            ));
-        }
-        ohms.push(r);
-    }
-    Ok(ohms)
+    nodes
+        .iter()
+        .map(|node| resistance(plot, folder, &format!("i(v{node})"), volts))
+        .collect()
 }
 
 /// relative spread of R

@@ -1,6 +1,7 @@
 use super::config::{TablesConfig, subckt};
+use super::raw::{self, RawPlot};
 use super::spice::{self, Run};
-use super::{TableError, raw, temp_tag};
+use super::{TableError, temp_tag};
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
@@ -260,6 +261,54 @@ fn mim_fit(points: &[(f64, f64, f64)]) -> Result<MimValues, String> {
     })
 }
 
+/// the resistance that an ammeter's operating-point current gives at `volts`; it must be finite and positive
+pub(super) fn resistance(
+    plot: &RawPlot,
+    folder: &Path,
+    name: &str,
+    volts: f64,
+) -> Result<f64, TableError> {
+    let current = plot
+        .vector(name)
+        .map_err(|e| TableError::run(folder, e))?
+        .first()
+        .copied()
+        .unwrap_or(f64::NAN);
+    let ohms = -volts / current;
+    if ohms.is_finite() && ohms > 0.0 {
+        Ok(ohms)
+    } else {
+        Err(TableError::run(
+            folder,
+            format!("{name} is {current} A at {volts} V, which gives no resistance"),
+        ))
+    }
+}
+
+/// the capacitance that an ammeter's AC current at 1 V and `frequency` gives
+fn capacitance(
+    plot: &RawPlot,
+    folder: &Path,
+    name: &str,
+    frequency: f64,
+) -> Result<f64, TableError> {
+    let current = plot
+        .imaginary(name)
+        .map_err(|e| TableError::run(folder, e))?
+        .first()
+        .copied()
+        .unwrap_or(f64::NAN);
+    let farads = current.abs() / (2.0 * std::f64::consts::PI * frequency);
+    if farads.is_finite() && farads > 0.0 {
+        Ok(farads)
+    } else {
+        Err(TableError::run(
+            folder,
+            format!("{name} has an imaginary part of {current} A, which gives no capacitance"),
+        ))
+    }
+}
+
 fn measure(
     config: &TablesConfig,
     section: &str,
@@ -271,23 +320,8 @@ fn measure(
     let resistors_plot = raw::read(&folder.join(RESISTORS_RAW))?;
     let mim_plot = raw::read(&folder.join(MIM_RAW))?;
 
-    let resistance = |node: &str, volts: f64| -> Result<f64, TableError> {
-        let name = format!("i(v{node})");
-        let current = resistors_plot
-            .vector(&name)
-            .map_err(fail)?
-            .first()
-            .copied()
-            .unwrap_or(f64::NAN);
-        let ohms = -volts / current;
-        if ohms.is_finite() && ohms > 0.0 {
-            Ok(ohms)
-        } else {
-            Err(fail(format!(
-                "{name} is {current} A at {volts} V, which gives no resistance"
-            )))
-        }
-    };
+    let resistance =
+        |node: &str, volts: f64| resistance(&resistors_plot, folder, &format!("i(v{node})"), volts);
 
     let mut resistors = Vec::new();
     for (k, sweep) in passives.resistors.iter().enumerate() {
@@ -327,18 +361,7 @@ fn measure(
     let mut sizes = Vec::new();
     for (i, &[width, length]) in passives.mim_sizes_um.iter().enumerate() {
         let name = format!("i(v{})", mim_node(i));
-        let current = mim_plot
-            .imaginary(&name)
-            .map_err(fail)?
-            .first()
-            .copied()
-            .unwrap_or(f64::NAN);
-        let farads = current.abs() / (2.0 * std::f64::consts::PI * frequency);
-        if !(farads.is_finite() && farads > 0.0) {
-            return Err(fail(format!(
-                "{name} has an imaginary part of {current} A, which gives no capacitance"
-            )));
-        }
+        let farads = capacitance(&mim_plot, folder, &name, frequency)?;
         sizes.push((width, length, farads));
     }
     let mim = mim_fit(&sizes).map_err(|e| fail(format!("{MIM}: {e}")))?;
@@ -757,40 +780,13 @@ pub struct PassiveCheck {
 
 pub fn read_check(config: &TablesConfig, folders: &[PathBuf]) -> Result<PassiveCheck, TableError> {
     let folder = spice::folder(folders, "check_passives")?;
-    let fail = |message: String| TableError::run(folder, message);
     let resistors = raw::read(&folder.join(RESISTORS_RAW))?;
     let mim = raw::read(&folder.join(MIM_RAW))?;
-    let resistance = |name: &str, volts: f64| -> Result<f64, TableError> {
-        let current = resistors
-            .vector(name)
-            .map_err(fail)?
-            .first()
-            .copied()
-            .unwrap_or(f64::NAN);
-        let ohms = -volts / current;
-        if ohms.is_finite() && ohms > 0.0 {
-            Ok(ohms)
-        } else {
-            Err(fail(format!(
-                "{name} is {current} A at {volts} V, which gives no resistance"
-            )))
-        }
-    };
-    let ohms = resistance("i(vres)", config.passives.low_v)?;
-    let ratio = resistance("i(vshort_high)", highest(config))?
-        / resistance("i(vshort_low)", config.passives.low_v)?;
-    let imaginary = mim
-        .imaginary("i(vmim)")
-        .map_err(fail)?
-        .first()
-        .copied()
-        .unwrap_or(f64::NAN);
-    let farads = imaginary.abs() / (2.0 * std::f64::consts::PI * config.passives.mim_frequency_hz);
-    if !(farads.is_finite() && farads > 0.0) {
-        return Err(fail(format!(
-            "i(vmim) has an imaginary part of {imaginary} A, which gives no capacitance"
-        )));
-    }
+    let low = config.passives.low_v;
+    let ohms = resistance(&resistors, folder, "i(vres)", low)?;
+    let ratio = resistance(&resistors, folder, "i(vshort_high)", highest(config))?
+        / resistance(&resistors, folder, "i(vshort_low)", low)?;
+    let farads = capacitance(&mim, folder, "i(vmim)", config.passives.mim_frequency_hz)?;
     Ok(PassiveCheck {
         ohms,
         farads,
