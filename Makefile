@@ -1,18 +1,19 @@
 CARGO ?= cargo
 POMGEN := target/release/pomgen
 DESIGN := design/vreg.toml
+SIZES := views/vreg.sizes.toml
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views tables refresh test clean
+.PHONY: all views tables sizing refresh test clean
 
-all: views tables
+all: views sizing
 
 $(POMGEN): $(SOURCES)
 	$(CARGO) build --release --locked
 
-# netlists, GDS and LEF from the sizes already in the design file
-views: $(POMGEN) $(DESIGN)
-	$(POMGEN) views $(DESIGN) --out build
+# netlists, GDS and LEF at the committed sizes; a fault copy rebuilds only these
+views: $(POMGEN) $(DESIGN) $(SIZES)
+	$(POMGEN) views $(DESIGN) --sizes $(SIZES) --out build
 
 # device tables of the kit's transistors and passives; JOBS sets the number of ngspice workers
 tables: build/tables/device-tables.md
@@ -20,14 +21,24 @@ tables: build/tables/device-tables.md
 build/tables/device-tables.md: $(POMGEN) $(DESIGN)
 	$(POMGEN) tables $(DESIGN) --out build/tables $(if $(JOBS),--jobs $(JOBS))
 
-# copies the built netlists, LEF and table report over the committed ones
-refresh: views tables
+# sizing of the regulation loop, with every prediction measured again in ngspice
+sizing: build/sizing/vreg.md
+
+build/sizing/vreg.md: $(POMGEN) $(DESIGN) build/tables/device-tables.md signoff/vreg.limits.toml
+	$(POMGEN) size $(DESIGN) --tables build/tables --out build/sizing $(if $(JOBS),--jobs $(JOBS))
+
+# copies the built sizes, netlists, LEF and reports over the committed ones
+refresh: tables sizing
+	cp build/sizing/vreg.sizes.toml $(SIZES)
+	$(POMGEN) views $(DESIGN) --sizes $(SIZES) --out build
 	cp build/spice/*.spice build/lef/*.lef views/
 	cp build/tables/device-tables.md doc/
-	mkdir -p doc/device-tables
+	mkdir -p doc/device-tables doc/sizing/vreg
 	cp build/tables/device-tables/*.svg doc/device-tables/
+	cp build/sizing/vreg.md doc/sizing/
+	cp build/sizing/vreg/*.svg doc/sizing/vreg/
 
-test: views tables
+test: views sizing
 	$(CARGO) test --release --locked --lib --tests
 	status=0; signoff run signoff/vreg.toml || status=$$?; \
 	echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \

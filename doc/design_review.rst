@@ -1,15 +1,20 @@
 Design review
 =============
 
-Two reviews of the first design of vreg filed the findings below. Each is listed with
-the case that fails without its fix and with the test that must catch it if it
-returns.
+Three reviews of vreg filed the findings below. The first two read the first
+design, and the third read the architecture as the second review changed it.
+Each finding is listed with the case that fails without its fix and with the
+test that must catch it if it returns.
 
 Two cells exist so far, the OTA's NMOS input pair vreg_pair and its PMOS
-mirror load vreg_mirror, and signoff runs their DRC, LVS and extraction.
-No covering test below is built yet. Each stands on the pending list under the
-key given, where a key ending in an asterisk covers every row whose name begins
-with it. Finding 8 is covered by the CI step-time record and has no key.
+mirror load vreg_mirror, and signoff runs their DRC, LVS and extraction. The
+device tables (``pomgen tables``) and the sizing of the regulation loop
+(``pomgen size``) with its sizing report are built as well. No covering test
+below is built yet except the sizing report's comparisons for finding 1 of the
+first review and finding 2 of the review of the changed architecture. Each stands on the pending list under
+the key given, where a key ending in an asterisk covers every row whose name
+begins with it. Finding 8 of the first review is covered by the CI step-time
+record and has no key.
 
 First review
 ------------
@@ -36,10 +41,10 @@ First review
        high-impedance node then carries about 80 fF.
      - The pm, vout_low and vout_high rows at every corner, the mc_vout rows
        at ss, 125 C, and the predicted against measured f_u and phase margin
-       in the sizing report. Not built yet (``vreg:spec:pm*``,
+       in the sizing report. The sizing report's comparison is built (doc/sizing/vreg.md);
+       the rows are not built yet (``vreg:spec:pm*``,
        ``vreg:spec:vout_low*``, ``vreg:spec:vout_high*``,
-       ``vreg:spec:mc_vout_low*``,
-       ``vreg:spec:mc_vout_high*``, ``pomgen:sizing:report``).
+       ``vreg:spec:mc_vout_low*``, ``vreg:spec:mc_vout_high*``).
    * - 2
      - A narrow res_xhigh_po R3 cannot meet the short bound and the restore
        together.
@@ -240,7 +245,7 @@ for the first design.
        2.2 uF and 2.7 V with the overdrive of M2 falling as VOUT rises. If
        the spread of R3 leaves no room, the start-up path uses a regulated
        current. A start-up row with the comparator at its 3-sigma release
-       offset, startup_time_offset, catches the case. Not built yet
+       offset, startup_time_mc, catches the case. Not built yet
        (``vreg:spec:startup_time*``).
    * - 3
      - While VREF is still near 0 V, the comparator and the OTA pair are cut
@@ -343,3 +348,107 @@ an ideal VBH of 2.34 V, which is VREF plus the 0.84 V threshold of M2 plus
      - 5.62 ms
      - not within 20 ms
      - 1.236 V
+
+Review of the changed architecture
+----------------------------------
+
+The second review's cases changed three parts of the design. The error
+amplifier is the current-mirror OTA, a pull-up holds M3 on by default, and R3
+is the source resistor of a current source that sets the start-up current. A
+plain R3 from VIN would have to lie between 1.09 and about 1.6 kOhm over the
+corners, a spread of 1.47, while res_high_po alone spreads by 1.45 between ll,
+-40 C and hh, 125 C. The third review worked through these parts by hand
+calculation against the requirements, the limits and the architecture, and ran
+no simulation.
+
+The pole check of finding 2 is built with the sizing. Every other covering test
+below, and the pm row of finding 2, is not built yet and stands on the pending
+list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The start-up stack has no headroom if R3 keeps a large value.
+     - With the measured body of 1452 Ohm at 1.5 mA, R3 alone drops 2.18 V,
+       and the release at 1.28 V then needs VIN near 4 V.
+     - serious
+     - R3 is sized for a drop of about 0.5 V, a few hundred ohms made of
+       parallel segments of the measured body. pomgen logs the headroom of the
+       stack at 2.7 V at every corner.
+     - The startup_time row at every corner and the start-up reach row of
+       finding 4. Not built yet (``vreg:spec:startup_time*``, whose reason
+       names the reach row).
+   * - 2
+     - An upper bound of 90 on A1 cannot hold.
+     - The gm of the weak-inversion pair rises by a factor of 1.71 from 125 C
+       to -40 C on a flat bias, and the study measured a gain of 86 to 225 at
+       tt alone, so an A1 of 60 at ss, 125 C is at least 103 cold. With A1
+       near 225 the first-stage pole falls toward f_u, and the phase margin at
+       ff, -40 C, 5.5 V, 20 mA and 0.68 uF drops to about 32 to 41 degrees
+       before CFF.
+     - serious
+     - The bound on A1 is the pole condition 1/(2 pi Rout C1) >= 3 f_u itself,
+       with Rout from the device tables, checked at every corner at 20 mA
+       and 0.68 uF, ff, -40 C, 5.5 V among them. The lower bound is the
+       static error predicted at every corner, input and load, which takes
+       the place of the fixed A1 of 60 at ss, 125 C.
+     - The sizing report doc/sizing/vreg.md, which logs both conditions with
+       the corner that binds each, and compares the first-stage pole, A1 and
+       f_u predicted from the device tables with those measured in ngspice
+       on the sized schematic at the typical corner and at ff, -40 C, 5.5 V,
+       at 0 and 20 mA and 0.68 and 2.2 uF. ``make`` fails when a pair
+       differs by more than the report's tolerance for its kind. The pm row
+       at every corner is not built yet (``vreg:spec:pm*``).
+   * - 3
+     - A DC short testbench cannot judge a removed M3, and no testbench
+       exercises the pull-up.
+     - In a DC short the soft start holds the OTA's reference input at FB,
+       which is 0 V. The OTA is then off and leakage or gmin sets the gate of
+       M5, so a copy without M3 passes or fails by accident.
+     - serious
+     - The short testbench is a transient from regulation into a hard short,
+       read after the trip has settled. A power-up case ramps VIN to 5.5 V in
+       10 us into a short with VREF held at 0 V for 1 ms. A further fault,
+       added by the project, removes the pull-up.
+     - The short_current and short_current_powerup rows, the switch_removed
+       fault and a fault that removes the pull-up. Not built yet
+       (``vreg:spec:short_current*``, whose reason names the pull-up fault,
+       and ``pomgen:fault:switch_removed``).
+   * - 4
+     - No corner testbench starts up against the 1.28 V release.
+     - Without mismatch the corner testbenches release at about 1.22 V, so a
+       start-up path that tops out at 1.25 V passes every corner while a part
+       at +3 sigma offset never starts. Raising VREF does not imitate the
+       offset, because VBH follows it.
+     - serious
+     - A start-up reach row holds VSENSE at 1.0 V, so the protection stays
+       asserted and only M2 drives VOUT into the reset load and 2.2 uF. VOUT
+       must pass 1.28 V within 4.7 ms at every corner.
+     - The start-up reach row and the startup_time_mc row. Not built yet
+       (``vreg:spec:startup_time*``).
+
+The review also filed these minor findings:
+
+- The current-mirror OTA draws twice its tail current, about 19 uA rather than
+  11 uA, and the standing current of the pull-up was missing from the budget.
+  The quiescent current then comes to about 70 uA at ff, 125 C, against the
+  limit of 100 uA.
+- The voltage across R3 must come from the bias current through a resistor of
+  the same kind as R3, because otherwise the start-up current follows the
+  corner of the other resistor.
+- The PMOS current source and M2, with a W/L near 840 for 1.5 mA at -40 C, are
+  large and were missing from the area table. The leakage of M2 at 1.8 V,
+  125 C and 5.5 V must stay below the divider current.
+- The pull-up moves the comparator's trip by about 11 mV at -40 C for a
+  current ratio of 0.2, so it is sized small against the comparator's output
+  stage.
+- The start-up path must deliver about 1.5 mA at 1.28 V, because 1.0 mA takes
+  4.9 ms to get there and leaves no time for the soft start.

@@ -33,6 +33,9 @@ struct DesignFile {
     #[serde(default)]
     #[allow(dead_code)]
     tables: Option<toml::Value>,
+    #[serde(default)]
+    #[allow(dead_code)]
+    sizing: Option<toml::Value>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -40,8 +43,10 @@ struct DesignFile {
 struct RowFile {
     cell: String,
     kind: MosKind,
-    finger_width_um: f64,
-    length_um: f64,
+    #[serde(default)]
+    finger_width_um: Option<f64>,
+    #[serde(default)]
+    length_um: Option<f64>,
     pattern: String,
     rail: String,
     ports: Vec<String>,
@@ -73,6 +78,8 @@ pub struct RowSpec {
     pub ports: Vec<String>,
     /// the matched devices, in the order of their letters in the design file
     pub devices: Vec<(char, Mos)>,
+    /// false while the finger width and length wait for the sizing
+    pub sized: bool,
 }
 
 impl RowSpec {
@@ -144,8 +151,15 @@ fn at_least(value: i64, rule: rules::Rule, what: &str) -> Result<(), DesignError
 }
 
 fn row_spec(row: &RowFile) -> Result<RowSpec, DesignError> {
-    let finger_width = to_nm(row.finger_width_um, "finger_width_um")?;
-    let length = to_nm(row.length_um, "length_um")?;
+    let (finger_width, length, sized) = match (row.finger_width_um, row.length_um) {
+        (Some(width), Some(length)) => (
+            to_nm(width, "finger_width_um")?,
+            to_nm(length, "length_um")?,
+            true,
+        ),
+        (None, None) => (rules::GATE_WIDTH.nm, rules::GATE_LENGTH_HV.nm, false),
+        _ => return fail("finger_width_um and length_um are given together or both left to the sizing".into()),
+    };
     at_least(finger_width, rules::GATE_WIDTH, "finger width")?;
     at_least(length, rules::GATE_LENGTH_HV, "length")?;
     let pattern = Pattern::parse(&row.pattern).map_err(DesignError)?;
@@ -227,5 +241,62 @@ fn row_spec(row: &RowFile) -> Result<RowSpec, DesignError> {
         rail: row.rail.clone(),
         ports: row.ports.clone(),
         devices,
+        sized,
     })
+}
+
+impl RowSpec {
+    /// takes finger width and length from the sizing; every device of a row must agree, and fingers follow the pattern
+    pub fn apply(&mut self, sizes: &crate::size::sizes::Sizes) -> Result<(), DesignError> {
+        let mut common: Option<(i64, i64)> = None;
+        for (_, device) in &mut self.devices {
+            let sized = sizes
+                .mos(&device.name)
+                .map_err(|e| DesignError(format!("row {}: {e}", self.cell)))?;
+            if sized.kind != self.kind.to_string() {
+                return fail(format!(
+                    "row {}: {} is sized as {} but the row holds {}",
+                    self.cell, device.name, sized.kind, self.kind
+                ));
+            }
+            if sized.fingers != device.fingers {
+                return fail(format!(
+                    "row {}: {} is sized with {} fingers but its pattern holds {}",
+                    self.cell, device.name, sized.fingers, device.fingers
+                ));
+            }
+            let size = (
+                to_nm(sized.finger_width_um, "finger_width_um")?,
+                to_nm(sized.length_um, "length_um")?,
+            );
+            if common.is_some_and(|c| c != size) {
+                return fail(format!(
+                    "row {}: {} is sized unlike the other devices of the row",
+                    self.cell, device.name
+                ));
+            }
+            common = Some(size);
+        }
+        let (finger_width, length) =
+            common.ok_or_else(|| DesignError(format!("row {} has no device", self.cell)))?;
+        at_least(finger_width, rules::GATE_WIDTH, "finger width")?;
+        at_least(length, rules::GATE_LENGTH_HV, "length")?;
+        self.finger_width = finger_width;
+        self.length = length;
+        for (_, device) in &mut self.devices {
+            device.finger_width = finger_width;
+            device.length = length;
+        }
+        self.sized = true;
+        Ok(())
+    }
+}
+
+impl Design {
+    pub fn apply(&mut self, sizes: &crate::size::sizes::Sizes) -> Result<(), DesignError> {
+        for row in &mut self.rows {
+            row.apply(sizes)?;
+        }
+        Ok(())
+    }
 }

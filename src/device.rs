@@ -89,6 +89,57 @@ impl Mos {
     }
 }
 
+/// one resistor segment of the kit's poly resistors, body terminal on its rail
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Resistor {
+    pub name: String,
+    /// kit device such as res_xhigh_po
+    pub device: String,
+    /// drawn width and length in nm
+    pub width: i64,
+    pub length: i64,
+    pub ends: [String; 2],
+    pub body: String,
+}
+
+impl Resistor {
+    pub fn spice_line(&self) -> String {
+        format!(
+            "X{} {} {} {} sky130_fd_pr__{} w={} l={}",
+            self.name,
+            self.ends[0],
+            self.ends[1],
+            self.body,
+            self.device,
+            um(self.width),
+            um(self.length)
+        )
+    }
+}
+
+/// a cap_mim_m3_1 plate pair; the top plate comes first
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Capacitor {
+    pub name: String,
+    pub width: i64,
+    pub length: i64,
+    pub top: String,
+    pub bottom: String,
+}
+
+impl Capacitor {
+    pub fn spice_line(&self) -> String {
+        format!(
+            "X{} {} {} sky130_fd_pr__cap_mim_m3_1 w={} l={}",
+            self.name,
+            self.top,
+            self.bottom,
+            um(self.width),
+            um(self.length)
+        )
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -127,5 +178,26 @@ mod tests {
     #[test]
     fn gate_area_counts_fingers() {
         assert_eq!(device().gate_area(), 40_000_000);
+    }
+
+    #[test]
+    fn passive_lines_in_micrometres() {
+        let r = Resistor {
+            name: "rup0".into(),
+            device: "res_xhigh_po".into(),
+            width: 1410,
+            length: 20_500,
+            ends: ["VSENSE".into(), "N1".into()],
+            body: "GND".into(),
+        };
+        assert_eq!(r.spice_line(), "Xrup0 VSENSE N1 GND sky130_fd_pr__res_xhigh_po w=1.41 l=20.5");
+        let c = Capacitor {
+            name: "cff".into(),
+            width: 60_000,
+            length: 60_000,
+            top: "VSENSE".into(),
+            bottom: "FB".into(),
+        };
+        assert_eq!(c.spice_line(), "Xcff VSENSE FB sky130_fd_pr__cap_mim_m3_1 w=60 l=60");
     }
 }

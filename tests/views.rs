@@ -1,11 +1,16 @@
 use pomgen::design::Design;
+use pomgen::size::sizes::Sizes;
 use pomgen::layout::geometry::Layer;
 use pomgen::layout::row;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+/// the design at the committed sizes, as `pomgen views` draws it
 fn design() -> Design {
-    Design::read(Path::new("design/vreg.toml")).expect("the design file parses")
+    let mut design = Design::read(Path::new("design/vreg.toml")).expect("the design file parses");
+    let sizes = Sizes::read(Path::new("views/vreg.sizes.toml")).expect("the committed sizes parse");
+    design.apply(&sizes).expect("the sizes fit the rows");
+    design
 }
 
 /// gates of one device as the layout draws them: poly tagged with the device, cut by diffusion
@@ -99,7 +104,7 @@ fn cells_sit_at_the_origin_on_the_grid() {
 
 fn pomgen(design: &Path, out: &Path) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_pomgen"))
-        .args(["views", design.to_str().unwrap(), "--out", out.to_str().unwrap()])
+        .args(["views", design.to_str().unwrap(), "--sizes", "views/vreg.sizes.toml", "--out", out.to_str().unwrap()])
         .output()
         .expect("pomgen runs")
 }

@@ -4,17 +4,17 @@ MACRO vreg_mirror ;
     CLASS BLOCK  ;
     FOREIGN vreg_mirror 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 46.590 BY 11.705 ;
+    SIZE 82.590 BY 9.650 ;
     SYMMETRY X Y ;
     PIN DREF 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 7.815 3.220 8.045 7.830 ; 
-                RECT 39.735 3.220 39.965 7.830 ; 
-                RECT 1.910 8.425 39.995 8.655 ; 
-                RECT 1.910 1.910 41.135 2.140 ; 
+                RECT 11.815 3.270 12.045 5.720 ; 
+                RECT 71.735 3.270 71.965 5.720 ; 
+                RECT 1.910 6.370 71.995 6.600 ; 
+                RECT 1.910 1.910 74.135 2.140 ; 
         END 
     END DREF 
     PIN DFB 
@@ -22,10 +22,10 @@ MACRO vreg_mirror ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 12.375 3.220 12.605 7.830 ; 
-                RECT 35.175 3.220 35.405 7.830 ; 
-                RECT 1.340 8.995 35.435 9.225 ; 
-                RECT 1.340 1.340 36.575 1.570 ; 
+                RECT 20.375 3.270 20.605 5.720 ; 
+                RECT 63.175 3.270 63.405 5.720 ; 
+                RECT 1.340 6.940 63.435 7.170 ; 
+                RECT 1.340 1.340 65.575 1.570 ; 
         END 
     END DFB 
     PIN OUT 
@@ -33,9 +33,9 @@ MACRO vreg_mirror ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 16.935 3.220 17.165 7.830 ; 
-                RECT 30.615 3.220 30.845 7.830 ; 
-                RECT 16.905 9.565 30.875 9.795 ; 
+                RECT 28.935 3.270 29.165 5.720 ; 
+                RECT 54.615 3.270 54.845 5.720 ; 
+                RECT 28.905 7.510 54.875 7.740 ; 
         END 
     END OUT 
     PIN NM 
@@ -43,9 +43,9 @@ MACRO vreg_mirror ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 21.495 3.220 21.725 7.830 ; 
-                RECT 26.055 3.220 26.285 7.830 ; 
-                RECT 21.465 10.135 26.315 10.365 ; 
+                RECT 37.495 3.270 37.725 5.720 ; 
+                RECT 46.055 3.270 46.285 5.720 ; 
+                RECT 37.465 8.080 46.315 8.310 ; 
         END 
     END NM 
     PIN VIN 
@@ -53,28 +53,28 @@ MACRO vreg_mirror ;
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 2.665 3.220 2.895 7.830 ; 
-                RECT 4.945 3.220 5.175 7.830 ; 
-                RECT 5.535 3.220 5.765 7.830 ; 
-                RECT 10.095 3.220 10.325 7.830 ; 
-                RECT 14.655 3.220 14.885 7.830 ; 
-                RECT 19.215 3.220 19.445 7.830 ; 
-                RECT 23.775 3.220 24.005 7.830 ; 
-                RECT 28.335 3.220 28.565 7.830 ; 
-                RECT 32.895 3.220 33.125 7.830 ; 
-                RECT 37.455 3.220 37.685 7.830 ; 
-                RECT 42.015 3.220 42.245 7.830 ; 
-                RECT 42.605 3.220 42.835 7.830 ; 
-                RECT 44.885 3.220 45.115 7.830 ; 
-                RECT 0.330 0.330 46.260 0.740 ; 
-                RECT 0.330 10.965 46.260 11.375 ; 
-                RECT 0.330 0.740 0.740 10.965 ; 
-                RECT 45.850 0.740 46.260 10.965 ; 
+                RECT 2.665 3.270 2.895 5.720 ; 
+                RECT 6.945 3.270 7.175 5.720 ; 
+                RECT 7.535 3.270 7.765 5.720 ; 
+                RECT 16.095 3.270 16.325 5.720 ; 
+                RECT 24.655 3.270 24.885 5.720 ; 
+                RECT 33.215 3.270 33.445 5.720 ; 
+                RECT 41.775 3.270 42.005 5.720 ; 
+                RECT 50.335 3.270 50.565 5.720 ; 
+                RECT 58.895 3.270 59.125 5.720 ; 
+                RECT 67.455 3.270 67.685 5.720 ; 
+                RECT 76.015 3.270 76.245 5.720 ; 
+                RECT 76.605 3.270 76.835 5.720 ; 
+                RECT 80.885 3.270 81.115 5.720 ; 
+                RECT 0.330 0.330 82.260 0.740 ; 
+                RECT 0.330 8.910 82.260 9.320 ; 
+                RECT 0.330 0.740 0.740 8.910 ; 
+                RECT 81.850 0.740 82.260 8.910 ; 
         END 
     END VIN 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 46.590 11.705 ; 
+            RECT 0.000 0.000 82.590 9.650 ; 
     END 
 END vreg_mirror 
 END LIBRARY 

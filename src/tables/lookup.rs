@@ -160,6 +160,73 @@ pub fn at(tables: &MosTables, query: &Query) -> Result<Values, TableError> {
     Ok(blend(&parts))
 }
 
+/// what an inverse lookup solves for
+#[derive(Clone, Copy, Debug)]
+pub enum Target {
+    /// drain current per micrometre of width, in A/um
+    IdPerW(f64),
+    /// gm/ID in 1/V, on the side of the curve above its weak-inversion plateau
+    GmId(f64),
+}
+
+/// the gate voltage at which the tables give `target`, by bisection over the swept gate voltages
+pub fn solve(tables: &MosTables, query: &Query, target: Target) -> Result<(f64, Values), TableError> {
+    let table = tables
+        .tables
+        .iter()
+        .find(|t| t.device == query.device && t.section == query.section);
+    let (low, high) = match table.and_then(|t| t.curves.first()) {
+        Some(curve) => (curve.vgs[0], *curve.vgs.last().unwrap()),
+        None => (0.0, 5.0),
+    };
+    let value = |vgs: f64| -> Result<Values, TableError> {
+        let mut q = query.clone();
+        q.vgs = vgs;
+        at(tables, &q)
+    };
+    // gm/ID rises to a plateau in weak inversion and falls above it; the search starts past the plateau
+    let mut start = low + 0.05;
+    if let Target::GmId(_) = target {
+        let mut best = f64::MIN;
+        let steps = 100;
+        for k in 0..=steps {
+            let vgs = low + 0.05 + (high - low - 0.05) * k as f64 / steps as f64;
+            let v = value(vgs)?;
+            if v.gm_id > best {
+                best = v.gm_id;
+                start = vgs;
+            }
+        }
+    }
+    // a rising function of the gate voltage: the current, or the overdrive that gm/ID falls with
+    let rising = |v: &Values| match target {
+        Target::IdPerW(x) => v.id_per_w.ln() - x.ln(),
+        Target::GmId(x) => x - v.gm_id,
+    };
+    let (mut a, mut b) = (start, high);
+    let (fa, fb) = (rising(&value(a)?), rising(&value(b)?));
+    let wanted = match target {
+        Target::IdPerW(x) => format!("ID/W = {x:e} A/um"),
+        Target::GmId(x) => format!("gm/ID = {x} 1/V"),
+    };
+    if !(fa <= 0.0 && fb >= 0.0) {
+        return Err(TableError::new(format!(
+            "{} in section {} at {} C, L = {} um, W = {} um: {wanted} is not reached between VGS = {a:.3} and {b:.3} V",
+            query.device, query.section, query.temp, query.l_um, query.w_um
+        )));
+    }
+    for _ in 0..60 {
+        let middle = 0.5 * (a + b);
+        if rising(&value(middle)?) < 0.0 {
+            a = middle;
+        } else {
+            b = middle;
+        }
+    }
+    let vgs = 0.5 * (a + b);
+    Ok((vgs, value(vgs)?))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -298,5 +365,17 @@ mod tests {
         let mut q = query();
         q.bias.tied = true;
         assert!(at(&tables(), &q).is_err());
+    }
+
+    #[test]
+    fn solve_inverts_the_current_and_gm_id() {
+        let q = query();
+        let v = at(&tables(), &q).unwrap();
+        let (vgs, _) = solve(&tables(), &q, Target::IdPerW(v.id_per_w)).unwrap();
+        assert!((vgs - 1.0).abs() < 1e-6, "{vgs}");
+        let mut low = q.clone();
+        low.vgs = 0.0;
+        assert!(solve(&tables(), &q, Target::IdPerW(1e3)).is_err());
+        assert!(solve(&tables(), &low, Target::GmId(40.0)).is_err());
     }
 }

@@ -16,10 +16,11 @@ impl RawPlot {
         self.index(name).map(|i| self.values[i].as_slice())
     }
 
-    /// a device parameter such as `@m.x1.mname[gm]`, which an operating point writes as `v(@m...)`
+    /// a device parameter such as `@m.x1.mname[gm]`, which an operating point may write as `v(@m...)` or `i(@m...)`
     pub fn parameter(&self, name: &str) -> Result<&[f64], String> {
         self.vector(name)
             .or_else(|_| self.vector(&format!("v({name})")))
+            .or_else(|_| self.vector(&format!("i({name})")))
     }
 
     pub fn imaginary(&self, name: &str) -> Result<&[f64], String> {

@@ -128,7 +128,7 @@ impl Simulator {
                                 let mut count = finished.lock().unwrap();
                                 *count += 1;
                                 println!(
-                                    "pomgen: tables: {} of {} runs finished ({})",
+                                    "pomgen: {} of {} runs finished ({})",
                                     *count,
                                     runs.len(),
                                     run.name

@@ -4,7 +4,7 @@ use crate::device::Mos;
 pub fn subckt(name: &str, ports: &[String], devices: &[Mos]) -> String {
     let mut text = String::new();
     text.push_str(&format!("* {name}\n"));
-    text.push_str("* written by pomgen from design/vreg.toml; make views rewrites it\n");
+    text.push_str("* written by pomgen from design/vreg.toml and views/vreg.sizes.toml; make views rewrites it\n");
     text.push_str(&format!(".subckt {name} {}\n", ports.join(" ")));
     for device in devices {
         if device.dummy {

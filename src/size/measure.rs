@@ -1,0 +1,850 @@
+use super::SizeError;
+use crate::tables::corners::{self, Corner};
+use crate::tables::raw::{self, RawPlot};
+use crate::tables::spice::{Run, control_head};
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// the devices whose operating points the report plots: cell instance, device, kind
+pub const DEVICES: [(&str, &str, &str); 9] = [
+    ("xpass", "mpass", "pfet_g5v0d10v5"),
+    ("xstage2", "md", "pfet_g5v0d10v5"),
+    ("xstage2", "m5", "nfet_g5v0d10v5"),
+    ("xpair", "mref", "nfet_g5v0d10v5"),
+    ("xmirror", "mdref", "pfet_g5v0d10v5"),
+    ("xsink", "msinkd", "nfet_g5v0d10v5"),
+    ("xsink", "mtail", "nfet_g5v0d10v5"),
+    ("xbias", "mpr", "pfet_g5v0d10v5"),
+    ("xbias", "mnb", "nfet_g5v0d10v5"),
+];
+
+pub fn parameter(instance: &str, device: &str, kind: &str, name: &str) -> String {
+    format!("@m.xdut.{instance}.x{device}.msky130_fd_pr__{kind}[{name}]")
+}
+
+/// the model cards that signoff loads at a corner: the transistor section, its passives swapped for the corner's
+pub fn models(library: &Path, corner: &Corner, mismatch: bool) -> Result<String, SizeError> {
+    let pairing = corners::pairing(corner)?;
+    let section = if mismatch {
+        format!("{}_mm", pairing.transistors)
+    } else {
+        pairing.transistors.clone()
+    };
+    if pairing.passives == "tt" {
+        return Ok(format!(".lib {} {section}\n", library.display()));
+    }
+    let text = std::fs::read_to_string(library)
+        .map_err(|e| SizeError::new(format!("cannot read {}: {e}", library.display())))?;
+    let folder = library.parent().unwrap_or(Path::new("."));
+    let start = format!(".lib {section}");
+    let mut lines = text.lines().skip_while(|l| l.trim_end() != start);
+    if lines.next().is_none() {
+        return Err(SizeError::new(format!(
+            "{} has no section {section}",
+            library.display()
+        )));
+    }
+    let (res, cap) = match pairing.passives.as_str() {
+        "hh" => ("high", "high"),
+        "ll" => ("low", "low"),
+        other => return Err(SizeError::new(format!("no passive corner {other}"))),
+    };
+    let mut out = String::new();
+    let mut swapped = false;
+    for line in lines {
+        if line.starts_with(".endl") {
+            break;
+        }
+        if let Some(file) = line.strip_prefix(".include ") {
+            let file = file.trim().trim_matches(|c| c == '"' || c == '\'');
+            let changed = file
+                .replace("res_nom", &format!("res_{res}"))
+                .replace("cap_nom", &format!("cap_{cap}"))
+                .replace("res_typical__cap_typical", &format!("res_{res}__cap_{cap}"));
+            swapped |= changed != file;
+            writeln!(out, ".include {}", folder.join(changed).display()).unwrap();
+        } else if line.starts_with('.') {
+            writeln!(out, "{line}").unwrap();
+        }
+    }
+    if !swapped {
+        return Err(SizeError::new(format!(
+            "section {section} of {} names no passive corner to swap",
+            library.display()
+        )));
+    }
+    Ok(out)
+}
+
+/// up to 5000 Newton steps at an operating point and 500 at a point of a DC sweep before ngspice turns to
+/// stepping: with the defaults, gmin and source stepping settled at 125 C, 5.5 V and no load with FB near -12 V,
+/// a solution of the kit's res_xhigh_po far outside the rails, and their steps overflowed in the resistor's
+/// body equation
+fn head(title: &str, models: &str, corner: &Corner, seed: u64) -> String {
+    format!(
+        "{title}\n{models}.option seed={seed} itl1=5000 itl2=500\n.temp {}\n",
+        corner.temp
+    )
+}
+
+/// one condition of the loop: input voltage, resistive load or none, output capacitor
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Condition {
+    pub vin: f64,
+    pub load_ohm: Option<f64>,
+    pub cload: f64,
+}
+
+pub const ESR: f64 = 0.01;
+const OPEN: f64 = 1e12;
+
+/// operating points and Tian's probe between VOUT and VSENSE at one corner
+/// the starting voltages of a loop's operating point: every divider node in proportion to VOUT, and the
+/// predicted pass gate and first-stage output; without the divider's nodes, forty copies overflowed
+/// in the res_xhigh_po body equation during gmin stepping
+#[derive(Clone, Debug, PartialEq)]
+pub struct Guess {
+    pub vin: f64,
+    pub vref: f64,
+    pub vout: f64,
+    pub segments: u32,
+    pub tap: u32,
+    pub pg: f64,
+    pub out: f64,
+    pub tail: f64,
+    /// the PMOS mirror's diodes, NM, NB and PB
+    pub diodes: f64,
+    pub nm: f64,
+    pub nb: f64,
+    pub pb: f64,
+}
+
+impl Guess {
+    /// the nodeset terms of one loop, whose nets are reached through `prefix` ("xdut." or "" at the top level)
+    pub fn terms(&self, prefix: &str, vout_node: &str) -> Vec<String> {
+        let mut terms = vec![format!("v({vout_node})={}", self.vout)];
+        let volts = |k: u32| self.vout * (self.segments - k) as f64 / self.segments as f64;
+        for k in 1..self.segments {
+            if k == self.tap {
+                terms.push(format!("v({prefix}fb)={:.4}", volts(k)));
+            } else {
+                terms.push(format!("v({prefix}xdivider.d{k})={:.4}", volts(k)));
+            }
+        }
+        // the ends of each segment's body, inside the kit's resistor
+        for k in 0..self.segments {
+            terms.push(format!("v({prefix}xdivider.xrdiv{k}.t1)={:.4}", volts(k)));
+            terms.push(format!(
+                "v({prefix}xdivider.xrdiv{k}.t2)={:.4}",
+                volts(k + 1)
+            ));
+        }
+        for (node, value) in [
+            ("pg", self.pg),
+            ("out", self.out),
+            ("tail", self.tail),
+            ("dref", self.diodes),
+            ("dfb", self.diodes),
+            ("nm", self.nm),
+            ("nb", self.nb),
+            ("pb", self.pb),
+            ("xbias.rb", self.vref),
+        ] {
+            terms.push(format!("v({prefix}{node})={value:.4}"));
+        }
+        terms
+    }
+}
+
+/// the step of the input voltage in the DC sweeps
+pub const SWEEP_STEP_V: f64 = 0.01;
+
+fn loop_circuit(deck: &mut String, netlists: &str, vin: f64, vref: f64, load_ohm: Option<f64>) {
+    deck.push_str(netlists);
+    deck.push_str(&format!(
+        "\nvin vin 0 dc {vin}\nvref vref 0 dc {vref}\nxdut vin 0 vref vout vsense vreg\nrload vout 0 {}\ncout vout esr 1e-6\nresr esr 0 {ESR}\nvprobe vsense vout dc 0 ac 0\niprobe 0 vout dc 0 ac 0\n",
+        load_ohm.unwrap_or(OPEN)
+    ));
+}
+
+/// operating points of the loop, each reached by sweeping VIN up from 0 V so that every step starts from the
+/// last; an operating point from scratch can settle on a solution of the kit's res_xhigh_po far outside the rails
+pub fn dc_run(
+    name: &str,
+    models: &str,
+    netlists: &str,
+    corner: &Corner,
+    vref: f64,
+    ops: &[Condition],
+) -> Run {
+    let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
+    loop_circuit(&mut deck, netlists, 0.0, vref, None);
+    deck.push_str(".control\n");
+    deck.push_str(control_head());
+    let mut saves = vec!["all".to_string()];
+    for (instance, device, kind) in DEVICES {
+        for p in ["gm", "id", "vgs", "gds"] {
+            saves.push(parameter(instance, device, kind, p));
+        }
+    }
+    for chunk in saves.chunks(6) {
+        writeln!(deck, "save {}", chunk.join(" ")).unwrap();
+    }
+    let mut outputs = Vec::new();
+    for (k, c) in ops.iter().enumerate() {
+        writeln!(
+            deck,
+            "alter rload = {}\ndc vin 0 {} {SWEEP_STEP_V}\nwrite dc{k}.raw",
+            c.load_ohm.unwrap_or(OPEN),
+            c.vin
+        )
+        .unwrap();
+        outputs.push(format!("dc{k}.raw"));
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    Run {
+        name: name.into(),
+        deck,
+        outputs,
+    }
+}
+
+/// Tian's probe between VOUT and VSENSE at one input and load, for each capacitor, from a nodeset of every node
+/// at the operating point that the DC run found
+pub fn ac_run(
+    name: &str,
+    models: &str,
+    netlists: &str,
+    corner: &Corner,
+    vref: f64,
+    nodes: &[(String, f64)],
+    c: &Condition,
+    cloads: &[f64],
+) -> Run {
+    let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
+    loop_circuit(&mut deck, netlists, c.vin, vref, c.load_ohm);
+    let terms: Vec<String> = nodes
+        .iter()
+        .map(|(node, v)| format!("{node}={v:.6}"))
+        .collect();
+    for chunk in terms.chunks(8) {
+        writeln!(deck, ".nodeset {}", chunk.join(" ")).unwrap();
+    }
+    deck.push_str(".control\n");
+    deck.push_str(control_head());
+    let checked: Vec<&str> = nodes.iter().map(|(node, _)| node.as_str()).collect();
+    for chunk in checked.chunks(10) {
+        writeln!(deck, "save {}", chunk.join(" ")).unwrap();
+    }
+    deck.push_str("save v(vout) v(vsense) i(vprobe) v(xdut.out) v(xdut.pg) v(xdut.fb)\n");
+    let mut outputs = Vec::new();
+    for (k, cload) in cloads.iter().enumerate() {
+        // the operating point under each AC analysis, written so that its rails can be checked
+        writeln!(
+            deck,
+            "alter cout = {cload}\nop\nwrite acop{k}.raw\nalter @vprobe[acmag] = 1\nalter @iprobe[acmag] = 0\nac dec 40 0.1 1e9\nwrite tian{k}v.raw\nalter @vprobe[acmag] = 0\nalter @iprobe[acmag] = 1\nac dec 40 0.1 1e9\nwrite tian{k}i.raw"
+        )
+        .unwrap();
+        outputs.push(format!("acop{k}.raw"));
+        outputs.push(format!("tian{k}v.raw"));
+        outputs.push(format!("tian{k}i.raw"));
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    Run {
+        name: name.into(),
+        deck,
+        outputs,
+    }
+}
+
+/// the capacitance of OUT and of PG: the loop is closed through 1 kH for DC and held at VSENSE by 1 F for AC
+pub fn capacitance_run(
+    name: &str,
+    models: &str,
+    netlists: &str,
+    top_lines: &[String],
+    corner: &Corner,
+    vref: f64,
+    guess: &Guess,
+    c: &Condition,
+) -> Run {
+    let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
+    deck.push_str(netlists);
+    deck.push('\n');
+    // the top cell's instances at the top level, so that sources can reach OUT and PG
+    for line in top_lines {
+        deck.push_str(&line.replace(" GND ", " 0 "));
+        deck.push('\n');
+    }
+    write!(
+        deck,
+        "vin VIN 0 dc {}\nvref VREF 0 dc {vref}\nrload VOUT 0 {}\ncout VOUT esr {}\nresr esr 0 {ESR}\nlbreak VOUT VSENSE 1e3\ncbreak VSENSE 0 1\n.nodeset v(VSENSE)={} {}\n",
+        c.vin,
+        c.load_ohm.unwrap_or(OPEN),
+        c.cload,
+        guess.vout,
+        guess.terms("", "VOUT").join(" ")
+    )
+    .unwrap();
+    for node in NODES {
+        writeln!(deck, "i{node} 0 {node} dc 0 ac 0").unwrap();
+    }
+    deck.push_str(".control\n");
+    deck.push_str(control_head());
+    let saves: Vec<String> = NODES.iter().map(|n| format!("v({n})")).collect();
+    writeln!(deck, "save {}", saves.join(" ")).unwrap();
+    let mut outputs = Vec::new();
+    for (k, node) in NODES.iter().enumerate() {
+        if k > 0 {
+            writeln!(deck, "alter @i{}[acmag] = 0", NODES[k - 1]).unwrap();
+        }
+        writeln!(
+            deck,
+            "alter @i{node}[acmag] = 1\nac dec 20 1e3 1e9\nwrite {}.raw",
+            node.to_lowercase()
+        )
+        .unwrap();
+        outputs.push(format!("{}.raw", node.to_lowercase()));
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    Run {
+        name: name.into(),
+        deck,
+        outputs,
+    }
+}
+
+/// `copies` regulators in one circuit, each drawing its own mismatch
+pub fn mismatch_run(
+    name: &str,
+    models: &str,
+    netlists: &str,
+    corner: &Corner,
+    vref: f64,
+    seed: u64,
+    copies: usize,
+) -> Run {
+    let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, seed);
+    deck.push_str(netlists);
+    writeln!(deck, "\nvin vin 0 dc 0\nvref vref 0 dc {vref}").unwrap();
+    let mut saves = Vec::new();
+    for k in 0..copies {
+        writeln!(deck, "xdut{k} vin 0 vref vout{k} vout{k} vreg").unwrap();
+        saves.push(format!("v(vout{k})"));
+    }
+    deck.push_str(".control\n");
+    deck.push_str(control_head());
+    for chunk in saves.chunks(10) {
+        writeln!(deck, "save {}", chunk.join(" ")).unwrap();
+    }
+    writeln!(
+        deck,
+        "dc vin 0 {} {SWEEP_STEP_V}\nwrite mismatch.raw\nquit\n.endc\n.end",
+        corner.vdd
+    )
+    .unwrap();
+    Run {
+        name: name.into(),
+        deck,
+        outputs: vec!["mismatch.raw".into()],
+    }
+}
+
+/// the step of the gate and drain voltages around a bias point
+pub const STEP_V: f64 = 0.01;
+
+/// each bias point as a lone device with source and body on ground: at its bias, with the drain stepped, and with
+/// the gate stepped
+pub fn points_run(
+    name: &str,
+    models: &str,
+    corner: &Corner,
+    points: &[crate::size::model::BiasPoint],
+) -> Run {
+    let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
+    let mut saves = Vec::new();
+    for (k, p) in points.iter().enumerate() {
+        let sign = if p.kind.starts_with('p') { -1.0 } else { 1.0 };
+        let steps = [
+            (p.vgs, p.vds),
+            (p.vgs, p.vds + STEP_V),
+            (p.vgs + STEP_V, p.vds),
+        ];
+        for (j, (vgs, vds)) in steps.iter().enumerate() {
+            writeln!(
+                deck,
+                "vg{k}_{j} g{k}_{j} 0 dc {}\nvd{k}_{j} d{k}_{j} 0 dc {}\nx{k}_{j} d{k}_{j} g{k}_{j} 0 0 sky130_fd_pr__{} w={} l={} m={}",
+                sign * vgs,
+                sign * vds,
+                p.kind,
+                p.geometry.finger_width_um,
+                p.geometry.length_um,
+                p.geometry.fingers
+            )
+            .unwrap();
+            saves.push(format!("i(vd{k}_{j})"));
+        }
+    }
+    deck.push_str(".control\n");
+    deck.push_str(control_head());
+    for chunk in saves.chunks(10) {
+        writeln!(deck, "save {}", chunk.join(" ")).unwrap();
+    }
+    deck.push_str("op\nwrite points.raw\nquit\n.endc\n.end\n");
+    Run {
+        name: name.into(),
+        deck,
+        outputs: vec!["points.raw".into()],
+    }
+}
+
+/// the drain current and its slopes over the drain and the gate voltage at each bias point
+pub fn read_points(
+    folder: &Path,
+    count: usize,
+) -> Result<Vec<crate::size::model::PointValues>, SizeError> {
+    let plot = read(folder, "points.raw")?;
+    let mut out = Vec::new();
+    for k in 0..count {
+        // the current into a drain source is negative for an NMOS, positive for a PMOS
+        let base = one(&plot, &format!("i(vd{k}_0)"), folder)?.abs();
+        let drain = one(&plot, &format!("i(vd{k}_1)"), folder)?.abs();
+        let gate = one(&plot, &format!("i(vd{k}_2)"), folder)?.abs();
+        out.push(crate::size::model::PointValues {
+            id: base,
+            gds: (drain - base) / STEP_V,
+            gm: (gate - base) / STEP_V,
+        });
+    }
+    Ok(out)
+}
+
+fn read(folder: &Path, file: &str) -> Result<RawPlot, SizeError> {
+    Ok(raw::read(&folder.join(file))?)
+}
+
+fn one(plot: &RawPlot, name: &str, folder: &Path) -> Result<f64, SizeError> {
+    plot.parameter(name)
+        .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?
+        .first()
+        .copied()
+        .ok_or_else(|| SizeError::new(format!("{}: {name} is empty", folder.display())))
+}
+
+fn last(plot: &RawPlot, name: &str, folder: &Path) -> Result<f64, SizeError> {
+    plot.parameter(name)
+        .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?
+        .last()
+        .copied()
+        .ok_or_else(|| SizeError::new(format!("{}: {name} is empty", folder.display())))
+}
+
+/// the operating point at the end of DC sweep `k`, with every node voltage there for the nodeset of an AC run;
+/// a sweep that stops short of `vin` or a node outside the rails fails
+pub fn read_dc(
+    folder: &Path,
+    k: usize,
+    vin: f64,
+) -> Result<(MeasuredOp, Vec<(String, f64)>), SizeError> {
+    let file = format!("dc{k}.raw");
+    let plot = read(folder, &file)?;
+    let fail = |m: String| SizeError::new(format!("{}: {file}: {m}", folder.display()));
+    let swept = plot
+        .values
+        .first()
+        .and_then(|v| v.last())
+        .copied()
+        .ok_or_else(|| fail("holds no sweep".into()))?;
+    if (swept - vin).abs() > 1e-6 {
+        return Err(fail(format!("the sweep ends at {swept} V, not at {vin} V")));
+    }
+    let mut nodes = Vec::new();
+    for (name, values) in plot.variables.iter().zip(&plot.values).skip(1) {
+        let node = name.starts_with("v(") && !name.contains('@') && !name.contains("sweep");
+        if !node || name == "v(vin)" || name == "v(vref)" {
+            continue;
+        }
+        let v = *values
+            .last()
+            .ok_or_else(|| fail(format!("{name} is empty")))?;
+        if !(-0.1..=vin + 0.1).contains(&v) {
+            return Err(fail(format!(
+                "ngspice settled with {name} at {v:.3} V, outside 0 to {vin} V"
+            )));
+        }
+        nodes.push((name.clone(), v));
+    }
+    let mut devices = Vec::new();
+    for (instance, device, kind) in DEVICES {
+        let mut values = [0.0; 4];
+        for (i, p) in ["gm", "id", "vgs", "gds"].iter().enumerate() {
+            values[i] = last(&plot, &parameter(instance, device, kind, p), folder)?;
+        }
+        devices.push(values);
+    }
+    let op = MeasuredOp {
+        vout: last(&plot, "v(vout)", folder)?,
+        iin: -last(&plot, "i(vin)", folder)?,
+        v_out_node: last(&plot, "v(xdut.out)", folder)?,
+        v_pg: last(&plot, "v(xdut.pg)", folder)?,
+        devices,
+    };
+    Ok((op, nodes))
+}
+
+/// what an operating point of the loop gives
+#[derive(Clone, Debug, PartialEq)]
+pub struct MeasuredOp {
+    pub vout: f64,
+    pub iin: f64,
+    pub v_out_node: f64,
+    pub v_pg: f64,
+    /// gm, id, vgs and gds of each device of DEVICES
+    pub devices: Vec<[f64; 4]>,
+}
+
+/// every node voltage of an operating point within the rails; the kit's res_xhigh_po has solutions far outside them
+pub fn check_rails(folder: &Path, file: &str, vin: f64) -> Result<(), SizeError> {
+    let plot = read(folder, file)?;
+    for (name, values) in plot.variables.iter().zip(&plot.values) {
+        let node = name.starts_with("v(") && !name.contains('@');
+        if let Some(v) = values.first().filter(|_| node) {
+            if !(-0.1..=vin + 0.1).contains(v) {
+                return Err(SizeError::new(format!(
+                    "{}: {file}: ngspice settled with {name} at {v:.3} V, outside 0 to {vin} V",
+                    folder.display()
+                )));
+            }
+        }
+    }
+    Ok(())
+}
+
+pub fn read_op(folder: &Path, k: usize) -> Result<MeasuredOp, SizeError> {
+    let plot = read(folder, &format!("op{k}.raw"))?;
+    let mut devices = Vec::new();
+    for (instance, device, kind) in DEVICES {
+        let mut values = [0.0; 4];
+        for (i, p) in ["gm", "id", "vgs", "gds"].iter().enumerate() {
+            values[i] = one(&plot, &parameter(instance, device, kind, p), folder)?;
+        }
+        devices.push(values);
+    }
+    Ok(MeasuredOp {
+        vout: one(&plot, "v(vout)", folder)?,
+        iin: -one(&plot, "i(vin)", folder)?,
+        v_out_node: one(&plot, "v(xdut.out)", folder)?,
+        v_pg: one(&plot, "v(xdut.pg)", folder)?,
+        devices,
+    })
+}
+
+/// the loop gain of Tian's probe and the two transfers inside the loop, over frequency
+#[derive(Clone, Debug)]
+pub struct Tian {
+    pub frequency: Vec<f64>,
+    /// loop gain, magnitude and phase in degrees, phase unwrapped from 0 at the lowest frequency
+    pub gain: Vec<(f64, f64)>,
+    /// OUT over FB and PG over OUT, magnitudes
+    pub first_stage: Vec<f64>,
+    pub gate: Vec<f64>,
+}
+
+fn complex(plot: &RawPlot, name: &str, folder: &Path) -> Result<Vec<(f64, f64)>, SizeError> {
+    let fail = |e: String| SizeError::new(format!("{}: {e}", folder.display()));
+    let re = plot.vector(name).map_err(fail)?;
+    let im = plot.imaginary(name).map_err(fail)?;
+    Ok(re.iter().zip(im).map(|(a, b)| (*a, *b)).collect())
+}
+
+fn cdiv(a: (f64, f64), b: (f64, f64)) -> (f64, f64) {
+    let d = b.0 * b.0 + b.1 * b.1;
+    ((a.0 * b.0 + a.1 * b.1) / d, (a.1 * b.0 - a.0 * b.1) / d)
+}
+
+fn cmul(a: (f64, f64), b: (f64, f64)) -> (f64, f64) {
+    (a.0 * b.0 - a.1 * b.1, a.0 * b.1 + a.1 * b.0)
+}
+
+/// T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(VOUT)/v(VSENSE) under the voltage and Ti = i_x / i_y under the current
+pub fn tian(
+    tv_pairs: &[((f64, f64), (f64, f64))],
+    probe_current: &[(f64, f64)],
+) -> Vec<(f64, f64)> {
+    tv_pairs
+        .iter()
+        .zip(probe_current)
+        .map(|((vout, vsense), i)| {
+            let tv = cdiv((-vout.0, -vout.1), *vsense);
+            let iy = (-i.0, -i.1);
+            let ix = (1.0 + i.0, i.1);
+            let ti = cdiv(ix, iy);
+            let product = cmul(tv, ti);
+            cdiv(
+                (product.0 - 1.0, product.1),
+                (tv.0 + ti.0 + 2.0, tv.1 + ti.1),
+            )
+        })
+        .collect()
+}
+
+pub fn read_tian(folder: &Path, k: usize) -> Result<Tian, SizeError> {
+    let v = read(folder, &format!("tian{k}v.raw"))?;
+    let i = read(folder, &format!("tian{k}i.raw"))?;
+    let frequency = v
+        .vector("frequency")
+        .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?
+        .to_vec();
+    let vout = complex(&v, "v(vout)", folder)?;
+    let vsense = complex(&v, "v(vsense)", folder)?;
+    let current = complex(&i, "i(vprobe)", folder)?;
+    let out = complex(&v, "v(xdut.out)", folder)?;
+    let fb = complex(&v, "v(xdut.fb)", folder)?;
+    let pg = complex(&v, "v(xdut.pg)", folder)?;
+    let pairs: Vec<_> = vout.iter().copied().zip(vsense.iter().copied()).collect();
+    let loop_gain = tian(&pairs, &current);
+    let mut gain = Vec::new();
+    let mut previous = 0.0;
+    let mut turns = 0.0;
+    for t in &loop_gain {
+        let phase = t.1.atan2(t.0).to_degrees();
+        if !gain.is_empty() {
+            while phase + turns - previous > 180.0 {
+                turns -= 360.0;
+            }
+            while phase + turns - previous < -180.0 {
+                turns += 360.0;
+            }
+        }
+        previous = phase + turns;
+        gain.push((t.0.hypot(t.1), previous));
+    }
+    let ratio = |a: &[(f64, f64)], b: &[(f64, f64)]| -> Vec<f64> {
+        a.iter()
+            .zip(b)
+            .map(|(x, y)| {
+                let r = cdiv(*x, *y);
+                r.0.hypot(r.1)
+            })
+            .collect()
+    };
+    Ok(Tian {
+        first_stage: ratio(&out, &fb),
+        gate: ratio(&pg, &out),
+        frequency,
+        gain,
+    })
+}
+
+impl Tian {
+    /// unity-gain frequency and phase margin, interpolated on the logarithm of frequency
+    pub fn crossing(&self) -> Result<(f64, f64), String> {
+        for k in 1..self.gain.len() {
+            let (a, b) = (self.gain[k - 1], self.gain[k]);
+            if a.0 > 1.0 && b.0 <= 1.0 {
+                let t = a.0.ln() / (a.0.ln() - b.0.ln());
+                let f = (self.frequency[k - 1].ln()
+                    + t * (self.frequency[k].ln() - self.frequency[k - 1].ln()))
+                .exp();
+                let phase = a.1 + t * (b.1 - a.1);
+                return Ok((f, 180.0 + phase));
+            }
+        }
+        Err("the loop gain never falls through one".into())
+    }
+
+    /// the frequency where a transfer falls 3 dB below its value at the lowest frequency
+    pub fn corner_of(&self, transfer: &[f64]) -> Result<f64, String> {
+        let level = transfer[0] / 2f64.sqrt();
+        for k in 1..transfer.len() {
+            if transfer[k - 1] > level && transfer[k] <= level {
+                let t =
+                    (transfer[k - 1].ln() - level.ln()) / (transfer[k - 1].ln() - transfer[k].ln());
+                return Ok((self.frequency[k - 1].ln()
+                    + t * (self.frequency[k].ln() - self.frequency[k - 1].ln()))
+                .exp());
+            }
+        }
+        Err("the transfer never falls 3 dB".into())
+    }
+}
+
+/// the capacitance of a node over frequency, from the imaginary part of its admittance
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capacitance {
+    pub points: Vec<(f64, f64)>,
+}
+
+impl Capacitance {
+    /// the capacitance at `frequency`, interpolated on the logarithm of frequency and held at the sweep's ends
+    pub fn at(&self, frequency: f64) -> f64 {
+        let points = &self.points;
+        if frequency <= points[0].0 {
+            return points[0].1;
+        }
+        for k in 1..points.len() {
+            if frequency <= points[k].0 {
+                let t = (frequency.ln() - points[k - 1].0.ln())
+                    / (points[k].0.ln() - points[k - 1].0.ln());
+                return points[k - 1].1 + t * (points[k].1 - points[k - 1].1);
+            }
+        }
+        points[points.len() - 1].1
+    }
+
+    /// the capacitance at the pole that it makes with conductance `g`, found by fixed-point steps from 1 MHz
+    pub fn at_pole(&self, g: f64) -> f64 {
+        let mut c = self.at(1e6);
+        for _ in 0..20 {
+            c = self.at(g / (2.0 * std::f64::consts::PI * c));
+        }
+        c
+    }
+}
+
+/// the nodes whose capacitance the loop model reads: the first stage's output, the pass gate, the mirror diodes and FB
+pub const NODES: [&str; 6] = ["OUT", "PG", "DREF", "DFB", "NM", "FB"];
+
+/// the capacitance of each node of NODES over frequency, in their order
+pub fn read_capacitance(folder: &Path) -> Result<Vec<Capacitance>, SizeError> {
+    let mut result = Vec::new();
+    for name in NODES {
+        let file = format!("{}.raw", name.to_lowercase());
+        let node = format!("v({name})");
+        let node = node.as_str();
+        let plot = read(folder, &file)?;
+        let z = complex(&plot, node, folder)?;
+        let frequency = plot
+            .vector("frequency")
+            .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?;
+        if z.is_empty() || z.len() != frequency.len() {
+            return Err(SizeError::new(format!(
+                "{}: {file} holds no sweep",
+                folder.display()
+            )));
+        }
+        let mut points = Vec::new();
+        for (f, z) in frequency.iter().zip(&z) {
+            let y = cdiv((1.0, 0.0), *z);
+            let c = y.1 / (2.0 * std::f64::consts::PI * f);
+            if !(c > 0.0 && c.is_finite()) {
+                return Err(SizeError::new(format!(
+                    "{}: {node} shows a capacitance of {c:e} F at {f:e} Hz",
+                    folder.display()
+                )));
+            }
+            points.push((*f, c));
+        }
+        result.push(Capacitance { points });
+    }
+    Ok(result)
+}
+
+pub fn read_mismatch(folder: &Path, copies: usize) -> Result<Vec<f64>, SizeError> {
+    let plot = read(folder, "mismatch.raw")?;
+    (0..copies)
+        .map(|k| last(&plot, &format!("v(vout{k})"), folder))
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn tian_combines_the_two_injections() {
+        // a 100 V/V amplifier through 1 kOhm into 10 kOhm has T = 90.909; ngspice gave Tv = 100.1 and Ti = 1010 at DC
+        let vsense = (0.01, 0.0);
+        let vout = (-100.1 * vsense.0, 0.0);
+        let i = -1.0 / (1.0 + 1010.0);
+        let t = tian(&[(vout, vsense)], &[(i, 0.0)]);
+        assert!((t[0].0 - 90.909).abs() < 0.01, "{:?}", t[0]);
+        assert!(t[0].1.abs() < 1e-9);
+    }
+
+    fn corner(process: &str, res: Option<&str>) -> Corner {
+        Corner {
+            name: "x".into(),
+            process: process.into(),
+            vdd: 2.7,
+            temp: 125.0,
+            res: res.map(String::from),
+            cap: res.map(String::from),
+        }
+    }
+
+    #[test]
+    fn models_swap_the_passives_of_a_corner() {
+        let folder = std::env::temp_dir().join(format!("pomgen-models-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let library = folder.join("kit.lib.spice");
+        std::fs::write(
+            &library,
+            ".lib ss\n.param corner_factor=1\n.include continuous/parameters_res_nom.spice\n.include rescap/res_typical__cap_typical.spice\n.endl ss\n.lib ff\n.include continuous/models_fet.spice\n.endl ff\n",
+        )
+        .unwrap();
+        assert_eq!(
+            models(&library, &corner("ss", None), false).unwrap(),
+            format!(".lib {} ss\n", library.display())
+        );
+        let high = models(&library, &corner("ss", Some("high")), false).unwrap();
+        assert!(high.contains(".param corner_factor=1"), "{high}");
+        assert!(
+            high.contains("parameters_res_high.spice") && high.contains("res_high__cap_high.spice"),
+            "{high}"
+        );
+        assert!(!high.contains("nom"), "{high}");
+        assert!(
+            models(&library, &corner("ff", Some("low")), false)
+                .unwrap_err()
+                .to_string()
+                .contains("no passive corner")
+        );
+        assert!(
+            models(&library, &corner("sf", Some("low")), false)
+                .unwrap_err()
+                .to_string()
+                .contains("no section sf")
+        );
+        assert!(
+            models(
+                &folder.join("nokit.lib.spice"),
+                &corner("ss", Some("high")),
+                false
+            )
+            .is_err()
+        );
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn capacitance_is_taken_at_its_own_pole() {
+        // 3 pF below 1 MHz falling to 1 pF above 10 MHz; 1 mS puts the pole near 160 MHz, where 1 pF holds
+        let c = Capacitance {
+            points: vec![(1e3, 3e-12), (1e6, 3e-12), (1e7, 1e-12), (1e9, 1e-12)],
+        };
+        assert!((c.at_pole(1e-3) - 1e-12).abs() < 1e-15);
+        assert!((c.at_pole(1e-8) - 3e-12).abs() < 1e-15);
+        assert!((c.at(3.16e6) - 2e-12).abs() < 0.02e-12);
+    }
+
+    #[test]
+    fn crossing_is_found_between_points() {
+        let tian = Tian {
+            frequency: vec![1.0, 10.0, 100.0],
+            gain: vec![(100.0, 0.0), (10.0, -90.0), (0.1, -120.0)],
+            first_stage: vec![10.0, 10.0, 5.0],
+            gate: vec![1.0, 1.0, 1.0],
+        };
+        let (f, pm) = tian.crossing().unwrap();
+        assert!((f - 10f64.powf(1.5)).abs() < 1e-6, "{f}");
+        assert!((pm - 75.0).abs() < 1e-9, "{pm}");
+        let corner = tian.corner_of(&tian.first_stage).unwrap();
+        assert!(corner > 10.0 && corner < 100.0);
+        let flat = Tian {
+            gain: vec![(0.5, 0.0); 3],
+            ..tian
+        };
+        assert!(flat.crossing().is_err());
+    }
+}

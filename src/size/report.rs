@@ -1,0 +1,419 @@
+use super::context::{Context, Geometry, NMOS, PMOS};
+use super::{Outcome, SizeError};
+use crate::plot::{Axis, Plot, Series};
+use crate::tables::lookup::{self, Query};
+use crate::tables::mos::Bias;
+use crate::tables::report::sig;
+use std::fmt::Write as _;
+use std::path::Path;
+
+pub const COMMAND: &str = "pomgen size design/vreg.toml --tables build/tables --out build/sizing";
+
+/// a value with its unit, at three significant digits
+pub fn number(value: f64, unit: &str) -> String {
+    if unit.is_empty() {
+        sig(value)
+    } else {
+        format!("{} {unit}", sig(value))
+    }
+}
+
+fn table(head: &[&str], rows: &[Vec<String>]) -> String {
+    let mut text = format!("| {} |\n|{}\n", head.join(" | "), "---|".repeat(head.len()));
+    for row in rows {
+        writeln!(text, "| {} |", row.join(" | ")).unwrap();
+    }
+    text
+}
+
+fn devices(outcome: &Outcome) -> String {
+    let cells = [
+        ("vreg_pass", vec!["mpass"]),
+        ("vreg_stage2", vec!["m5", "md"]),
+        ("vreg_pair", vec!["mref", "mfb"]),
+        ("vreg_mirror", vec!["mdref", "mdfb", "moref", "mofb"]),
+        ("vreg_sink", vec!["msinkd", "msinko", "mtail"]),
+        (
+            "vreg_bias",
+            vec!["mpr", "mpn", "mla", "mlb", "mnb", "mbt", "mba", "mbb"],
+        ),
+    ];
+    let mut rows = Vec::new();
+    for (cell, names) in cells {
+        for name in names {
+            if let Ok(m) = outcome.sizes.mos(name) {
+                let width = m.finger_width_um * m.fingers as f64;
+                rows.push(vec![
+                    cell.to_string(),
+                    name.to_string(),
+                    m.kind.clone(),
+                    sig(m.finger_width_um),
+                    m.fingers.to_string(),
+                    sig(m.length_um),
+                    sig(width),
+                    sig(width * m.length_um),
+                ]);
+            }
+        }
+    }
+    table(
+        &[
+            "cell",
+            "device",
+            "kind",
+            "finger W (um)",
+            "fingers",
+            "L (um)",
+            "W (um)",
+            "gate area (um2)",
+        ],
+        &rows,
+    )
+}
+
+fn passives(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
+    let typical = &outcome.typical;
+    let mut rows = Vec::new();
+    for (cell, name) in [
+        ("vreg_divider", "rdiv"),
+        ("vreg_bias", "rb"),
+        ("vreg_bias", "rstart"),
+    ] {
+        let r = outcome.sizes.resistor(name).map_err(SizeError::new)?;
+        let each = ctx.segment_ohm(&r.device, typical, r.width_um, r.length_um)?;
+        rows.push(vec![
+            cell.to_string(),
+            name.to_string(),
+            r.device.clone(),
+            sig(r.width_um),
+            sig(r.length_um),
+            r.segments.to_string(),
+            sig(each * r.segments as f64 / 1e3),
+        ]);
+    }
+    let mut text = table(
+        &[
+            "cell",
+            "resistor",
+            "kind",
+            "W (um)",
+            "L (um)",
+            "segments",
+            "total at tt (kOhm)",
+        ],
+        &rows,
+    );
+    let c = outcome.sizes.capacitor("cff").map_err(SizeError::new)?;
+    let section = ctx.passives_of(typical)?;
+    let mim = ctx.passives.mim(&section, typical.temp)?;
+    let farads = mim.area_f_per_um2 * c.width_um * c.length_um
+        + mim.perimeter_f_per_um * 2.0 * (c.width_um + c.length_um);
+    writeln!(
+        text,
+        "\nCFF (vreg_cff) is one cap_mim_m3_1 plate of {} by {} um, {} pF at the typical corner.",
+        sig(c.width_um),
+        sig(c.length_um),
+        sig(farads * 1e12)
+    )
+    .unwrap();
+    Ok(text)
+}
+
+pub fn log_text(log: &super::log::Log) -> String {
+    let mut text = String::new();
+    for (k, e) in log.entries.iter().enumerate() {
+        writeln!(text, "**{}. {}.** `{}`\n", k + 1, e.part, e.equation).unwrap();
+        let rows: Vec<Vec<String>> = e
+            .inputs
+            .iter()
+            .map(|i| {
+                vec![
+                    i.name.clone(),
+                    sig(i.value),
+                    i.unit.clone(),
+                    i.source.clone(),
+                ]
+            })
+            .collect();
+        if !rows.is_empty() {
+            text.push_str(&table(&["input", "value", "unit", "source"], &rows));
+            text.push('\n');
+        }
+        write!(text, "Result: {} = {}", e.result, sig(e.value)).unwrap();
+        if !e.unit.is_empty() {
+            write!(text, " {}", e.unit).unwrap();
+        }
+        text.push_str(".");
+        if let Some(note) = &e.note {
+            write!(text, " {note}.").unwrap();
+        }
+        text.push_str("\n\n");
+    }
+    text
+}
+
+fn figures(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
+    let mut rows = Vec::new();
+    for t in &ctx.choices.tolerances {
+        rows.push(vec![
+            t.kind.clone(),
+            format!("{} %", sig(t.relative * 100.0)),
+            format!("{} {}", sig(t.absolute), t.unit),
+        ]);
+    }
+    let mut text = String::from(
+        "A figure holds when the predicted and measured values differ by no more than the larger of its kind's share of the measurement and its floor.\n\n",
+    );
+    text.push_str(&table(&["kind", "share", "floor"], &rows));
+    text.push('\n');
+    let mut rows = Vec::new();
+    for f in &outcome.figures {
+        let t = ctx.choices.tolerance(&f.kind)?;
+        rows.push(vec![
+            f.name.clone(),
+            f.corner.clone(),
+            f.condition.clone(),
+            format!("{} {}", sig(f.predicted), f.unit),
+            format!("{} {}", sig(f.measured), f.unit),
+            sig(f.difference()),
+            sig(t.allowed(f.measured)),
+            if t.holds(f.predicted, f.measured) {
+                "holds"
+            } else {
+                "fails"
+            }
+            .into(),
+            if t.catches(f.measured) { "yes" } else { "no" }.into(),
+            f.run.clone(),
+        ]);
+    }
+    text.push_str(&table(
+        &[
+            "figure",
+            "corner",
+            "condition",
+            "predicted",
+            "measured",
+            "difference",
+            "allowed",
+            "result",
+            "catches x2",
+            "run",
+        ],
+        &rows,
+    ));
+    Ok(text)
+}
+
+fn previews(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
+    let low = ctx.spec.limit("vout_low", "min")?;
+    let high = ctx.spec.limit("vout_high", "max")?;
+    let rows: Vec<Vec<String>> = outcome
+        .previews
+        .iter()
+        .map(|(corner, vin, load, predicted, measured, run)| {
+            vec![
+                corner.clone(),
+                sig(*vin),
+                sig(*load),
+                format!("{:.4}", predicted),
+                format!("{:.4}", measured),
+                if *measured >= low && *measured <= high {
+                    "inside"
+                } else {
+                    "outside"
+                }
+                .into(),
+                run.clone(),
+            ]
+        })
+        .collect();
+    Ok(format!(
+        "VOUT of the sized loop at every locked corner, with resistive loads and the output held near 1.8 V by a nodeset at the start of each operating point. The band of vout_low and vout_high is {low} to {high} V; these runs hold no mismatch.\n\n{}",
+        table(
+            &[
+                "corner",
+                "VIN (V)",
+                "load (mA)",
+                "predicted (V)",
+                "measured (V)",
+                "band",
+                "run"
+            ],
+            &rows
+        )
+    ))
+}
+
+/// gm/ID against ID/W along the table curve at a device's geometry, at the typical corner
+fn curve(ctx: &Context, outcome: &Outcome, device: &str, g: &Geometry) -> Vec<(f64, f64)> {
+    let typical = &outcome.typical;
+    let mut points = Vec::new();
+    for k in 0..=140 {
+        let vgs = 0.2 + 0.02 * k as f64;
+        let query = Query {
+            device: device.into(),
+            section: typical.process.clone(),
+            temp: typical.temp,
+            l_um: g.length_um,
+            w_um: g.finger_width_um,
+            bias: Bias {
+                source_v: 0.0,
+                tied: false,
+            },
+            vgs,
+        };
+        if let Ok(v) = lookup::at(ctx.mos, &query) {
+            if v.id_per_w > 0.0 && v.gm_id.is_finite() && v.gm_id > 0.0 {
+                points.push((v.id_per_w, v.gm_id));
+            }
+        }
+    }
+    points
+}
+
+fn write_plots(ctx: &Context, outcome: &Outcome, folder: &Path) -> Result<(), SizeError> {
+    std::fs::create_dir_all(folder)
+        .map_err(|e| SizeError::new(format!("cannot create {}: {e}", folder.display())))?;
+    for (kind, file) in [
+        (NMOS, "operating-points-nmos.svg"),
+        (PMOS, "operating-points-pmos.svg"),
+    ] {
+        let mut series = Vec::new();
+        for (instance, device, g, values) in &outcome.operating_points {
+            let is_kind = super::measure::DEVICES
+                .iter()
+                .any(|(i, d, k)| i == instance && d == device && *k == kind);
+            if !is_kind {
+                continue;
+            }
+            let points = curve(ctx, outcome, kind, g);
+            if points.is_empty() {
+                continue;
+            }
+            series.push(Series {
+                label: format!("{device} L {}", sig(g.length_um)),
+                points,
+            });
+            let [gm, id, _, _] = *values;
+            series.push(Series {
+                label: format!("{device} at work"),
+                points: vec![(id.abs() / g.width_um(), gm / id.abs())],
+            });
+        }
+        let plot = Plot {
+            title: format!(
+                "{kind}, {} {} C, table curves and operating points at full load",
+                outcome.typical.process, outcome.typical.temp
+            ),
+            x: Axis {
+                label: "ID/W (A/um)".into(),
+                log: true,
+            },
+            y: Axis {
+                label: "gm/ID (1/V)".into(),
+                log: false,
+            },
+            series,
+        };
+        let svg = plot
+            .svg()
+            .map_err(|e| SizeError::new(format!("{file}: {e}")))?;
+        std::fs::write(folder.join(file), svg).map_err(|e| SizeError::new(e.to_string()))?;
+    }
+    let (label, tian) = &outcome.worst;
+    let magnitude: Vec<(f64, f64)> = tian
+        .frequency
+        .iter()
+        .zip(&tian.gain)
+        .map(|(f, g)| (*f, 20.0 * g.0.log10()))
+        .collect();
+    let phase: Vec<(f64, f64)> = tian
+        .frequency
+        .iter()
+        .zip(&tian.gain)
+        .map(|(f, g)| (*f, g.1))
+        .collect();
+    for (file, name, unit, points) in [
+        ("loop-gain-magnitude.svg", "magnitude", "dB", magnitude),
+        ("loop-gain-phase.svg", "phase", "deg", phase),
+    ] {
+        let plot = Plot {
+            title: format!("loop gain {name}, {label}"),
+            x: Axis {
+                label: "frequency (Hz)".into(),
+                log: true,
+            },
+            y: Axis {
+                label: format!("{name} ({unit})"),
+                log: false,
+            },
+            series: vec![Series {
+                label: "Tian's probe".into(),
+                points,
+            }],
+        };
+        let svg = plot
+            .svg()
+            .map_err(|e| SizeError::new(format!("{file}: {e}")))?;
+        std::fs::write(folder.join(file), svg).map_err(|e| SizeError::new(e.to_string()))?;
+    }
+    Ok(())
+}
+
+pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeError> {
+    let mut text = String::new();
+    writeln!(
+        text,
+        "# Sizing of vreg\n\nWritten by `{COMMAND}`, which `make` runs after the device tables; `make refresh` copies it to doc/sizing/. Every figure below comes from the tables or from the ngspice runs named beside it, whose decks and logs stay in build/sizing/runs.\n"
+    )
+    .unwrap();
+    text.push_str("## Design\n\n");
+    text.push_str(
+        "The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical res_xhigh_po segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and a copy of that current reaches the tail through the NMOS diode on NB. A resistor from VIN into NB starts the cell.\n\n",
+    );
+    text.push_str(&devices(outcome));
+    text.push('\n');
+    text.push_str(&passives(ctx, outcome)?);
+    writeln!(
+        text,
+        "\nThe pass device was sized at {}, where the tables give the least drive at dropout.\n",
+        outcome.sized.pass_corner
+    )
+    .unwrap();
+    text.push_str("## Equation log\n\nThe equations in the order the sizing worked them. A source names the device table with its section, temperature and geometry, the specification row, the design choice in design/vreg.toml, or the ngspice run.\n\n");
+    text.push_str(&log_text(&outcome.log));
+    text.push_str("## Predicted and measured\n\n");
+    text.push_str(&figures(ctx, outcome)?);
+    text.push_str("\nA prediction taken at the wrong corner fails. Each figure predicted at the typical corner was held against the same figure measured at ff_cold, with the tolerance of its kind. These pairs fail, as they must:\n\n");
+    for line in &outcome.wrong_corner.0 {
+        writeln!(text, "- {line}").unwrap();
+    }
+    if !outcome.wrong_corner.1.is_empty() {
+        text.push_str("\nThese pairs pass, because the two corners lie closer than the tolerance for them:\n\n");
+        for line in &outcome.wrong_corner.1 {
+            writeln!(text, "- {line}").unwrap();
+        }
+    }
+    text.push_str("\n## Hand check of f_u\n\n");
+    for line in &outcome.hand_check {
+        writeln!(text, "- {line}").unwrap();
+    }
+    text.push_str("\n## VOUT at every corner\n\n");
+    text.push_str(&previews(ctx, outcome)?);
+    text.push_str("\n## Plots\n\nOperating points of the typical corner at full load, from the run's device parameters, on the table curves at each device's length and finger width (source on the rail):\n\n![NMOS operating points](vreg/operating-points-nmos.svg)\n\n![PMOS operating points](vreg/operating-points-pmos.svg)\n\n");
+    writeln!(
+        text,
+        "Loop gain from Tian's probe at the case of least measured phase margin, {}:\n\n![loop gain magnitude](vreg/loop-gain-magnitude.svg)\n\n![loop gain phase](vreg/loop-gain-phase.svg)",
+        outcome.worst.0
+    )
+    .unwrap();
+
+    std::fs::write(out.join("vreg.md"), text).map_err(|e| SizeError::new(e.to_string()))?;
+    std::fs::write(
+        out.join("vreg.sizes.toml"),
+        outcome.sizes.text().map_err(SizeError::new)?,
+    )
+    .map_err(|e| SizeError::new(e.to_string()))?;
+    write_plots(ctx, outcome, &out.join("vreg"))
+}

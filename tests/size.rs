@@ -1,0 +1,262 @@
+use pomgen::size::context::Context;
+use pomgen::size::log::Log;
+use pomgen::size::{Inputs, parts, rest_current};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn inputs() -> Inputs {
+    Inputs::read(Path::new("design/vreg.toml"), Path::new("build/tables"))
+        .expect("the design and the tables that make builds")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("pomgen-size-{name}-{}", std::process::id()));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// runs `pomgen size` on a design, with `path` first on PATH when given; the run must fail and leave no output
+fn size_fails(design: &Path, tables: &Path, out: &Path, path: Option<&Path>) -> String {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_pomgen"));
+    command.args([
+        "size",
+        design.to_str().unwrap(),
+        "--tables",
+        tables.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+        "--jobs",
+        "2",
+    ]);
+    if let Some(folder) = path {
+        command.env(
+            "PATH",
+            format!("{}:{}", folder.display(), std::env::var("PATH").unwrap()),
+        );
+    }
+    let output = command.output().unwrap();
+    assert!(!output.status.success(), "pomgen size passed");
+    assert!(!out.exists(), "{} was written", out.display());
+    String::from_utf8_lossy(&output.stderr).to_string()
+}
+
+#[test]
+fn pass_width_just_past_the_maximum_fails() {
+    let mut inputs = inputs();
+    let (geometry, corner) = parts::pass(&inputs.context(), &mut Log::default()).unwrap();
+    inputs.choices.pass.max_width_um = geometry.width_um() - 0.01;
+    let error = parts::pass(&inputs.context(), &mut Log::default())
+        .unwrap_err()
+        .to_string();
+    assert!(
+        error.contains("pass device") && error.contains(&corner),
+        "{error}"
+    );
+    inputs.choices.pass.max_width_um = geometry.width_um() + 0.01;
+    assert!(parts::pass(&inputs.context(), &mut Log::default()).is_ok());
+}
+
+#[test]
+fn divider_segment_just_under_its_area_fails() {
+    let mut inputs = inputs();
+    let divider = parts::divider(&inputs.context(), &mut Log::default()).unwrap();
+    let area = divider.segment.width_um * divider.segment.length_um;
+    inputs.choices.divider.min_segment_area_um2 = area + 0.01;
+    let error = parts::divider(&inputs.context(), &mut Log::default())
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("divider") && error.contains("tt"), "{error}");
+    inputs.choices.divider.min_segment_area_um2 = area - 0.01;
+    assert!(parts::divider(&inputs.context(), &mut Log::default()).is_ok());
+}
+
+/// the first stage's result at a headroom margin, with the tail node's least voltage from the log
+fn first_stage(inputs: &Inputs, margin: f64) -> (Result<(), String>, f64) {
+    let mut inputs_choice = inputs.choices.clone();
+    inputs_choice.ota.headroom_margin_v = margin;
+    let ctx = Context {
+        choices: &inputs_choice,
+        ..inputs.context()
+    };
+    let mut log = Log::default();
+    let (pass, corner) = parts::pass(&ctx, &mut log).unwrap();
+    let (md, m5) = parts::second_stage(&ctx, &mut log, &pass, &corner).unwrap();
+    let mut bias = parts::bias(&ctx, &mut log).unwrap();
+    let divider = parts::divider(&ctx, &mut log).unwrap();
+    let typical = ctx.typical().unwrap().clone();
+    let rest = rest_current(&ctx, &mut log, &pass, &md, &divider, &typical).unwrap();
+    let result = parts::ota(&ctx, &mut log, &mut bias, &m5, 4, 4, rest)
+        .map(|_| ())
+        .map_err(|e| e.to_string());
+    let tail = log.used("V_TAIL,min").map_or(f64::NAN, |i| i.value);
+    (result, tail)
+}
+
+#[test]
+fn tail_headroom_just_short_fails_at_its_corner() {
+    let inputs = inputs();
+    let design_margin = inputs.choices.ota.headroom_margin_v;
+    let (ok, tail) = first_stage(&inputs, design_margin);
+    assert!(ok.is_ok(), "{ok:?}");
+    let (mut inside, mut past) = (design_margin, tail);
+    for _ in 0..30 {
+        let middle = 0.5 * (inside + past);
+        if first_stage(&inputs, middle).0.is_ok() {
+            inside = middle;
+        } else {
+            past = middle;
+        }
+    }
+    assert!(past - inside < 1e-6);
+    let error = first_stage(&inputs, past + 1e-6).0.unwrap_err();
+    assert!(
+        error.contains("first stage") && error.contains("headroom") && error.contains("fs_cold"),
+        "{error}"
+    );
+    assert!(first_stage(&inputs, inside).0.is_ok());
+}
+
+#[test]
+fn worst_corners_are_found_in_either_order() {
+    let mut inputs = inputs();
+    let (_, forward) = parts::pass(&inputs.context(), &mut Log::default()).unwrap();
+    let (_, tail) = first_stage(&inputs, inputs.choices.ota.headroom_margin_v);
+    inputs.spec.corners.reverse();
+    let (_, backward) = parts::pass(&inputs.context(), &mut Log::default()).unwrap();
+    let (_, tail_backward) = first_stage(&inputs, inputs.choices.ota.headroom_margin_v);
+    assert_eq!(forward, backward);
+    assert_eq!(forward, "sf_hot");
+    assert_eq!(tail, tail_backward);
+}
+
+fn design_with_limits(folder: &Path, limits: &Path) -> PathBuf {
+    let text = std::fs::read_to_string("design/vreg.toml").unwrap();
+    let changed = text.replace(
+        "limits = \"signoff/vreg.limits.toml\"",
+        &format!("limits = \"{}\"", limits.display()),
+    );
+    assert_ne!(text, changed);
+    let path = folder.join("design.toml");
+    std::fs::write(&path, changed).unwrap();
+    path
+}
+
+#[test]
+fn garbled_missing_or_cut_specification_fails_and_writes_nothing() {
+    let folder = scratch("spec");
+    let text = std::fs::read_to_string("signoff/vreg.limits.toml").unwrap();
+    let cases = [
+        (
+            "garbled",
+            text.replace("min = 1.746", "min = \"low\""),
+            "vout_low",
+        ),
+        (
+            "missing",
+            text.replace("name = \"dropout\"", "name = \"nokit\""),
+            "dropout",
+        ),
+        (
+            "cut",
+            text[..text.find("[[spec]]\nname = \"pm\"").unwrap()].to_string(),
+            "pm",
+        ),
+        (
+            "truncated",
+            text[..text.find("name = \"pm\"").unwrap()].to_string(),
+            "name",
+        ),
+    ];
+    for (name, body, key) in cases {
+        let limits = folder.join(format!("{name}.limits.toml"));
+        std::fs::write(&limits, body).unwrap();
+        let design = design_with_limits(&folder, &limits);
+        let error = size_fails(
+            &design,
+            Path::new("build/tables"),
+            &folder.join("out"),
+            None,
+        );
+        assert!(
+            error.contains(&format!("{name}.limits.toml")),
+            "{name}: {error}"
+        );
+        if name != "garbled" {
+            assert!(error.contains(key), "{name}: {error}");
+        }
+        assert!(
+            !folder.join("out.partial").join("vreg.md").exists(),
+            "{name}: a report was written"
+        );
+    }
+    let design = design_with_limits(&folder, &folder.join("nokit.limits.toml"));
+    let error = size_fails(
+        &design,
+        Path::new("build/tables"),
+        &folder.join("out"),
+        None,
+    );
+    assert!(error.contains("nokit.limits.toml"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+fn copy_tables(to: &Path) {
+    let status = Command::new("cp")
+        .args([
+            "-r",
+            "build/tables/mos",
+            "build/tables/passives",
+            "build/tables/mismatch.tsv",
+        ])
+        .arg(to)
+        .status()
+        .unwrap();
+    assert!(status.success());
+}
+
+#[test]
+fn missing_or_garbled_table_fails_and_writes_nothing() {
+    let folder = scratch("tables");
+    let tables = folder.join("tables");
+    std::fs::create_dir_all(&tables).unwrap();
+    copy_tables(&tables);
+    let out = folder.join("out");
+
+    std::fs::remove_file(tables.join("passives/hh_125.tsv")).unwrap();
+    let error = size_fails(Path::new("design/vreg.toml"), &tables, &out, None);
+    assert!(error.contains("hh_125.tsv"), "{error}");
+
+    copy_tables(&tables);
+    // the fitted constant of the first row becomes a word
+    let text = std::fs::read_to_string(tables.join("mismatch.tsv")).unwrap();
+    let mut lines: Vec<String> = text.lines().map(String::from).collect();
+    let mut fields: Vec<&str> = lines[1].split('\t').collect();
+    fields[8] = "eight";
+    lines[1] = fields.join("\t");
+    std::fs::write(tables.join("mismatch.tsv"), lines.join("\n") + "\n").unwrap();
+    let error = size_fails(Path::new("design/vreg.toml"), &tables, &out, None);
+    assert!(error.contains("mismatch.tsv"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn cut_ngspice_output_fails_and_writes_nothing() {
+    let folder = scratch("ngspice");
+    let bin = folder.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    std::fs::copy("tests/cases/fake_ngspice.sh", bin.join("ngspice")).unwrap();
+    let error = size_fails(
+        Path::new("design/vreg.toml"),
+        Path::new("build/tables"),
+        &folder.join("out"),
+        Some(&bin),
+    );
+    assert!(
+        error.contains(".raw") || error.contains("the file ends"),
+        "{error}"
+    );
+    std::fs::remove_dir_all(&folder).unwrap();
+}

@@ -1,6 +1,6 @@
 # pomgen
 
-pomgen is a sizing tool and layout generator for analog blocks on the sky130 process. It reads a design file, draws every transistor, matched row and guard ring itself, and writes for each cell a SPICE netlist, a GDS and a LEF. One typed device value renders both the netlist line and the shapes, so the width, length and finger count of a device cannot differ between the views.
+pomgen is a sizing tool and layout generator for analog blocks on the sky130 process. It characterises the kit's devices in ngspice, sizes a block from its specification by the gm/ID method, measures every predicted figure again in ngspice, draws every transistor, matched row and guard ring itself, and writes for each cell a SPICE netlist, a GDS and a LEF. One typed device value renders both the netlist line and the shapes, so the width, length and finger count of a device cannot differ between the views.
 
 The proof block is `vreg`, a 1.8 V regulator for 2.7 to 5.5 V inputs and loads of 0 to 20 mA, with the voltage-detecting short-circuit protection of A Power MOSFET Driver with Protection Circuits, section III.1.
 
@@ -11,22 +11,37 @@ make
 make test
 ```
 
-`make` builds pomgen, the device tables under build/tables/, and the netlist, GDS and LEF of every cell under build/. `make test` runs pomgen's tests, then `signoff run signoff/vreg.toml`, and prints the open items of signoff/pending. `make JOBS=2` limits the table build to two ngspice workers; by default it uses every core that the process may run on.
+`make` builds pomgen, the device tables under build/tables/, the sizing of the regulation loop under build/sizing/, and the netlist, GDS and LEF of every cell under build/. `make test` runs pomgen's tests, then `signoff run signoff/vreg.toml`, and prints the open items of signoff/pending. `make JOBS=2` limits the table and sizing runs to two ngspice workers; by default they use every core that the process may run on. `make refresh` copies the built sizes, netlists, LEF and reports over the committed ones.
+
+| command | does |
+|---|---|
+| `pomgen tables DESIGN --out DIR [--jobs N]` | sweeps the devices in ngspice and writes the device tables |
+| `pomgen size DESIGN --tables DIR --out DIR [--jobs N]` | sizes the regulation loop, measures every prediction on the sized schematic and writes the sizes and the sizing report |
+| `pomgen views DESIGN --sizes FILE --out DIR` | writes the netlists, GDS and LEF at the given sizes |
+
+Each command has `--help`.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs DRC, LVS, extraction and the testbenches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
-It also needs ngspice, Magic, Netgen and KLayout with the sky130A kit under PDK_ROOT, and a Rust toolchain. The crates gds21 and lef21 are taken from crates.io at 3.0.0-pre.2.
+It also needs ngspice, Magic, Netgen and KLayout with the sky130A kit under PDK_ROOT, and a Rust toolchain. The crates gds21 and lef21 are taken from crates.io at 3.0.0-pre.2, and clap, which parses the command line, at 4.6.
 
 ## Cells
 
-| cell | contents | devices |
-|---|---|---|
-| vreg_pair | NMOS input pair of the error amplifier, order D A B B A D, ptap guard ring | mref, mfb: nfet_g5v0d10v5, 4 fingers of 5/2 um |
-| vreg_mirror | PMOS load of the error amplifier, order D A B C E E C B A D, ntap guard ring in n-well | mdref, mdfb (diodes), moref, mofb (outputs): pfet_g5v0d10v5, 4 fingers of 5/2 um |
+The sizes of every cell come from the sizing and are committed in views/vreg.sizes.toml, which `pomgen size` writes and `make refresh` copies; doc/sizing/vreg.md lists them with the equations that chose them. vreg_pair and vreg_mirror are drawn; the other cells exist as schematic netlists until their layouts are built.
+
+| cell | contents |
+|---|---|
+| vreg | the regulation loop: ports VIN, GND, VREF, VOUT, VSENSE |
+| vreg_pair | NMOS input pair of the error amplifier (mref, mfb), order D A B B A D, ptap guard ring |
+| vreg_mirror | PMOS load of the error amplifier (mdref, mdfb diodes; moref, mofb outputs), order D A B C E E C B A D, ntap guard ring in n-well |
+| vreg_sink | NMOS sink mirror (msinkd, msinko) and the amplifier's tail (mtail) |
+| vreg_stage2 | M5 and the diode MD |
+| vreg_pass | the pass device |
+| vreg_divider | six res_xhigh_po segments, two above FB and four below |
+| vreg_cff | cap_mim_m3_1 across the divider's upper part |
+| vreg_bias | the bias cell: a small OTA holds RB at VREF through mpr, a copy of the current feeds the NMOS diode on NB, and rstart lifts NB out of the zero-current state |
 
 Each letter of an order is a unit of two fingers around a drain with sources on both sides, so the units of a row share their sources. D is a dummy finger on its own diffusion with gate, source and drain on the rail. Sources and drains are strapped on local interconnect and metal 1 and leave upwards to metal 1 tracks, and gates leave downwards to their own tracks. A net with both a gate and a drain in the row, such as a mirror's diode, joins its two tracks through a local-interconnect jumper beside the row. Every port is labelled on its metal 1 track, and the rail on the ring.
-
-The sizes in design/vreg.toml are first values from the budgets of the design, and the sizing will replace them.
 
 | port of vreg_pair | net |
 |---|---|
@@ -76,14 +91,34 @@ The tables are built into build/tables.partial and renamed to build/tables only 
 
 The transistor sections load nominal passives, so passives are measured in the tt, hh and ll sections. A corner of signoff/vreg.limits.toml pairs its process with hh when res and cap are high, with ll when they are low, and with tt when neither is given, as signoff does. The report doc/device-tables.md is generated with the tables and holds the thresholds, the passive values, the mismatch constants, gm/ID plots and the results of the checks that every build makes: a direct operating point of each transistor against its table point, a resistor length, a short body at the highest voltage and a MIM size that the passive fits did not see against direct simulations, the order ll < tt < hh of every sheet resistance, the fs section's NMOS threshold as the highest at -40 C, the transistor mismatch constants against the kit's sw_mm_vth0 parameters, and the resistor mismatch fit against a Monte Carlo run of an area left out of it.
 
+## Sizing
+
+`pomgen size design/vreg.toml --tables build/tables --out build/sizing` sizes the regulation loop. It reads the corners and rows of signoff/vreg.limits.toml as data, the choices of the [sizing] section of the design file (gm/ID targets, lengths, margins, the ratio N, segment counts, seeds and the tolerances of the comparison), and the device tables. The design file holds no device constant. One function per part returns its devices and one log entry per equation, with every input's value, unit and source:
+
+| part | sized from |
+|---|---|
+| pass device | ID/W at dropout at the corner of least drive, with its gate at the design's lowest voltage, times the width factor |
+| MD and M5 | the ratio N; M5 at its gm/ID at full load, checked in saturation at dropout at every corner |
+| first stage | pair and mirror at their gm/ID and the least gate area; the tail at the corner of least headroom; the sink mirror's rest voltage at the gate voltage of M5 at the rest load |
+| divider and CFF | length from the measured sheet resistance, area from the resistor mismatch fit; the zero of CFF from the predicted f_u |
+| bias cell | RB from VREF and the bias current at the measured sheet resistance |
+
+Each corner that decides a size is picked from the values of every locked corner, and the log names it. Two conditions bound the first stage at every corner: the static error predicted from the balance of the amplifier's output against the design's share of the band, and the first-stage pole against f_u, 1/(2 pi Rout C1) >= 3 f_u at full load and the least capacitor.
+
+The prediction of an operating point walks the loop through the tables. The tables hold two drain voltages, so the output conductances and the current ratios of the mirrors and of MD against the pass device come from bias-point runs, in which pomgen simulates each such device alone at the gate and drain voltages that the tables predict. The node capacitances of OUT, PG and the mirror diodes come from AC runs of the sized loop, read at each node's own pole.
+
+The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at 0 and 20 mA, with resistive loads and a nodeset near 1.8 V, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one operating point at the tt section with mismatch give the spread of VOUT. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also shows that the tolerance of frequency cannot pass f_u predicted at one corner against f_u measured at another, and works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
+
+The kit's res_xhigh_po has operating points far outside the rails, with hundreds of volts across a segment, and ngspice's gmin and source stepping reached them from a nodeset at 125 C, 5.5 V and no load. The operating points of the loop are therefore reached by sweeping VIN up from 0 V in 10 mV steps, each step starting from the last, and each AC run starts from a nodeset of every node at the operating point that the sweep found. Every node of those points must lie within the rails, or the build fails.
+
 ## Files
 
 | path | contents |
 |---|---|
 | src/ | pomgen: design file, devices, layout generators, views |
-| design/vreg.toml | sizes and orders of the drawn cells, and what the device tables sweep |
-| views/ | committed netlists and LEF, equal to the build (signoff's rebuilt check); `make refresh` copies the build over them |
+| design/vreg.toml | orders and ports of the drawn cells, the choices of the sizing, and what the device tables sweep |
+| views/ | committed sizes, netlists and LEF, equal to the build (signoff's rebuilt check); `make refresh` copies the build over them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | benches/vreg/studies/ | study decks of the design review, run by their run.sh |
-| doc/ | design review, device tables (generated, with its plots), CI step times |
-| tests/cases/ | design files with faults and a small table sweep, for pomgen's tests |
+| doc/ | design review, device tables and sizing report (both generated, with their plots), CI step times |
+| tests/cases/ | design files with faults, a small table sweep and a stand-in for ngspice, for pomgen's tests |
