@@ -8,6 +8,22 @@ pub struct Axis {
     pub log: bool,
 }
 
+impl Axis {
+    /// the axes of a gm/ID plot: current density on a log scale against gm/ID
+    pub fn gm_id() -> (Axis, Axis) {
+        (
+            Axis {
+                label: "ID/W (A/um)".into(),
+                log: true,
+            },
+            Axis {
+                label: "gm/ID (1/V)".into(),
+                log: false,
+            },
+        )
+    }
+}
+
 pub struct Plot {
     pub title: String,
     pub x: Axis,

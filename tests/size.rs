@@ -75,6 +75,12 @@ fn divider_segment_just_under_its_area_fails() {
 
 /// the first stage's result at a headroom margin, with the tail node's least voltage from the log
 fn first_stage(inputs: &Inputs, margin: f64) -> (Result<(), String>, f64) {
+    let (result, log) = first_stage_log(inputs, margin);
+    (result, log.used("V_TAIL,min").map_or(f64::NAN, |i| i.value))
+}
+
+/// the parts up to the first stage, with their log
+fn first_stage_log(inputs: &Inputs, margin: f64) -> (Result<(), String>, Log) {
     let mut inputs_choice = inputs.choices.clone();
     inputs_choice.ota.headroom_margin_v = margin;
     let ctx = Context {
@@ -91,8 +97,7 @@ fn first_stage(inputs: &Inputs, margin: f64) -> (Result<(), String>, f64) {
     let result = parts::ota(&ctx, &mut log, &mut bias, &m5, 4, 4, rest)
         .map(|_| ())
         .map_err(|e| e.to_string());
-    let tail = log.used("V_TAIL,min").map_or(f64::NAN, |i| i.value);
-    (result, tail)
+    (result, log)
 }
 
 #[test]
@@ -121,15 +126,29 @@ fn tail_headroom_just_short_fails_at_its_corner() {
 
 #[test]
 fn worst_corners_are_found_in_either_order() {
+    // every pick of the parts notes the corner that decided it; reversing the corners must not change one
     let mut inputs = inputs();
-    let (_, forward) = parts::pass(&inputs.context(), &mut Log::default()).unwrap();
-    let (_, tail) = first_stage(&inputs, inputs.choices.ota.headroom_margin_v);
+    let margin = inputs.choices.ota.headroom_margin_v;
+    let (_, forward) = first_stage_log(&inputs, margin);
     inputs.spec.corners.reverse();
-    let (_, backward) = parts::pass(&inputs.context(), &mut Log::default()).unwrap();
-    let (_, tail_backward) = first_stage(&inputs, inputs.choices.ota.headroom_margin_v);
-    assert_eq!(forward, backward);
-    assert_eq!(forward, "sf_hot");
-    assert_eq!(tail, tail_backward);
+    let (_, backward) = first_stage_log(&inputs, margin);
+    let notes =
+        |log: &Log| -> Vec<String> { log.entries.iter().filter_map(|e| e.note.clone()).collect() };
+    assert_eq!(notes(&forward).len(), 4, "{:?}", notes(&forward));
+    assert_eq!(notes(&forward), notes(&backward));
+    assert!(
+        notes(&forward)[0].starts_with("sf_hot"),
+        "{:?}",
+        notes(&forward)
+    );
+    for (a, b) in forward.entries.iter().zip(&backward.entries) {
+        assert_eq!(a.result, b.result);
+        assert!(
+            (a.value - b.value).abs() <= 1e-9 * a.value.abs().max(1.0),
+            "{}",
+            a.result
+        );
+    }
 }
 
 fn design_with_limits(folder: &Path, limits: &Path) -> PathBuf {

@@ -59,26 +59,15 @@ fn mos(
     .spice_line())
 }
 
-/// the segments of resistor `name` in series from `from` to `to`, inner nodes named after it
-fn series(
+/// the segments of resistor `name` in series, segment k between nodes k and k + 1
+fn string(
     sizes: &Sizes,
     name: &str,
-    from: &str,
-    to: &str,
     body: &str,
+    node: impl Fn(u32) -> String,
 ) -> Result<Vec<String>, String> {
     let sized = sizes.resistor(name)?;
-    let count = sized.segments as usize;
-    let node = |k: usize| -> String {
-        if k == 0 {
-            from.to_string()
-        } else if k == count {
-            to.to_string()
-        } else {
-            format!("{}{k}", name.to_uppercase())
-        }
-    };
-    Ok((0..count)
+    Ok((0..sized.segments)
         .map(|k| {
             Resistor {
                 name: format!("{name}{k}"),
@@ -91,6 +80,26 @@ fn series(
             .spice_line()
         })
         .collect())
+}
+
+/// the segments of resistor `name` from `from` to `to`, inner nodes named after it
+fn series(
+    sizes: &Sizes,
+    name: &str,
+    from: &str,
+    to: &str,
+    body: &str,
+) -> Result<Vec<String>, String> {
+    let count = sizes.resistor(name)?.segments;
+    string(sizes, name, body, |k| {
+        if k == 0 {
+            from.to_string()
+        } else if k == count {
+            to.to_string()
+        } else {
+            format!("{}{k}", name.to_uppercase())
+        }
+    })
 }
 
 fn ports(list: &str) -> Vec<String> {
@@ -135,9 +144,8 @@ pub fn schematics(sizes: &Sizes) -> Result<Vec<Schematic>, String> {
             divider.segments
         ));
     }
-    let mut lines = Vec::new();
     let count = divider.segments;
-    let node = |k: u32| -> String {
+    let lines = string(sizes, "rdiv", "GND", |k| {
         if k == 0 {
             "VSENSE".into()
         } else if k == upper_segments {
@@ -147,20 +155,7 @@ pub fn schematics(sizes: &Sizes) -> Result<Vec<Schematic>, String> {
         } else {
             format!("D{k}")
         }
-    };
-    for k in 0..count {
-        lines.push(
-            Resistor {
-                name: format!("rdiv{k}"),
-                device: divider.device.clone(),
-                width: nm(divider.width_um),
-                length: nm(divider.length_um),
-                ends: [node(k), node(k + 1)],
-                body: "GND".into(),
-            }
-            .spice_line(),
-        );
-    }
+    })?;
     cells.push(Schematic {
         name: "vreg_divider".into(),
         ports: ports("VSENSE FB GND"),

@@ -306,14 +306,8 @@ fn write_plots(ctx: &Context, outcome: &Outcome, folder: &Path) -> Result<(), Si
                 "{kind}, {} {} C, table curves and operating points at full load",
                 outcome.typical.process, outcome.typical.temp
             ),
-            x: Axis {
-                label: "ID/W (A/um)".into(),
-                log: true,
-            },
-            y: Axis {
-                label: "gm/ID (1/V)".into(),
-                log: false,
-            },
+            x: Axis::gm_id().0,
+            y: Axis::gm_id().1,
             series,
         };
         let svg = plot

@@ -371,14 +371,8 @@ fn plot(
             "{device}, {section}, {temp} C, W = {width} um, VDS = {} V",
             config.mos.drain_v
         ),
-        x: Axis {
-            label: "ID/W (A/um)".into(),
-            log: true,
-        },
-        y: Axis {
-            label: "gm/ID (1/V)".into(),
-            log: false,
-        },
+        x: Axis::gm_id().0,
+        y: Axis::gm_id().1,
         series,
     };
     let svg = chart

@@ -105,9 +105,9 @@ The transistor sections load nominal passives, so passives are measured in the t
 
 Each corner that decides a size is picked from the values of every locked corner, and the log names it. Two conditions bound the first stage at every corner: the static error predicted from the balance of the amplifier's output against the design's share of the band, and the first-stage pole against f_u, 1/(2 pi Rout C1) >= 3 f_u at full load and the least capacitor.
 
-The prediction of an operating point walks the loop through the tables. The tables hold two drain voltages, so the output conductances and the current ratios of the mirrors and of MD against the pass device come from bias-point runs, in which pomgen simulates each such device alone at the gate and drain voltages that the tables predict. The node capacitances of OUT, PG and the mirror diodes come from AC runs of the sized loop, read at each node's own pole.
+The prediction of an operating point walks the loop through the tables. The tables hold two drain voltages, so the output conductances, the transconductances of M5, MD and the pass device, and the current ratios of the mirrors and of MD against the pass device come from bias-point runs, in which pomgen simulates each such device alone at the gate and drain voltages that the tables predict. The static error follows from the balance of currents at the first stage's output. The node capacitances of OUT, PG, FB and the mirror diodes come from AC runs of the sized loop, read at each node's own pole. The tables sweep a source voltage of 0.3 V as well, because the input pair's tail node sits near it and interpolation between 0 and 1.2 V put the pair's gm/ID 25 % low.
 
-The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at 0 and 20 mA, with resistive loads and a nodeset near 1.8 V, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one operating point at the tt section with mismatch give the spread of VOUT. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also shows that the tolerance of frequency cannot pass f_u predicted at one corner against f_u measured at another, and works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
+The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at the corner's own input, at 0 and 20 mA with resistive loads, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one operating point at the tt section with mismatch give the spread of VOUT. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also holds each figure predicted at the typical corner against the same figure measured at ff, -40 C, and fails when no such pair lies outside its tolerance, and it works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
 
 The kit's res_xhigh_po has operating points far outside the rails, with hundreds of volts across a segment, and ngspice's gmin and source stepping reached them from a nodeset at 125 C, 5.5 V and no load. The operating points of the loop are therefore reached by sweeping VIN up from 0 V in 10 mV steps, each step starting from the last, and each AC run starts from a nodeset of every node at the operating point that the sweep found. Every node of those points must lie within the rails, or the build fails.
 
