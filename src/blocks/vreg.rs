@@ -178,7 +178,9 @@ pub fn schematics(sizes: &Sizes) -> Result<Vec<Schematic>, String> {
         ],
     });
 
-    // a small OTA holds RB at VREF through mpr; rstart lifts NB out of the zero-current state
+    // a small OTA holds RB at VREF through mpr, whose copy mpn feeds the NMOS diode on NB; rstart lifts NB
+    // out of the zero-current state, and cpb is the slow pole of the cell's loop
+    let cpb = sizes.capacitor("cpb")?;
     let mut lines = vec![
         mos(sizes, "mpr", ["RB", "PB", "VIN", "VIN"])?,
         mos(sizes, "mpn", ["NB", "PB", "VIN", "VIN"])?,
@@ -188,6 +190,14 @@ pub fn schematics(sizes: &Sizes) -> Result<Vec<Schematic>, String> {
         mos(sizes, "mbb", ["PB", "VREF", "BT", "GND"])?,
         mos(sizes, "mla", ["BA", "BA", "VIN", "VIN"])?,
         mos(sizes, "mlb", ["PB", "BA", "VIN", "VIN"])?,
+        Capacitor {
+            name: "cpb".into(),
+            width: nm(cpb.width_um),
+            length: nm(cpb.length_um),
+            top: "PB".into(),
+            bottom: "VIN".into(),
+        }
+        .spice_line(),
     ];
     lines.extend(series(sizes, "rb", "RB", "GND", "GND")?);
     lines.extend(series(sizes, "rstart", "VIN", "NB", "GND")?);

@@ -103,13 +103,22 @@ pub struct BiasChoice {
     pub nmos_finger_width_um: f64,
     pub pmos_length_um: f64,
     pub pmos_finger_width_um: f64,
+    /// length of mpr, whose gm sets the gain of the bias cell's loop
+    pub reference_length_um: f64,
     /// lowest bias amplifier output, above its pair's tail node
     pub pb_low_v: f64,
-    pub ota_tail_ratio: f64,
+    /// fingers of the amplifier's tail, against the NB diode's
+    pub amplifier_tail_fingers: u32,
+    /// the unity-gain frequency of the bias cell's own loop
+    pub loop_frequency_hz: f64,
     pub start_device: String,
     pub start_width_um: f64,
     pub start_length_um: f64,
     pub start_segments: u32,
+    /// the start-up run: VIN's ramp, the band around VREF that RB must settle in, and the longest settling allowed
+    pub startup_ramp_s: f64,
+    pub startup_band: f64,
+    pub startup_limit_s: f64,
 }
 
 /// how far a predicted figure may lie from its measurement: the larger of a share of the measurement and a floor
@@ -177,8 +186,12 @@ impl Choices {
             ("cff.zero_ratio", self.cff.zero_ratio),
             ("bias.width_um", self.bias.width_um),
             ("bias.current_a", self.bias.current_a),
-            ("bias.ota_tail_ratio", self.bias.ota_tail_ratio),
+            ("bias.reference_length_um", self.bias.reference_length_um),
             ("bias.pb_low_v", self.bias.pb_low_v),
+            ("bias.loop_frequency_hz", self.bias.loop_frequency_hz),
+            ("bias.startup_ramp_s", self.bias.startup_ramp_s),
+            ("bias.startup_band", self.bias.startup_band),
+            ("bias.startup_limit_s", self.bias.startup_limit_s),
             ("bias.start_width_um", self.bias.start_width_um),
             ("bias.start_length_um", self.bias.start_length_um),
         ];

@@ -314,6 +314,65 @@ pub fn capacitance_run(
     }
 }
 
+/// the bias cell alone as VIN ramps from 0 V to the corner's input in `ramp` seconds, VREF standing from the start
+pub fn startup_run(
+    name: &str,
+    models: &str,
+    netlists: &str,
+    corner: &Corner,
+    vref: f64,
+    ramp: f64,
+    stop: f64,
+) -> Run {
+    let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
+    deck.push_str(netlists);
+    writeln!(
+        deck,
+        "\nvin vin 0 pwl(0 0 {ramp:e} {})\nvref vref 0 dc {vref}\nxbias vin vref nb pb 0 vreg_bias",
+        corner.vdd
+    )
+    .unwrap();
+    deck.push_str(".control\n");
+    deck.push_str(control_head());
+    writeln!(
+        deck,
+        "save v(nb) v(xbias.rb)\ntran {:e} {stop:e} 0 {:e} uic\nwrite startup.raw\nquit\n.endc\n.end",
+        stop / 2000.0,
+        stop / 2000.0
+    )
+    .unwrap();
+    Run {
+        name: name.into(),
+        deck,
+        outputs: vec!["startup.raw".into()],
+    }
+}
+
+/// how the bias cell started: the time from the ramp's end until RB stays within `band` of VREF, and the
+/// highest RB voltage over VREF; a cell that never settles fails
+pub fn read_startup(
+    folder: &Path,
+    vref: f64,
+    ramp: f64,
+    band: f64,
+) -> Result<(f64, f64), SizeError> {
+    let plot = read(folder, "startup.raw")?;
+    let fail = |e: String| SizeError::new(format!("{}: {e}", folder.display()));
+    let time = plot.vector("time").map_err(fail)?;
+    let rb = plot.vector("v(xbias.rb)").map_err(fail)?;
+    let peak = rb.iter().cloned().fold(f64::MIN, f64::max) / vref - 1.0;
+    let outside = rb.iter().rposition(|v| (v / vref - 1.0).abs() > band);
+    match outside {
+        Some(k) if k + 1 >= rb.len() => Err(fail(format!(
+            "the bias cell's RB ends at {:.4} V, outside {:.1} % of VREF",
+            rb[rb.len() - 1],
+            band * 100.0
+        ))),
+        Some(k) => Ok(((time[k + 1] - ramp).max(0.0), peak)),
+        None => Ok((0.0, peak)),
+    }
+}
+
 /// `copies` regulators in one circuit, each drawing its own mismatch
 pub fn mismatch_run(
     name: &str,

@@ -73,6 +73,8 @@ pub struct Outcome {
     pub wrong_corner: (Vec<String>, Vec<String>),
     pub typical: Corner,
     pub tables_config: tables::config::TablesConfig,
+    /// corner, settling time and overshoot of RB over VREF in the bias cell's start-up, and the run
+    pub startups: Vec<(String, f64, f64, String)>,
 }
 
 fn rows_fingers(design: &Design, device: &str) -> Result<u32, SizeError> {
@@ -286,6 +288,7 @@ fn size_and_measure(
         rows_fingers(design, "mdref")?,
         rest,
     )?;
+    parts::bias_compensation(ctx, log, &mut bias)?;
     let mut sized = Sized {
         pass,
         md,
@@ -326,7 +329,7 @@ fn size_and_measure(
                 diodes: vin - op.vsg_mirror,
                 nm: op.v_rest,
                 nb: op.v_nb,
-                pb: vin - op.vsg_pr,
+                pb: vin - op.vsg_pb,
             })
         };
     for (corner, load) in &cap_cases {
@@ -593,8 +596,47 @@ fn size_and_measure(
             choices.mismatch.copies,
         ),
     );
-    println!("pomgen: size: {} operating-point runs", dc_runs.len());
+    let bias = &choices.bias;
+    let stop = bias.startup_ramp_s + 3.0 * bias.startup_limit_s;
+    for corner in &spec.corners {
+        let models = measure::models(&config.library_path, corner, false)?;
+        dc_runs.push(measure::startup_run(
+            &format!("startup_{}", corner.name),
+            &models,
+            &netlists,
+            corner,
+            choices.vref_v,
+            bias.startup_ramp_s,
+            stop,
+        ));
+    }
+    println!(
+        "pomgen: size: {} operating-point and start-up runs",
+        dc_runs.len()
+    );
     let dc_folders = simulator.run_all(runs, &dc_runs)?;
+    // the bias cell must leave its zero-current state and settle at every corner
+    let mut startups = Vec::new();
+    for corner in &spec.corners {
+        let name = format!("startup_{}", corner.name);
+        let folder = spice::folder(&dc_folders, &name)?;
+        let (settle, peak) = measure::read_startup(
+            folder,
+            choices.vref_v,
+            bias.startup_ramp_s,
+            bias.startup_band,
+        )?;
+        if settle > bias.startup_limit_s {
+            return Err(SizeError::new(format!(
+                "bias cell: RB settles within {} % of VREF {:.1} us after the ramp at corner {}, beyond the design's {:.1} us",
+                bias.startup_band * 100.0,
+                settle * 1e6,
+                corner.name,
+                bias.startup_limit_s * 1e6
+            )));
+        }
+        startups.push((corner.name.clone(), settle, peak, name));
+    }
     let mut measured_ops = Vec::new();
     for (corner, name, ops) in &dc_plans {
         let folder = spice::folder(&dc_folders, name)?;
@@ -784,10 +826,11 @@ fn size_and_measure(
                 worst = Some((
                     pm_m,
                     format!(
-                        "{}, {} V, {load_ma} mA, {} uF ({run})",
+                        "{}, {} V, {load_ma} mA, {} uF, {} degrees ({run})",
                         corner.name,
                         c.vin,
-                        sig(c.cload * 1e6)
+                        sig(c.cload * 1e6),
+                        sig(pm_m)
                     ),
                     tian.clone(),
                 ));
@@ -967,6 +1010,7 @@ fn size_and_measure(
         wrong_corner,
         typical,
         tables_config: config.clone(),
+        startups,
     })
 }
 
@@ -1005,7 +1049,7 @@ fn geometry_of(sized: &Sized, device: &str) -> Geometry {
         "mdref" => sized.mirror,
         "msinkd" => sized.sink,
         "mtail" => sized.tail,
-        "mpr" => sized.bias.pmos,
+        "mpr" => sized.bias.reference,
         _ => sized.bias.diode,
     }
 }

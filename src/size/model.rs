@@ -41,7 +41,7 @@ pub struct Op {
     pub v_tail: f64,
     pub vsg_mirror: f64,
     pub v_nb: f64,
-    pub vsg_pr: f64,
+    pub vsg_pb: f64,
 }
 
 /// a device of the loop whose output conductance the tables cannot give at its own drain voltage
@@ -152,11 +152,15 @@ pub fn op_with(
         _ => 1.0,
     };
 
-    // the bias cell: mpr carries VREF/RB, mpn copies it at its own drain voltage, and rstart adds to the NB diode
+    // the bias cell: the follower carries VREF/RB from the diode on PB, mpn copies it at its own drain
+    // voltage, and rstart adds to the NB diode
     let i_b = bias_current(ctx, &s.bias, corner)?;
-    let vsg_pr = ctx
-        .carrying(PMOS, corner, &s.bias.pmos, 0.0, i_b, vin - vref)?
-        .vgs;
+    let mut vsg_pb = 1.0;
+    for _ in 0..4 {
+        vsg_pb = ctx
+            .carrying(PMOS, corner, &s.bias.pmos, 0.0, i_b, vsg_pb)?
+            .vgs;
+    }
     let start = ctx.segment_ohm(
         &ctx.choices.bias.start_device,
         corner,
@@ -170,8 +174,8 @@ pub fn op_with(
             .carrying(NMOS, corner, &s.bias.diode, 0.0, i_nb, v_nb)?
             .vgs;
     }
-    let reference = point("mpr", PMOS, s.bias.pmos, vsg_pr, vin - vref);
-    let copy = point("mpn", PMOS, s.bias.pmos, vsg_pr, vin - v_nb);
+    let reference = point("mpr", PMOS, s.bias.reference, vsg_pb, vin - vref);
+    let copy = point("mpn", PMOS, s.bias.reference, vsg_pb, vin - v_nb);
     let i_copy = i_b * ratio(copy, reference);
     let i_start = (vin - v_nb) / start;
     let i_nb = i_copy + i_start;
@@ -333,7 +337,7 @@ pub fn op_with(
             v_tail: tail,
             vsg_mirror: vsg_m,
             v_nb,
-            vsg_pr,
+            vsg_pb,
         });
     }
     Ok((result.unwrap(), bias_points))

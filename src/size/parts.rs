@@ -27,7 +27,9 @@ impl Divider {
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Bias {
-    /// the PMOS device into RB, its copy to NB, and the bias amplifier's loads
+    /// the PMOS device that feeds RB, and its copy to NB
+    pub reference: Geometry,
+    /// the bias amplifier's loads
     pub pmos: Geometry,
     /// the NMOS diode on NB
     pub diode: Geometry,
@@ -35,6 +37,8 @@ pub struct Bias {
     pub amplifier_pair: Geometry,
     pub resistor: Segments,
     pub start: Segments,
+    /// square plate side of the capacitor on the amplifier's output PB
+    pub compensation_um: f64,
 }
 
 /// every size of the loop
@@ -381,6 +385,12 @@ pub fn bias(ctx: &Context, log: &mut Log) -> Result<Bias, SizeError> {
         length_um: choice.pmos_length_um,
         fingers: 1,
     };
+    let reference = Geometry {
+        finger_width_um: choice.pmos_finger_width_um,
+        length_um: choice.reference_length_um,
+        fingers: 1,
+    };
+
     // the amplifier's output PB sits at VIN less the VSG of mpr; it must stay above the pair's tail
     let vdd = ctx.spec.at_one("dropout", "vdd")?;
     let mut gates = Vec::new();
@@ -389,7 +399,7 @@ pub fn bias(ctx: &Context, log: &mut Log) -> Result<Bias, SizeError> {
         let p = ctx.carrying(
             PMOS,
             c,
-            &pmos,
+            &reference,
             0.0,
             choice.current_a,
             vdd - ctx.choices.vref_v,
@@ -398,7 +408,7 @@ pub fn bias(ctx: &Context, log: &mut Log) -> Result<Bias, SizeError> {
             &format!("VSG_pr at {}", c.name),
             p.vgs,
             "V",
-            ctx.tables_source(PMOS, c, &pmos),
+            ctx.tables_source(PMOS, c, &reference),
         ));
         gates.push((c.clone(), p.vgs));
     }
@@ -466,9 +476,10 @@ pub fn bias(ctx: &Context, log: &mut Log) -> Result<Bias, SizeError> {
         "Ohm",
     );
     Ok(Bias {
+        reference,
         pmos,
         diode: nmos(1),
-        amplifier_tail: nmos((choice.ota_tail_ratio.round() as u32).max(1)),
+        amplifier_tail: nmos(choice.amplifier_tail_fingers),
         amplifier_pair: nmos(1),
         resistor: Segments {
             width_um: choice.width_um,
@@ -476,7 +487,83 @@ pub fn bias(ctx: &Context, log: &mut Log) -> Result<Bias, SizeError> {
             count: choice.segments,
         },
         start,
+        compensation_um: 0.0,
     })
+}
+
+/// the capacitor on PB, the slow pole of the bias cell's loop: PB drives mpr, whose drain RB feeds the amplifier
+pub fn bias_compensation(ctx: &Context, log: &mut Log, bias: &mut Bias) -> Result<(), SizeError> {
+    let part = "bias cell";
+    let choice = &ctx.choices.bias;
+    let typical = ctx.typical()?;
+    let i_b = bias_current(ctx, bias, typical)?;
+    let half = i_b * bias.amplifier_tail.fingers as f64 / bias.diode.fingers as f64 / 2.0;
+    let amplifier = ctx.carrying(NMOS, typical, &bias.amplifier_pair, 0.3, half, 1.0)?;
+    let reference = ctx.carrying(
+        PMOS,
+        typical,
+        &bias.reference,
+        0.0,
+        i_b,
+        typical.vdd - ctx.choices.vref_v,
+    )?;
+    let r_b = ctx.choices.vref_v / i_b;
+    let c_pb = log.add(
+        part,
+        "C_PB = gm_amp gm_pr R_B / (2 pi f_B)",
+        vec![
+            input(
+                "gm_amp",
+                amplifier.gm * 1e6,
+                "uS",
+                format!(
+                    "{} at its half of the amplifier's tail",
+                    ctx.tables_source(NMOS, typical, &bias.amplifier_pair)
+                ),
+            ),
+            input(
+                "gm_pr",
+                reference.gm * 1e6,
+                "uS",
+                ctx.tables_source(PMOS, typical, &bias.reference),
+            ),
+            input("R_B", r_b, "Ohm", "bias cell at the typical corner"),
+            input(
+                "f_B",
+                choice.loop_frequency_hz,
+                "Hz",
+                "design: sizing.bias.loop_frequency_hz",
+            ),
+        ],
+        "C_PB",
+        amplifier.gm * reference.gm * r_b / (2.0 * std::f64::consts::PI * choice.loop_frequency_hz),
+        "F",
+    );
+    let section = ctx.passives_of(typical)?;
+    let mim = ctx.passives.mim(&section, typical.temp)?;
+    let source = format!("tables: cap_mim_m3_1 {section} {} C", typical.temp);
+    bias.compensation_um = log.add(
+        part,
+        "s = (-4 C_p + sqrt(16 C_p^2 + 4 C_a C_PB)) / (2 C_a)",
+        vec![
+            log.used("C_PB").unwrap(),
+            input("C_a", mim.area_f_per_um2 * 1e15, "fF/um2", source.clone()),
+            input("C_p", mim.perimeter_f_per_um * 1e15, "fF/um", source),
+        ],
+        "s_PB",
+        grid_up(square_side(
+            mim.area_f_per_um2,
+            mim.perimeter_f_per_um,
+            c_pb,
+        )),
+        "um",
+    );
+    Ok(())
+}
+
+/// the side of a square MIM plate of `farads`, from C = C_a s^2 + 4 C_p s
+pub fn square_side(area: f64, perimeter: f64, farads: f64) -> f64 {
+    (-4.0 * perimeter + (16.0 * perimeter * perimeter + 4.0 * area * farads).sqrt()) / (2.0 * area)
 }
 
 /// the bias current at a corner, from the resistor at that corner's passives
@@ -704,7 +791,7 @@ pub fn ota(
         ..unit
     };
     bias.amplifier_tail = Geometry {
-        fingers: diode_fingers * (ctx.choices.bias.ota_tail_ratio.round() as u32).max(1),
+        fingers: ctx.choices.bias.amplifier_tail_fingers,
         ..unit
     };
     let tail = Geometry {
@@ -981,7 +1068,7 @@ pub fn cff(ctx: &Context, log: &mut Log, f_u: f64, divider: &Divider) -> Result<
     let section = ctx.passives_of(typical)?;
     let mim = ctx.passives.mim(&section, typical.temp)?;
     let (a, p) = (mim.area_f_per_um2, mim.perimeter_f_per_um);
-    let side = (-4.0 * p + (16.0 * p * p + 4.0 * a * c).sqrt()) / (2.0 * a);
+    let side = square_side(a, p, c);
     let source = format!("tables: cap_mim_m3_1 {section} {} C", typical.temp);
     Ok(log.add(
         part,
@@ -1035,7 +1122,10 @@ impl Sized {
         for name in ["mdref", "mdfb", "moref", "mofb"] {
             mos.push(sized_mos(name, PMOS, &self.mirror));
         }
-        for name in ["mpr", "mpn", "mla", "mlb"] {
+        for name in ["mpr", "mpn"] {
+            mos.push(sized_mos(name, PMOS, &self.bias.reference));
+        }
+        for name in ["mla", "mlb"] {
             mos.push(sized_mos(name, PMOS, &self.bias.pmos));
         }
         mos.push(sized_mos("mnb", NMOS, &self.bias.diode));
@@ -1055,11 +1145,18 @@ impl Sized {
                 sized_resistor("rb", &choices.bias.device, &self.bias.resistor, None),
                 sized_resistor("rstart", &choices.bias.start_device, &self.bias.start, None),
             ],
-            capacitor: vec![SizedCapacitor {
-                name: "cff".into(),
-                width_um: self.cff_um,
-                length_um: self.cff_um,
-            }],
+            capacitor: vec![
+                SizedCapacitor {
+                    name: "cff".into(),
+                    width_um: self.cff_um,
+                    length_um: self.cff_um,
+                },
+                SizedCapacitor {
+                    name: "cpb".into(),
+                    width_um: self.bias.compensation_um,
+                    length_um: self.bias.compensation_um,
+                },
+            ],
         }
     }
 }

@@ -35,7 +35,9 @@ fn devices(outcome: &Outcome) -> String {
         ("vreg_sink", vec!["msinkd", "msinko", "mtail"]),
         (
             "vreg_bias",
-            vec!["mpr", "mpn", "mla", "mlb", "mnb", "mbt", "mba", "mbb"],
+            vec![
+                "mb1", "mpb", "mpn", "mla", "mlb", "mnb", "mbt", "mba", "mbb",
+            ],
         ),
     ];
     let mut rows = Vec::new();
@@ -103,19 +105,25 @@ fn passives(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
         ],
         &rows,
     );
-    let c = outcome.sizes.capacitor("cff").map_err(SizeError::new)?;
     let section = ctx.passives_of(typical)?;
     let mim = ctx.passives.mim(&section, typical.temp)?;
-    let farads = mim.area_f_per_um2 * c.width_um * c.length_um
-        + mim.perimeter_f_per_um * 2.0 * (c.width_um + c.length_um);
-    writeln!(
-        text,
-        "\nCFF (vreg_cff) is one cap_mim_m3_1 plate of {} by {} um, {} pF at the typical corner.",
-        sig(c.width_um),
-        sig(c.length_um),
-        sig(farads * 1e12)
-    )
-    .unwrap();
+    text.push('\n');
+    for (name, cell, role) in [
+        ("cff", "vreg_cff", "CFF"),
+        ("cpb", "vreg_bias", "The bias cell's capacitor on PB"),
+    ] {
+        let c = outcome.sizes.capacitor(name).map_err(SizeError::new)?;
+        let farads = mim.area_f_per_um2 * c.width_um * c.length_um
+            + mim.perimeter_f_per_um * 2.0 * (c.width_um + c.length_um);
+        writeln!(
+            text,
+            "{role} ({name} in {cell}) is one cap_mim_m3_1 plate of {} by {} um, {} pF at the typical corner.",
+            sig(c.width_um),
+            sig(c.length_um),
+            sig(farads * 1e12)
+        )
+        .unwrap();
+    }
     Ok(text)
 }
 
@@ -363,9 +371,12 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     )
     .unwrap();
     text.push_str("## Design\n\n");
-    text.push_str(
-        "The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical res_xhigh_po segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and a copy of that current reaches the tail through the NMOS diode on NB. A resistor from VIN into NB starts the cell.\n\n",
-    );
+    writeln!(
+        text,
+        "The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical {} segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and its copy MPN feeds the NMOS diode on NB, from which the tail mirrors. A MIM capacitor on the OTA's output PB is the slow pole of the bias cell's own loop.\n",
+        ctx.choices.divider.device
+    )
+    .unwrap();
     text.push_str(&devices(outcome));
     text.push('\n');
     text.push_str(&passives(ctx, outcome)?);
@@ -393,6 +404,36 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     for line in &outcome.hand_check {
         writeln!(text, "- {line}").unwrap();
     }
+    let b = &ctx.choices.bias;
+    writeln!(
+        text,
+        "\n## Start-up of the bias cell\n\nThe bias cell alone, with VIN ramped from 0 V to the corner's input in {} us and VREF standing from the start. The settling time runs from the ramp's end until RB stays within {} % of VREF, against the design's {} us.\n",
+        sig(b.startup_ramp_s * 1e6),
+        sig(b.startup_band * 100.0),
+        sig(b.startup_limit_s * 1e6)
+    )
+    .unwrap();
+    let rows: Vec<Vec<String>> = outcome
+        .startups
+        .iter()
+        .map(|(corner, settle, peak, run)| {
+            vec![
+                corner.clone(),
+                sig(settle * 1e6),
+                sig(peak * 100.0),
+                run.clone(),
+            ]
+        })
+        .collect();
+    text.push_str(&table(
+        &[
+            "corner",
+            "settling (us)",
+            "RB above VREF at its highest (%)",
+            "run",
+        ],
+        &rows,
+    ));
     text.push_str("\n## VOUT at every corner\n\n");
     text.push_str(&previews(ctx, outcome)?);
     text.push_str("\n## Plots\n\nOperating points of the typical corner at full load, from the run's device parameters, on the table curves at each device's length and finger width (source on the rail):\n\n![NMOS operating points](vreg/operating-points-nmos.svg)\n\n![PMOS operating points](vreg/operating-points-pmos.svg)\n\n");
