@@ -516,7 +516,9 @@ fn size_and_measure(
     }
     let c_min = cloads.iter().cloned().fold(f64::INFINITY, f64::min);
     let mut poles = Vec::new();
+    let mut gates = Vec::new();
     let mut inputs = Vec::new();
+    let mut gate_inputs = Vec::new();
     for corner in &spec.corners {
         let full = predict(corner, corner.vdd, Some(r_load), &sized)?;
         let (caps, run) = cap_of(&corner.name, true)?;
@@ -528,7 +530,37 @@ fn size_and_measure(
             "",
             format!("p1 {:.3e} Hz, f_u {fu:.3e} Hz, C1 from run {run}", l.p1),
         ));
+        gate_inputs.push(input(
+            &format!("p_gate / f_u at {}", corner.name),
+            l.pg / fu,
+            "",
+            format!(
+                "p_gate {:.3e} Hz, f_u {fu:.3e} Hz, C_gate from run {run}",
+                l.pg
+            ),
+        ));
         poles.push((corner.clone(), l.p1 / fu));
+        gates.push((corner.clone(), l.pg / fu));
+    }
+    let least = pick(&gates, Worst::Least)?.clone();
+    let ratio = gates.iter().find(|m| m.0.name == least.name).unwrap().1;
+    log.add(
+        "second stage",
+        "gmD / (2 pi C_gate) over f_u at full load and the least capacitor, least",
+        gate_inputs,
+        "p_gate / f_u",
+        ratio,
+        "",
+    );
+    log.note(format!(
+        "{} brings the gate pole closest to f_u",
+        label(&least)
+    ));
+    if ratio < choices.pole_factor {
+        return Err(SizeError::new(format!(
+            "second stage: the gate pole lies at {ratio:.2} f_u at corner {}, under the design's {} f_u",
+            least.name, choices.pole_factor
+        )));
     }
     let least = pick(&poles, Worst::Least)?.clone();
     let ratio = poles.iter().find(|m| m.0.name == least.name).unwrap().1;

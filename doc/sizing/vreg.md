@@ -407,7 +407,21 @@ Result: 3sigma_VOUT,ota = 18.8 mV.
 
 Result: static error = 18.1 mV. sf_hot (sf 125 C) at 2.7 V and 20 mA has the largest.
 
-**32. first stage.** `1 / (2 pi Rout C1) over f_u at full load and the least capacitor, least`
+**32. second stage.** `gmD / (2 pi C_gate) over f_u at full load and the least capacitor, least`
+
+| input | value | unit | source |
+|---|---|---|---|
+| p_gate / f_u at tt | 57.2 |  | p_gate 6.517e7 Hz, f_u 1.139e6 Hz, C_gate from run capacitance_tt_full |
+| p_gate / f_u at ss_cold | 59.2 |  | p_gate 7.840e7 Hz, f_u 1.324e6 Hz, C_gate from run capacitance_ss_cold_full |
+| p_gate / f_u at ss_hot | 94.3 |  | p_gate 5.869e7 Hz, f_u 6.226e5 Hz, C_gate from run capacitance_ss_hot_full |
+| p_gate / f_u at ff_cold | 42.9 |  | p_gate 7.053e7 Hz, f_u 1.646e6 Hz, C_gate from run capacitance_ff_cold_full |
+| p_gate / f_u at ff_hot | 66.3 |  | p_gate 5.227e7 Hz, f_u 7.885e5 Hz, C_gate from run capacitance_ff_hot_full |
+| p_gate / f_u at fs_cold | 60.4 |  | p_gate 7.930e7 Hz, f_u 1.312e6 Hz, C_gate from run capacitance_fs_cold_full |
+| p_gate / f_u at sf_hot | 67.3 |  | p_gate 5.164e7 Hz, f_u 7.669e5 Hz, C_gate from run capacitance_sf_hot_full |
+
+Result: p_gate / f_u = 42.9. ff_cold (ff -40 C) brings the gate pole closest to f_u.
+
+**33. first stage.** `1 / (2 pi Rout C1) over f_u at full load and the least capacitor, least`
 
 | input | value | unit | source |
 |---|---|---|---|
