@@ -1,6 +1,6 @@
 use pomgen::size::context::Context;
 use pomgen::size::log::Log;
-use pomgen::size::{Inputs, parts, rest_current};
+use pomgen::size::{Inputs, parts, size_parts};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -88,13 +88,7 @@ fn first_stage_log(inputs: &Inputs, margin: f64) -> (Result<(), String>, Log) {
         ..inputs.context()
     };
     let mut log = Log::default();
-    let (pass, corner) = parts::pass(&ctx, &mut log).unwrap();
-    let (md, m5) = parts::second_stage(&ctx, &mut log, &pass, &corner).unwrap();
-    let mut bias = parts::bias(&ctx, &mut log).unwrap();
-    let divider = parts::divider(&ctx, &mut log).unwrap();
-    let typical = ctx.typical().unwrap().clone();
-    let rest = rest_current(&ctx, &mut log, &pass, &md, &divider, &typical).unwrap();
-    let result = parts::ota(&ctx, &mut log, &mut bias, &m5, 4, 4, rest)
+    let result = size_parts(&ctx, &mut log, 4, 4)
         .map(|_| ())
         .map_err(|e| e.to_string());
     (result, log)
@@ -278,4 +272,110 @@ fn cut_ngspice_output_fails_and_writes_nothing() {
         "{error}"
     );
     std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn pb_just_under_its_lowest_fails_at_its_corner() {
+    let mut inputs = inputs();
+    let mut log = Log::default();
+    parts::bias(&inputs.context(), &mut log).unwrap();
+    let lowest = log.used("V_PB,min").unwrap().value;
+    let note = log
+        .entries
+        .iter()
+        .find(|e| e.result == "V_PB,min")
+        .unwrap()
+        .note
+        .clone()
+        .unwrap();
+    let corner = note.split_whitespace().next().unwrap().to_string();
+    inputs.choices.bias.pb_low_v = lowest + 0.001;
+    let error = parts::bias(&inputs.context(), &mut Log::default())
+        .unwrap_err()
+        .to_string();
+    assert!(
+        error.contains("bias cell") && error.contains(&corner),
+        "{error}"
+    );
+    inputs.choices.bias.pb_low_v = lowest - 0.001;
+    assert!(parts::bias(&inputs.context(), &mut Log::default()).is_ok());
+}
+
+/// the loop's parts at the design's choices, for the budget checks that take them all
+fn sized(inputs: &Inputs) -> parts::Sized {
+    size_parts(&inputs.context(), &mut Log::default(), 4, 4).unwrap()
+}
+
+#[test]
+fn offset_just_over_its_budget_fails() {
+    let mut inputs = inputs();
+    let sized = sized(&inputs);
+    let mut log = Log::default();
+    let value = parts::offset(&inputs.context(), &mut log, &sized, 15.0, 6.0, 20.0).unwrap();
+    inputs.choices.ota_offset_mv = value - 0.01;
+    let error = parts::offset(
+        &inputs.context(),
+        &mut Log::default(),
+        &sized,
+        15.0,
+        6.0,
+        20.0,
+    )
+    .unwrap_err()
+    .to_string();
+    assert!(
+        error.contains("first stage") && error.contains("offset") && error.contains("typical"),
+        "{error}"
+    );
+    inputs.choices.ota_offset_mv = value + 0.01;
+    assert!(
+        parts::offset(
+            &inputs.context(),
+            &mut Log::default(),
+            &sized,
+            15.0,
+            6.0,
+            20.0
+        )
+        .is_ok()
+    );
+    // a larger gm/ID of the mirrors against the pair's raises the offset
+    let higher = parts::offset(
+        &inputs.context(),
+        &mut Log::default(),
+        &sized,
+        15.0,
+        9.0,
+        20.0,
+    )
+    .unwrap_or(f64::INFINITY);
+    assert!(higher > value);
+}
+
+#[test]
+fn divider_mismatch_just_over_its_budget_fails() {
+    let mut inputs = inputs();
+    let mut log = Log::default();
+    parts::divider(&inputs.context(), &mut log).unwrap();
+    let value = log.used("3sigma_VOUT,divider").unwrap().value;
+    inputs.choices.divider_mismatch_mv = value - 0.01;
+    let error = parts::divider(&inputs.context(), &mut Log::default())
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("divider") && error.contains("tt"), "{error}");
+    inputs.choices.divider_mismatch_mv = value + 0.01;
+    assert!(parts::divider(&inputs.context(), &mut Log::default()).is_ok());
+}
+
+#[test]
+fn pair_finger_just_over_its_maximum_fails() {
+    let mut inputs = inputs();
+    let finger = sized(&inputs).pair.finger_width_um;
+    inputs.choices.ota.max_finger_width_um = finger - 0.005;
+    let (result, _) = first_stage_log(&inputs, inputs.choices.ota.headroom_margin_v);
+    let error = result.unwrap_err();
+    assert!(
+        error.contains("first stage") && error.contains("pair") && error.contains("tt"),
+        "{error}"
+    );
 }

@@ -4,7 +4,7 @@ MACRO vreg_pair ;
     CLASS BLOCK  ;
     FOREIGN vreg_pair 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 26.980 BY 14.485 ;
+    SIZE 26.980 BY 15.190 ;
     SYMMETRY X Y ;
     PIN REF 
         DIRECTION INOUT ; 
@@ -27,9 +27,9 @@ MACRO vreg_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 6.535 3.095 6.765 11.305 ; 
-                RECT 20.215 3.095 20.445 11.305 ; 
-                RECT 6.505 12.495 20.475 12.725 ; 
+                RECT 6.535 3.085 6.765 12.015 ; 
+                RECT 20.215 3.085 20.445 12.015 ; 
+                RECT 6.505 13.200 20.475 13.430 ; 
         END 
     END DREF 
     PIN DFB 
@@ -37,9 +37,9 @@ MACRO vreg_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 11.095 3.095 11.325 11.305 ; 
-                RECT 15.655 3.095 15.885 11.305 ; 
-                RECT 11.065 13.065 15.915 13.295 ; 
+                RECT 11.095 3.085 11.325 12.015 ; 
+                RECT 15.655 3.085 15.885 12.015 ; 
+                RECT 11.065 13.770 15.915 14.000 ; 
         END 
     END DFB 
     PIN TAIL 
@@ -47,12 +47,12 @@ MACRO vreg_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 4.255 3.095 4.485 11.305 ; 
-                RECT 8.815 3.095 9.045 11.305 ; 
-                RECT 13.375 3.095 13.605 11.305 ; 
-                RECT 17.935 3.095 18.165 11.305 ; 
-                RECT 22.495 3.095 22.725 11.305 ; 
-                RECT 4.225 11.925 22.755 12.155 ; 
+                RECT 4.255 3.085 4.485 12.015 ; 
+                RECT 8.815 3.085 9.045 12.015 ; 
+                RECT 13.375 3.085 13.605 12.015 ; 
+                RECT 17.935 3.085 18.165 12.015 ; 
+                RECT 22.495 3.085 22.725 12.015 ; 
+                RECT 4.225 12.630 22.755 12.860 ; 
         END 
     END TAIL 
     PIN GND 
@@ -60,19 +60,19 @@ MACRO vreg_pair ;
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 1.385 3.095 1.615 11.305 ; 
-                RECT 3.665 3.095 3.895 11.305 ; 
-                RECT 23.085 3.095 23.315 11.305 ; 
-                RECT 25.365 3.095 25.595 11.305 ; 
+                RECT 1.385 3.085 1.615 12.015 ; 
+                RECT 3.665 3.085 3.895 12.015 ; 
+                RECT 23.085 3.085 23.315 12.015 ; 
+                RECT 25.365 3.085 25.595 12.015 ; 
                 RECT 0.180 0.180 26.800 0.590 ; 
-                RECT 0.180 13.895 26.800 14.305 ; 
-                RECT 0.180 0.590 0.590 13.895 ; 
-                RECT 26.390 0.590 26.800 13.895 ; 
+                RECT 0.180 14.600 26.800 15.010 ; 
+                RECT 0.180 0.590 0.590 14.600 ; 
+                RECT 26.390 0.590 26.800 14.600 ; 
         END 
     END GND 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 26.980 14.485 ; 
+            RECT 0.000 0.000 26.980 15.190 ; 
     END 
 END vreg_pair 
 END LIBRARY 

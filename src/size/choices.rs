@@ -1,6 +1,6 @@
 use super::SizeError;
 use serde::Deserialize;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// the design choices of the loop that are not specification, from [sizing] in the design file
 #[derive(Clone, Debug, Deserialize)]
@@ -220,9 +220,5 @@ impl Choices {
             .iter()
             .find(|t| t.kind == kind)
             .ok_or_else(|| SizeError::new(format!("[sizing] gives no tolerance for {kind}")))
-    }
-
-    pub fn limits_path(&self, root: &Path) -> PathBuf {
-        root.join(&self.limits)
     }
 }

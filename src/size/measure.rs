@@ -98,7 +98,6 @@ pub struct Condition {
 pub const ESR: f64 = 0.01;
 const OPEN: f64 = 1e12;
 
-/// operating points and Tian's probe between VOUT and VSENSE at one corner
 /// the starting voltages of a loop's operating point: every divider node in proportion to VOUT, and the
 /// predicted pass gate and first-stage output; without the divider's nodes, forty copies overflowed
 /// in the res_xhigh_po body equation during gmin stepping
@@ -130,14 +129,6 @@ impl Guess {
             } else {
                 terms.push(format!("v({prefix}xdivider.d{k})={:.4}", volts(k)));
             }
-        }
-        // the ends of each segment's body, inside the kit's resistor
-        for k in 0..self.segments {
-            terms.push(format!("v({prefix}xdivider.xrdiv{k}.t1)={:.4}", volts(k)));
-            terms.push(format!(
-                "v({prefix}xdivider.xrdiv{k}.t2)={:.4}",
-                volts(k + 1)
-            ));
         }
         for (node, value) in [
             ("pg", self.pg),
@@ -223,7 +214,12 @@ pub fn ac_run(
 ) -> Run {
     let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
     loop_circuit(&mut deck, netlists, c.vin, vref, c.load_ohm);
-    let terms: Vec<String> = nodes
+    // the model's inner nodes, such as #body, are not nets that a nodeset can name
+    let nets: Vec<&(String, f64)> = nodes
+        .iter()
+        .filter(|(node, _)| !node.contains('#'))
+        .collect();
+    let terms: Vec<String> = nets
         .iter()
         .map(|(node, v)| format!("{node}={v:.6}"))
         .collect();
@@ -232,7 +228,7 @@ pub fn ac_run(
     }
     deck.push_str(".control\n");
     deck.push_str(control_head());
-    let checked: Vec<&str> = nodes.iter().map(|(node, _)| node.as_str()).collect();
+    let checked: Vec<&str> = nets.iter().map(|(node, _)| node.as_str()).collect();
     for chunk in checked.chunks(10) {
         writeln!(deck, "save {}", chunk.join(" ")).unwrap();
     }
@@ -292,8 +288,10 @@ pub fn capacitance_run(
     deck.push_str(".control\n");
     deck.push_str(control_head());
     let saves: Vec<String> = NODES.iter().map(|n| format!("v({n})")).collect();
-    writeln!(deck, "save {}", saves.join(" ")).unwrap();
-    let mut outputs = Vec::new();
+    writeln!(deck, "save v(VOUT) {}", saves.join(" ")).unwrap();
+    // the operating point under the AC runs, written so that its rails can be checked
+    deck.push_str("op\nwrite op.raw\n");
+    let mut outputs = vec!["op.raw".to_string()];
     for (k, node) in NODES.iter().enumerate() {
         if k > 0 {
             writeln!(deck, "alter @i{}[acmag] = 0", NODES[k - 1]).unwrap();
@@ -360,6 +358,9 @@ pub fn read_startup(
     let fail = |e: String| SizeError::new(format!("{}: {e}", folder.display()));
     let time = plot.vector("time").map_err(fail)?;
     let rb = plot.vector("v(xbias.rb)").map_err(fail)?;
+    if rb.is_empty() || rb.len() != time.len() {
+        return Err(fail("startup.raw holds no trace of RB".into()));
+    }
     let peak = rb.iter().cloned().fold(f64::MIN, f64::max) / vref - 1.0;
     let outside = rb.iter().rposition(|v| (v / vref - 1.0).abs() > band);
     match outside {
@@ -490,6 +491,20 @@ fn one(plot: &RawPlot, name: &str, folder: &Path) -> Result<f64, SizeError> {
         .ok_or_else(|| SizeError::new(format!("{}: {name} is empty", folder.display())))
 }
 
+/// a DC sweep must end at `vin`
+fn sweep_end(plot: &RawPlot, vin: f64) -> Result<(), String> {
+    let swept = plot
+        .values
+        .first()
+        .and_then(|v| v.last())
+        .copied()
+        .ok_or("holds no sweep")?;
+    if (swept - vin).abs() > 1e-6 {
+        return Err(format!("the sweep ends at {swept} V, not at {vin} V"));
+    }
+    Ok(())
+}
+
 fn last(plot: &RawPlot, name: &str, folder: &Path) -> Result<f64, SizeError> {
     plot.parameter(name)
         .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?
@@ -508,15 +523,7 @@ pub fn read_dc(
     let file = format!("dc{k}.raw");
     let plot = read(folder, &file)?;
     let fail = |m: String| SizeError::new(format!("{}: {file}: {m}", folder.display()));
-    let swept = plot
-        .values
-        .first()
-        .and_then(|v| v.last())
-        .copied()
-        .ok_or_else(|| fail("holds no sweep".into()))?;
-    if (swept - vin).abs() > 1e-6 {
-        return Err(fail(format!("the sweep ends at {swept} V, not at {vin} V")));
-    }
+    sweep_end(&plot, vin).map_err(fail)?;
     let mut nodes = Vec::new();
     for (name, values) in plot.variables.iter().zip(&plot.values).skip(1) {
         let node = name.starts_with("v(") && !name.contains('@') && !name.contains("sweep");
@@ -577,25 +584,6 @@ pub fn check_rails(folder: &Path, file: &str, vin: f64) -> Result<(), SizeError>
         }
     }
     Ok(())
-}
-
-pub fn read_op(folder: &Path, k: usize) -> Result<MeasuredOp, SizeError> {
-    let plot = read(folder, &format!("op{k}.raw"))?;
-    let mut devices = Vec::new();
-    for (instance, device, kind) in DEVICES {
-        let mut values = [0.0; 4];
-        for (i, p) in ["gm", "id", "vgs", "gds"].iter().enumerate() {
-            values[i] = one(&plot, &parameter(instance, device, kind, p), folder)?;
-        }
-        devices.push(values);
-    }
-    Ok(MeasuredOp {
-        vout: one(&plot, "v(vout)", folder)?,
-        iin: -one(&plot, "i(vin)", folder)?,
-        v_out_node: one(&plot, "v(xdut.out)", folder)?,
-        v_pg: one(&plot, "v(xdut.pg)", folder)?,
-        devices,
-    })
 }
 
 /// the loop gain of Tian's probe and the two transfers inside the loop, over frequency
@@ -660,6 +648,17 @@ pub fn read_tian(folder: &Path, k: usize) -> Result<Tian, SizeError> {
     let out = complex(&v, "v(xdut.out)", folder)?;
     let fb = complex(&v, "v(xdut.fb)", folder)?;
     let pg = complex(&v, "v(xdut.pg)", folder)?;
+    let n = frequency.len();
+    if n == 0
+        || [&vout, &vsense, &current, &out, &fb, &pg]
+            .iter()
+            .any(|v| v.len() != n)
+    {
+        return Err(SizeError::new(format!(
+            "{}: the two runs of Tian's probe {k} do not hold the same {n} frequencies",
+            folder.display()
+        )));
+    }
     let pairs: Vec<_> = vout.iter().copied().zip(vsense.iter().copied()).collect();
     let loop_gain = tian(&pairs, &current);
     let mut gain = Vec::new();
@@ -799,11 +798,22 @@ pub fn read_capacitance(folder: &Path) -> Result<Vec<Capacitance>, SizeError> {
     Ok(result)
 }
 
-pub fn read_mismatch(folder: &Path, copies: usize) -> Result<Vec<f64>, SizeError> {
+/// VOUT of every copy at the end of the sweep, which must reach `vin`; a copy outside the rails fails
+pub fn read_mismatch(folder: &Path, copies: usize, vin: f64) -> Result<Vec<f64>, SizeError> {
     let plot = read(folder, "mismatch.raw")?;
-    (0..copies)
-        .map(|k| last(&plot, &format!("v(vout{k})"), folder))
-        .collect()
+    let fail = |m: String| SizeError::new(format!("{}: mismatch.raw: {m}", folder.display()));
+    sweep_end(&plot, vin).map_err(fail)?;
+    let mut values = Vec::new();
+    for k in 0..copies {
+        let v = last(&plot, &format!("v(vout{k})"), folder)?;
+        if !(0.0..=vin).contains(&v) {
+            return Err(fail(format!(
+                "copy {k} settled with VOUT at {v:.3} V, outside 0 to {vin} V"
+            )));
+        }
+        values.push(v);
+    }
+    Ok(values)
 }
 
 #[cfg(test)]

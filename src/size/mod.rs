@@ -92,7 +92,7 @@ fn load_ohm(spec: &Spec) -> Result<f64, SizeError> {
     Ok(vout / spec.at_one("dropout", "iload")?)
 }
 
-/// the current of M5 at the rest load, at the typical corner
+/// the current of M5 at the rest load, at the typical corner, and its drain voltage there
 pub fn rest_current(
     ctx: &Context,
     log: &mut Log,
@@ -100,7 +100,7 @@ pub fn rest_current(
     md: &Geometry,
     divider: &parts::Divider,
     typical: &Corner,
-) -> Result<f64, SizeError> {
+) -> Result<(f64, f64), SizeError> {
     let vout = ctx.choices.vref_v / divider.beta();
     let r = ctx.segment_ohm(
         &ctx.choices.divider.device,
@@ -111,7 +111,7 @@ pub fn rest_current(
     let i_pass = ctx.choices.second_stage.rest_load_a + vout / r;
     let p = ctx.carrying(PMOS, typical, pass, 0.0, i_pass, typical.vdd - vout)?;
     let m = ctx.at(PMOS, typical, md, 0.0, p.vgs, p.vgs)?;
-    Ok(log.add(
+    let current = log.add(
         "first stage",
         "I_M5(rest) = I_MD at the VSG that carries I_rest + I_div in the pass device",
         vec![
@@ -132,7 +132,8 @@ pub fn rest_current(
         "I_M5,rest",
         m.id,
         "A",
-    ))
+    );
+    Ok((current, typical.vdd - p.vgs))
 }
 
 /// everything the sizing reads, from the design file, the specification it names and the tables
@@ -176,6 +177,46 @@ impl Inputs {
             table_drain_v: self.config.mos.drain_v,
         }
     }
+}
+
+/// every part of the loop from the tables, in the order in which each needs the last; CFF is left at its
+/// smallest plate, for the sizing sizes it from the loop measured with it
+pub fn size_parts(
+    ctx: &Context,
+    log: &mut Log,
+    pair_fingers: u32,
+    mirror_fingers: u32,
+) -> Result<Sized, SizeError> {
+    let typical = ctx.typical()?.clone();
+    let (pass, pass_corner) = parts::pass(ctx, log)?;
+    let (md, m5) = parts::second_stage(ctx, log, &pass, &pass_corner)?;
+    let mut bias = parts::bias(ctx, log)?;
+    let divider = parts::divider(ctx, log)?;
+    let (rest, rest_vds) = rest_current(ctx, log, &pass, &md, &divider, &typical)?;
+    let (pair, mirror, sink, tail) = parts::ota(
+        ctx,
+        log,
+        &mut bias,
+        &m5,
+        pair_fingers,
+        mirror_fingers,
+        rest,
+        rest_vds,
+    )?;
+    parts::bias_compensation(ctx, log, &mut bias)?;
+    Ok(Sized {
+        pass,
+        md,
+        m5,
+        sink,
+        tail,
+        pair,
+        mirror,
+        bias,
+        divider,
+        cff_um: FIRST_CFF_UM,
+        pass_corner,
+    })
 }
 
 /// sizes the loop, measures every prediction in ngspice and writes the report, through `out.partial`
@@ -274,38 +315,16 @@ fn size_and_measure(
     let c_nominal = spec.at_one("dropout", "cload")?;
 
     // sizes
-    let (pass, pass_corner) = parts::pass(ctx, log)?;
-    let (md, m5) = parts::second_stage(ctx, log, &pass, &pass_corner)?;
-    let mut bias = parts::bias(ctx, log)?;
-    let divider = parts::divider(ctx, log)?;
-    let rest = rest_current(ctx, log, &pass, &md, &divider, &typical)?;
-    let (pair, mirror, sink, tail) = parts::ota(
+    let mut sized = size_parts(
         ctx,
         log,
-        &mut bias,
-        &m5,
         rows_fingers(design, "mref")?,
         rows_fingers(design, "mdref")?,
-        rest,
     )?;
-    parts::bias_compensation(ctx, log, &mut bias)?;
-    let mut sized = Sized {
-        pass,
-        md,
-        m5,
-        sink,
-        tail,
-        pair,
-        mirror,
-        bias,
-        divider,
-        cff_um: FIRST_CFF_UM,
-        pass_corner: pass_corner.clone(),
-    };
 
     // node capacitances of OUT and PG at every corner at full load, and at the typical and fast cold corners at no load
     let first_netlists = netlists(design, &sized, choices)?;
-    let top = top_lines(design, &sized, choices)?;
+    let top = top_lines(&sized, choices)?;
     let mut cap_cases = Vec::new();
     for corner in &spec.corners {
         cap_cases.push((corner.clone(), Some(r_load)));
@@ -384,6 +403,7 @@ fn size_and_measure(
     }
     let mut caps = Vec::new();
     for ((corner, load), folder) in cap_cases.iter().zip(&cap_folders) {
+        measure::check_rails(folder, "op.raw", corner.vdd)?;
         caps.push((
             corner.name.clone(),
             load.is_some(),
@@ -514,6 +534,42 @@ fn size_and_measure(
             worst.name, choices.static_error_mv
         )));
     }
+    // the sink mirror's rest voltage inside the range of M5's gate at every corner
+    let mut margins = Vec::new();
+    let mut inputs = Vec::new();
+    for corner in &spec.corners {
+        let full = predict(corner, corner.vdd, Some(r_load), &sized)?;
+        let none = predict(corner, corner.vdd, None, &sized)?;
+        let margin = (full.v_rest - none.vgs5).min(full.vgs5 - full.v_rest);
+        inputs.push(input(
+            &format!("rest inside the gate range at {}", corner.name),
+            margin,
+            "V",
+            format!(
+                "rest {:.3} V, gate of M5 {:.3} V with no load and {:.3} V at full load",
+                full.v_rest, none.vgs5, full.vgs5
+            ),
+        ));
+        margins.push((corner.clone(), margin));
+    }
+    let least = pick(&margins, Worst::Least)?.clone();
+    let margin = margins.iter().find(|m| m.0.name == least.name).unwrap().1;
+    log.add(
+        "first stage",
+        "the sink's rest voltage less the nearer end of M5's gate range, least",
+        inputs,
+        "rest margin",
+        margin,
+        "V",
+    );
+    log.note(format!("{} puts the rest nearest an end", label(&least)));
+    if margin < 0.0 {
+        return Err(SizeError::new(format!(
+            "first stage: the sink mirror rests outside the gate range of M5 at corner {} by {:.3} V",
+            least.name, -margin
+        )));
+    }
+
     let c_min = cloads.iter().cloned().fold(f64::INFINITY, f64::min);
     let mut poles = Vec::new();
     let mut gates = Vec::new();
@@ -907,7 +963,8 @@ fn size_and_measure(
                 add("f_u", "frequency", "Hz", fu_p, fu_m);
                 add("phase margin", "phase", "deg", pm_p, pm_m);
             }
-            if c.cload == c_min || corner.name == "ss_hot" {
+            // the poles and gains do not depend on the capacitor; ss_hot's gain is taken once
+            if corner.name != "ss_hot" || c.cload == c_min {
                 add("A1", "gain", "", l.a1, tian.first_stage[0]);
                 if corner.name != "ss_hot" {
                     let p1 = tian
@@ -926,7 +983,7 @@ fn size_and_measure(
 
     // 3 sigma of VOUT over mismatch
     let folder = spice::folder(&dc_folders, "mismatch")?;
-    let values = measure::read_mismatch(folder, choices.mismatch.copies)?;
+    let values = measure::read_mismatch(folder, choices.mismatch.copies, mc_corner.vdd)?;
     let mean = values.iter().sum::<f64>() / values.len() as f64;
     let sigma =
         (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (values.len() - 1) as f64).sqrt();
@@ -1093,8 +1150,7 @@ fn netlists(design: &Design, sized: &Sized, choices: &Choices) -> Result<String,
 }
 
 /// the top cell's instance lines
-fn top_lines(design: &Design, sized: &Sized, choices: &Choices) -> Result<Vec<String>, SizeError> {
-    let _ = design;
+fn top_lines(sized: &Sized, choices: &Choices) -> Result<Vec<String>, SizeError> {
     let cells = blocks::vreg::schematics(&sized.sizes(choices)).map_err(SizeError::new)?;
     cells
         .into_iter()

@@ -126,6 +126,7 @@ pub fn op_with(
     let r_upper = segment * s.divider.upper as f64;
 
     let loaded = load_ohm.is_some();
+    let mut missing: Vec<String> = Vec::new();
     let mut point = |device: &str,
                      kind: &'static str,
                      geometry: crate::size::context::Geometry,
@@ -141,9 +142,15 @@ pub fn op_with(
             vgs,
             vds,
         });
-        points
-            .and_then(|p| p.find(&corner.name, vin, loaded, device))
-            .map(|(v, _)| v)
+        // with the runs at hand, a point that none of them holds is an error, never a fallback to the tables
+        match points.map(|p| p.find(&corner.name, vin, loaded, device)) {
+            Some(Some((v, _))) => Some(v),
+            Some(None) => {
+                missing.push(device.to_string());
+                None
+            }
+            None => None,
+        }
     };
     // the current of `copy` over that of `reference` where both were run, else one
     let ratio = |copy: Option<PointValues>, reference: Option<PointValues>| match (copy, reference)
@@ -152,15 +159,12 @@ pub fn op_with(
         _ => 1.0,
     };
 
-    // the bias cell: the follower carries VREF/RB from the diode on PB, mpn copies it at its own drain
+    // the bias cell: mpr carries VREF/RB from the amplifier's output PB, mpn copies it at its own drain
     // voltage, and rstart adds to the NB diode
     let i_b = bias_current(ctx, &s.bias, corner)?;
-    let mut vsg_pb = 1.0;
-    for _ in 0..4 {
-        vsg_pb = ctx
-            .carrying(PMOS, corner, &s.bias.pmos, 0.0, i_b, vsg_pb)?
-            .vgs;
-    }
+    let vsg_pb = ctx
+        .carrying(PMOS, corner, &s.bias.reference, 0.0, i_b, vin - vref)?
+        .vgs;
     let start = ctx.segment_ohm(
         &ctx.choices.bias.start_device,
         corner,
@@ -340,6 +344,14 @@ pub fn op_with(
             vsg_pb,
         });
     }
+    if !missing.is_empty() {
+        return Err(SizeError::new(format!(
+            "no bias-point run holds {} at {}, {vin} V, {}",
+            missing.join(", "),
+            corner.name,
+            if loaded { "full load" } else { "no load" }
+        )));
+    }
     Ok((result.unwrap(), bias_points))
 }
 
@@ -390,11 +402,9 @@ pub struct Loop {
     pub g_out: f64,
     pub c_out: f64,
     pub esr: f64,
-    /// CFF's zero and pole, in Hz; none without CFF
-    pub cff: Option<(f64, f64)>,
     /// the poles of the mirror diodes DREF, DFB and NM, in Hz; half the signal passes DREF, the other half DFB and NM
     pub mirrors: Option<(f64, f64, f64)>,
-    /// the divider as upper and lower resistance, CFF and the rest of FB's capacitance; it takes the place of `cff`
+    /// the divider as upper and lower resistance, CFF and the rest of FB's capacitance
     pub feedback: Option<(f64, f64, f64, f64)>,
 }
 
@@ -412,7 +422,7 @@ impl Loop {
     ) -> Loop {
         let c1 = caps[0].at_pole(op.gds_out);
         let c_gate = caps[1].at_pole(op.g_pg);
-        let mut l = Loop::new(op, beta, c1, c_gate, c_out, esr, c_ff);
+        let mut l = Loop::new(op, beta, c1, c_gate, c_out, esr);
         let pole = |g: f64, c: &crate::size::measure::Capacitance| g / (2.0 * PI * c.at_pole(g));
         l.mirrors = Some((
             pole(op.gm_mirror, &caps[2]),
@@ -422,21 +432,11 @@ impl Loop {
         let r_lower = op.r_div - op.r_upper;
         let c_fb = (caps[5].at_pole(1.0 / op.r_upper + 1.0 / r_lower) - c_ff_run).max(0.0);
         l.feedback = Some((op.r_upper, r_lower, c_ff.unwrap_or(0.0), c_fb));
-        l.cff = None;
         l
     }
 
-    pub fn new(
-        op: &Op,
-        beta: f64,
-        c1: f64,
-        c_gate: f64,
-        c_out: f64,
-        esr: f64,
-        c_ff: Option<f64>,
-    ) -> Loop {
+    pub fn new(op: &Op, beta: f64, c1: f64, c_gate: f64, c_out: f64, esr: f64) -> Loop {
         let g_out = op.load_ohm.map_or(0.0, |r| 1.0 / r) + op.gds_pass + 1.0 / op.r_div;
-        let r_lower = op.r_div - op.r_upper;
         Loop {
             beta,
             a1: op.a1,
@@ -451,13 +451,6 @@ impl Loop {
             esr,
             mirrors: None,
             feedback: None,
-            cff: c_ff.map(|c| {
-                let parallel = op.r_upper * r_lower / op.r_div;
-                (
-                    1.0 / (2.0 * PI * op.r_upper * c),
-                    1.0 / (2.0 * PI * parallel * c),
-                )
-            }),
         }
     }
 
@@ -478,10 +471,6 @@ impl Loop {
             let sum = Complex::new(direct.re + across.re, direct.im + across.im);
             magnitude *= sum.abs();
             phase += sum.div(one).arg_deg();
-        }
-        if let Some((z, p)) = self.cff {
-            magnitude *= Complex::new(1.0, f / z).abs() / pole(p).abs();
-            phase += Complex::new(1.0, f / z).arg_deg() - pole(p).arg_deg();
         }
         if let Some((upper, lower, c_ff, c_fb)) = self.feedback {
             // FB over VSENSE against its value at DC: (1/Ru + s Cff) / (1/Ru + 1/Rl + s (Cff + Cfb)) / beta
@@ -562,7 +551,6 @@ mod tests {
             g_out: 1e-6,
             c_out: 1e-9,
             esr: 0.0,
-            cff: None,
             mirrors: None,
             feedback: None,
         }

@@ -498,7 +498,13 @@ pub fn bias_compensation(ctx: &Context, log: &mut Log, bias: &mut Bias) -> Resul
     let typical = ctx.typical()?;
     let i_b = bias_current(ctx, bias, typical)?;
     let half = i_b * bias.amplifier_tail.fingers as f64 / bias.diode.fingers as f64 / 2.0;
-    let amplifier = ctx.carrying(NMOS, typical, &bias.amplifier_pair, 0.3, half, 1.0)?;
+    let vref = ctx.choices.vref_v;
+    let mut source = 0.0;
+    let mut amplifier = ctx.carrying(NMOS, typical, &bias.amplifier_pair, source, half, 1.0)?;
+    for _ in 0..4 {
+        source = (vref - amplifier.vgs).max(0.0);
+        amplifier = ctx.carrying(NMOS, typical, &bias.amplifier_pair, source, half, 1.0)?;
+    }
     let reference = ctx.carrying(
         PMOS,
         typical,
@@ -587,6 +593,7 @@ pub fn ota(
     pair_fingers: u32,
     mirror_fingers: u32,
     rest_current: f64,
+    rest_vds: f64,
 ) -> Result<(Geometry, Geometry, Geometry, Geometry), SizeError> {
     let part = "first stage";
     let choice = &ctx.choices.ota;
@@ -670,12 +677,23 @@ pub fn ota(
             fingers,
         })
     };
+    // the pair's source sits at VREF less its VGS at the gm/ID target
+    let probe = Geometry {
+        finger_width_um: 4.0,
+        length_um: choice.pair_length_um,
+        fingers: 1,
+    };
+    let mut source = 0.0;
+    for _ in 0..4 {
+        let (vgs, _) = ctx.at_gm_id(NMOS, typical, &probe, source, choice.pair_gm_id)?;
+        source = (vref - vgs).max(0.0);
+    }
     let pair = sized(
         choice.pair_length_um,
         NMOS,
         choice.pair_gm_id,
         pair_fingers,
-        0.3,
+        source,
         "pair",
         log,
     )?;
@@ -695,9 +713,13 @@ pub fn ota(
     let mut inputs = Vec::new();
     for c in &ctx.spec.corners {
         let half_c = choice.tail_ratio * bias_current(ctx, bias, c)? / 2.0;
-        let mut tail = 0.3;
+        let mut vsg_m = 1.0;
+        for _ in 0..4 {
+            vsg_m = ctx.carrying(PMOS, c, &mirror, 0.0, half_c, vsg_m)?.vgs;
+        }
+        let mut tail = source;
         for _ in 0..6 {
-            let p = ctx.carrying(NMOS, c, &pair, tail, half_c, vdd - 1.2 - tail)?;
+            let p = ctx.carrying(NMOS, c, &pair, tail, half_c, vdd - vsg_m - tail)?;
             tail = (vref - p.vgs).max(0.0);
         }
         inputs.push(input(
@@ -720,7 +742,7 @@ pub fn ota(
     );
     log.note(format!("{} leaves the least headroom", label(&lowest)));
     let vdsat = v_tail - choice.headroom_margin_v;
-    if vdsat <= 0.05 {
+    if vdsat <= 0.0 {
         return Err(SizeError::new(format!(
             "first stage: the tail's headroom is short at corner {}: the tail node sits at {v_tail:.3} V, less {} V of margin",
             lowest.name, choice.headroom_margin_v
@@ -800,7 +822,7 @@ pub fn ota(
     };
 
     // sink mirror: its diode at I_half rests at the gate voltage that M5 needs at the rest load
-    let p5 = ctx.carrying(NMOS, typical, m5, 0.0, rest_current, 1.5)?;
+    let p5 = ctx.carrying(NMOS, typical, m5, 0.0, rest_current, rest_vds)?;
     let unit = Geometry {
         finger_width_um: 4.0,
         length_um: choice.sink_length_um,

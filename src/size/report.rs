@@ -26,7 +26,7 @@ fn table(head: &[&str], rows: &[Vec<String>]) -> String {
     text
 }
 
-fn devices(outcome: &Outcome) -> String {
+fn devices(outcome: &Outcome) -> Result<String, SizeError> {
     let cells = [
         ("vreg_pass", vec!["mpass"]),
         ("vreg_stage2", vec!["m5", "md"]),
@@ -35,15 +35,14 @@ fn devices(outcome: &Outcome) -> String {
         ("vreg_sink", vec!["msinkd", "msinko", "mtail"]),
         (
             "vreg_bias",
-            vec![
-                "mb1", "mpb", "mpn", "mla", "mlb", "mnb", "mbt", "mba", "mbb",
-            ],
+            vec!["mpr", "mpn", "mla", "mlb", "mnb", "mbt", "mba", "mbb"],
         ),
     ];
     let mut rows = Vec::new();
     for (cell, names) in cells {
         for name in names {
-            if let Ok(m) = outcome.sizes.mos(name) {
+            let m = outcome.sizes.mos(name).map_err(SizeError::new)?;
+            {
                 let width = m.finger_width_um * m.fingers as f64;
                 rows.push(vec![
                     cell.to_string(),
@@ -58,7 +57,7 @@ fn devices(outcome: &Outcome) -> String {
             }
         }
     }
-    table(
+    Ok(table(
         &[
             "cell",
             "device",
@@ -70,7 +69,7 @@ fn devices(outcome: &Outcome) -> String {
             "gate area (um2)",
         ],
         &rows,
-    )
+    ))
 }
 
 fn passives(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
@@ -237,7 +236,7 @@ fn previews(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
         })
         .collect();
     Ok(format!(
-        "VOUT of the sized loop at every locked corner, with resistive loads and the output held near 1.8 V by a nodeset at the start of each operating point. The band of vout_low and vout_high is {low} to {high} V; these runs hold no mismatch.\n\n{}",
+        "VOUT of the sized loop at every locked corner with resistive loads, each operating point reached by sweeping VIN up from 0 V. The band of vout_low and vout_high is {low} to {high} V. These runs hold no mismatch.\n\n{}",
         table(
             &[
                 "corner",
@@ -367,7 +366,7 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     let mut text = String::new();
     writeln!(
         text,
-        "# Sizing of vreg\n\nWritten by `{COMMAND}`, which `make` runs after the device tables; `make refresh` copies it to doc/sizing/. Every figure below comes from the tables or from the ngspice runs named beside it, whose decks and logs stay in build/sizing/runs.\n"
+        "# Sizing of vreg\n\nWritten by `{COMMAND}`, which `make` runs after the device tables, and `make refresh` copies it to doc/sizing/. Every figure below comes from the tables or from the ngspice runs named beside it, whose decks and logs stay in build/sizing/runs.\n"
     )
     .unwrap();
     text.push_str("## Design\n\n");
@@ -377,7 +376,7 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
         ctx.choices.divider.device
     )
     .unwrap();
-    text.push_str(&devices(outcome));
+    text.push_str(&devices(outcome)?);
     text.push('\n');
     text.push_str(&passives(ctx, outcome)?);
     writeln!(
@@ -390,7 +389,7 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     text.push_str(&log_text(&outcome.log));
     text.push_str("## Predicted and measured\n\n");
     text.push_str(&figures(ctx, outcome)?);
-    text.push_str("\nA prediction taken at the wrong corner fails. Each figure predicted at the typical corner was held against the same figure measured at ff_cold, with the tolerance of its kind. These pairs fail, as they must:\n\n");
+    text.push_str("\nEach figure predicted at the typical corner was also held against the same figure measured at ff_cold, with the tolerance of its kind. Where the two corners lie further apart than the tolerance, the pair fails, as a prediction taken at the wrong corner must, and the build fails when no pair does. These pairs fail:\n\n");
     for line in &outcome.wrong_corner.0 {
         writeln!(text, "- {line}").unwrap();
     }

@@ -36,7 +36,10 @@ fn errors(log: &str) -> Vec<&str> {
     log.lines()
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
-            lower.contains("error") || lower.contains("fatal") || lower.contains("is not available")
+            lower.contains("error")
+                || lower.contains("fatal")
+                || lower.contains("is not available")
+                || lower.contains("non-existent node")
         })
         .collect()
 }
@@ -191,6 +194,10 @@ mod tests {
                 == 1
         );
         assert!(errors("Circuit: x\nngspice-45 done\n").is_empty());
+        assert_eq!(
+            errors("Warning : Nodeset on non-existent node - x.t1, ignored\n").len(),
+            1
+        );
     }
 
     #[test]

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds pomgen, the device tables under build/tables/, the sizing of the regulation loop under build/sizing/, and the netlist, GDS and LEF of every cell under build/. `make test` runs pomgen's tests, then `signoff run signoff/vreg.toml`, and prints the open items of signoff/pending. `make JOBS=2` limits the table and sizing runs to two ngspice workers; by default they use every core that the process may run on. `make refresh` copies the built sizes, netlists, LEF and reports over the committed ones.
+`make` builds pomgen, the device tables under build/tables/, the sizing of the regulation loop under build/sizing/, and the netlist, GDS and LEF of every cell under build/. `make test` runs pomgen's tests, then `signoff run signoff/vreg.toml`, and prints the open items of signoff/pending. `make JOBS=2` limits the table and sizing runs to two ngspice workers. By default they use every core that the process may run on. `make refresh` copies the built sizes, netlists, LEF and reports over the committed ones.
 
 | command | does |
 |---|---|
@@ -27,7 +27,7 @@ It also needs ngspice, Magic, Netgen and KLayout with the sky130A kit under PDK_
 
 ## Cells
 
-The sizes of every cell come from the sizing and are committed in views/vreg.sizes.toml, which `pomgen size` writes and `make refresh` copies; doc/sizing/vreg.md lists them with the equations that chose them. vreg_pair and vreg_mirror are drawn; the other cells exist as schematic netlists until their layouts are built.
+The sizes of every cell come from the sizing and are committed in views/vreg.sizes.toml, which `pomgen size` writes and `make refresh` copies. doc/sizing/vreg.md lists them with the equations that chose them. vreg_pair and vreg_mirror are drawn, and the other cells exist as schematic netlists until their layouts are built.
 
 | cell | contents |
 |---|---|
@@ -103,13 +103,13 @@ The transistor sections load nominal passives, so passives are measured in the t
 | divider and CFF | length from the measured sheet resistance, area from the resistor mismatch fit; the zero of CFF from the predicted f_u |
 | bias cell | RB from VREF and the bias current at the measured sheet resistance |
 
-Each corner that decides a size is picked from the values of every locked corner, and the log names it. Two conditions bound the first stage at every corner: the static error predicted from the balance of the amplifier's output against the design's share of the band, and the first-stage pole against f_u, 1/(2 pi Rout C1) >= 3 f_u at full load and the least capacitor.
+Each corner that decides a size is picked from the values of every locked corner, and the log names it. Three conditions bound the first stage at every corner: the static error predicted from the balance of the amplifier's output against the design's share of the band, the sink mirror's rest voltage inside the range of M5's gate, and the first-stage pole against f_u, 1/(2 pi Rout C1) >= 3 f_u at full load and the least capacitor. The gate pole must lie above 3 f_u as well.
 
 The prediction of an operating point walks the loop through the tables. The tables hold two drain voltages, so the output conductances, the transconductances of M5, MD and the pass device, and the current ratios of the mirrors and of MD against the pass device come from bias-point runs, in which pomgen simulates each such device alone at the gate and drain voltages that the tables predict. The static error follows from the balance of currents at the first stage's output. The node capacitances of OUT, PG, FB and the mirror diodes come from AC runs of the sized loop, read at each node's own pole. The tables sweep a source voltage of 0.3 V as well, because the input pair's tail node sits near it and interpolation between 0 and 1.2 V put the pair's gm/ID 25 % low.
 
-The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at the corner's own input, at 0 and 20 mA with resistive loads, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one operating point at the tt section with mismatch give the spread of VOUT. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also holds each figure predicted at the typical corner against the same figure measured at ff, -40 C, and fails when no such pair lies outside its tolerance, and it works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
+The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at the corner's own input, at 0 and 20 mA with resistive loads, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one circuit at the tt section with mismatch, swept like the others, give the spread of VOUT. The bias cell alone is started by a ramp of VIN at every corner, and RB must settle near VREF within the design's time. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also holds each figure predicted at the typical corner against the same figure measured at ff, -40 C, and fails when no such pair lies outside its tolerance, and it works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
 
-The divider and RB are drawn in res_high_po, not in res_xhigh_po as the design first planned. The body of the kit's res_xhigh_po is a behavioural resistor whose voltage coefficient turns negative at large voltages, so the loop has operating points far outside the rails (FB near -190 V at 2.7 V and 20 mA at ff, -40 C), and ngspice's gmin and source stepping reached them from a nodeset, overflowed in its body equation during stepping, and, in a transient of a bias cell that rang, left RB at 4.7 V with VIN at 3.3 V. res_high_po's body is a plain resistor, its sheet resistance is 325 Ohm/sq against 2020, and its mismatch constant is half. Only the start-up resistor, with no feedback around it, stays in res_xhigh_po. The operating points of the loop are reached by sweeping VIN up from 0 V in 10 mV steps, each step starting from the last, and each AC run starts from a nodeset of every node at the operating point that the sweep found. Every node of those points must lie within the rails, or the build fails.
+The divider and RB are drawn in res_high_po, not in res_xhigh_po as the design first planned. The body of the kit's res_xhigh_po is a behavioural resistor whose voltage coefficient turns negative at large voltages, so the loop has operating points far outside the rails (FB near -190 V at 2.7 V and 20 mA at ff, -40 C), and ngspice's gmin and source stepping reached them from a nodeset, overflowed in its body equation during stepping, and, in a transient of a bias cell that rang, left RB at 4.7 V with VIN at 3.3 V. res_high_po's body is a plain resistor, its sheet resistance is 325 Ohm/sq against 2020, and its mismatch constant is half. Only the start-up resistor, with no feedback around it, stays in res_xhigh_po. The operating points of the loop are reached by sweeping VIN up from 0 V in 10 mV steps, each step starting from the last, and each AC run starts from a nodeset of every node at the operating point that the sweep found. Every node of those points, the saved nodes of the operating points under the capacitance runs and VOUT of every mismatch copy must lie within the rails, or the build fails.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Sizing of vreg
 
-Written by `pomgen size design/vreg.toml --tables build/tables --out build/sizing`, which `make` runs after the device tables; `make refresh` copies it to doc/sizing/. Every figure below comes from the tables or from the ngspice runs named beside it, whose decks and logs stay in build/sizing/runs.
+Written by `pomgen size design/vreg.toml --tables build/tables --out build/sizing`, which `make` runs after the device tables, and `make refresh` copies it to doc/sizing/. Every figure below comes from the tables or from the ngspice runs named beside it, whose decks and logs stay in build/sizing/runs.
 
 ## Design
 
@@ -11,19 +11,20 @@ The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vre
 | vreg_pass | mpass | pfet_g5v0d10v5 | 20.0 | 50 | 0.500 | 1000 | 500 |
 | vreg_stage2 | m5 | nfet_g5v0d10v5 | 6.17 | 1 | 0.750 | 6.17 | 4.63 |
 | vreg_stage2 | md | pfet_g5v0d10v5 | 10.0 | 1 | 0.500 | 10.0 | 5.00 |
-| vreg_pair | mref | nfet_g5v0d10v5 | 8.65 | 4 | 2.00 | 34.6 | 69.2 |
-| vreg_pair | mfb | nfet_g5v0d10v5 | 8.65 | 4 | 2.00 | 34.6 | 69.2 |
+| vreg_pair | mref | nfet_g5v0d10v5 | 9.36 | 4 | 2.00 | 37.4 | 74.8 |
+| vreg_pair | mfb | nfet_g5v0d10v5 | 9.36 | 4 | 2.00 | 37.4 | 74.8 |
 | vreg_mirror | mdref | pfet_g5v0d10v5 | 2.94 | 4 | 4.00 | 11.8 | 47.1 |
 | vreg_mirror | mdfb | pfet_g5v0d10v5 | 2.94 | 4 | 4.00 | 11.8 | 47.1 |
 | vreg_mirror | moref | pfet_g5v0d10v5 | 2.94 | 4 | 4.00 | 11.8 | 47.1 |
 | vreg_mirror | mofb | pfet_g5v0d10v5 | 2.94 | 4 | 4.00 | 11.8 | 47.1 |
-| vreg_sink | msinkd | nfet_g5v0d10v5 | 15.4 | 1 | 0.750 | 15.4 | 11.5 |
-| vreg_sink | msinko | nfet_g5v0d10v5 | 15.4 | 1 | 0.750 | 15.4 | 11.5 |
-| vreg_sink | mtail | nfet_g5v0d10v5 | 2.00 | 42 | 2.00 | 84.0 | 168 |
+| vreg_sink | msinkd | nfet_g5v0d10v5 | 17.4 | 1 | 0.750 | 17.4 | 13.1 |
+| vreg_sink | msinko | nfet_g5v0d10v5 | 17.4 | 1 | 0.750 | 17.4 | 13.1 |
+| vreg_sink | mtail | nfet_g5v0d10v5 | 2.00 | 36 | 2.00 | 72.0 | 144 |
+| vreg_bias | mpr | pfet_g5v0d10v5 | 2.00 | 1 | 4.00 | 2.00 | 8.00 |
 | vreg_bias | mpn | pfet_g5v0d10v5 | 2.00 | 1 | 4.00 | 2.00 | 8.00 |
 | vreg_bias | mla | pfet_g5v0d10v5 | 2.00 | 1 | 2.00 | 2.00 | 4.00 |
 | vreg_bias | mlb | pfet_g5v0d10v5 | 2.00 | 1 | 2.00 | 2.00 | 4.00 |
-| vreg_bias | mnb | nfet_g5v0d10v5 | 2.00 | 7 | 2.00 | 14.0 | 28.0 |
+| vreg_bias | mnb | nfet_g5v0d10v5 | 2.00 | 6 | 2.00 | 12.0 | 24.0 |
 | vreg_bias | mbt | nfet_g5v0d10v5 | 2.00 | 1 | 2.00 | 2.00 | 4.00 |
 | vreg_bias | mba | nfet_g5v0d10v5 | 2.00 | 1 | 2.00 | 2.00 | 4.00 |
 | vreg_bias | mbb | nfet_g5v0d10v5 | 2.00 | 1 | 2.00 | 2.00 | 4.00 |
@@ -35,7 +36,7 @@ The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vre
 | vreg_bias | rstart | res_xhigh_po | 0.350 | 400 | 5 | 1.48e4 |
 
 CFF (cff in vreg_cff) is one cap_mim_m3_1 plate of 52.7 by 52.7 um, 5.60 pF at the typical corner.
-The bias cell's capacitor on PB (cpb in vreg_bias) is one cap_mim_m3_1 plate of 32.2 by 32.2 um, 2.10 pF at the typical corner.
+The bias cell's capacitor on PB (cpb in vreg_bias) is one cap_mim_m3_1 plate of 34.3 by 34.3 um, 2.37 pF at the typical corner.
 
 The pass device was sized at sf_hot, where the tables give the least drive at dropout.
 
@@ -233,11 +234,11 @@ Result: I_tail = 1.50e-5 A.
 |---|---|---|---|
 | I_half | 7.50 | uA | I_tail / 2 |
 | gm/ID | 16.0 | 1/V | design: sizing.ota.pair_gm_id |
-| ID/W | 0.217 | uA/um | tables: nfet_g5v0d10v5 tt 27 C, L 2 um, W 4 um |
+| ID/W | 0.200 | uA/um | tables: nfet_g5v0d10v5 tt 27 C, L 2 um, W 4 um |
 | A_min | 40.0 | um2 | design: sizing.ota.min_area_um2 |
 | L | 2.00 | um | design: sizing.ota.pair_length_um |
 
-Result: W_pair = 34.6 um.
+Result: W_pair = 37.4 um.
 
 **19. first stage.** `W = max(I_half / (ID/W at gm/ID), A_min / L)`
 
@@ -255,76 +256,76 @@ Result: W_mirror = 11.8 um.
 
 | input | value | unit | source |
 |---|---|---|---|
-| V_TAIL at tt | 0.247 | V | tables: nfet_g5v0d10v5 tt 27 C, L 2 um, W 8.65 um |
-| V_TAIL at ss_cold | 0.174 | V | tables: nfet_g5v0d10v5 ss -40 C, L 2 um, W 8.65 um |
-| V_TAIL at ss_hot | 0.319 | V | tables: nfet_g5v0d10v5 ss 125 C, L 2 um, W 8.65 um |
-| V_TAIL at ff_cold | 0.203 | V | tables: nfet_g5v0d10v5 ff -40 C, L 2 um, W 8.65 um |
-| V_TAIL at ff_hot | 0.342 | V | tables: nfet_g5v0d10v5 ff 125 C, L 2 um, W 8.65 um |
-| V_TAIL at fs_cold | 0.151 | V | tables: nfet_g5v0d10v5 fs -40 C, L 2 um, W 8.65 um |
-| V_TAIL at sf_hot | 0.365 | V | tables: nfet_g5v0d10v5 sf 125 C, L 2 um, W 8.65 um |
+| V_TAIL at tt | 0.250 | V | tables: nfet_g5v0d10v5 tt 27 C, L 2 um, W 9.355 um |
+| V_TAIL at ss_cold | 0.177 | V | tables: nfet_g5v0d10v5 ss -40 C, L 2 um, W 9.355 um |
+| V_TAIL at ss_hot | 0.323 | V | tables: nfet_g5v0d10v5 ss 125 C, L 2 um, W 9.355 um |
+| V_TAIL at ff_cold | 0.206 | V | tables: nfet_g5v0d10v5 ff -40 C, L 2 um, W 9.355 um |
+| V_TAIL at ff_hot | 0.346 | V | tables: nfet_g5v0d10v5 ff 125 C, L 2 um, W 9.355 um |
+| V_TAIL at fs_cold | 0.154 | V | tables: nfet_g5v0d10v5 fs -40 C, L 2 um, W 9.355 um |
+| V_TAIL at sf_hot | 0.369 | V | tables: nfet_g5v0d10v5 sf 125 C, L 2 um, W 9.355 um |
 
-Result: V_TAIL,min = 0.151 V. fs_cold (fs -40 C) leaves the least headroom.
+Result: V_TAIL,min = 0.154 V. fs_cold (fs -40 C) leaves the least headroom.
 
 **21. first stage.** `gm/ID_tail = 2 / (V_TAIL,min - margin)`
 
 | input | value | unit | source |
 |---|---|---|---|
-| V_TAIL,min | 0.151 | V | first stage: V_TAIL = VREF - VGS_pair(I_half, source at V_TAIL), least |
+| V_TAIL,min | 0.154 | V | first stage: V_TAIL = VREF - VGS_pair(I_half, source at V_TAIL), least |
 | margin | 0.0500 | V | design: sizing.ota.headroom_margin_v |
 
-Result: gm/ID_tail = 19.8 1/V.
+Result: gm/ID_tail = 19.2 1/V.
 
 **22. first stage.** `fingers of the NB diode = ceil(I_B / (ID/W W_finger))`
 
 | input | value | unit | source |
 |---|---|---|---|
 | I_B | 2.26 | uA | bias cell at fs_cold |
-| ID/W | 0.180 | uA/um | tables: nfet_g5v0d10v5 fs -40 C, L 2 um, W 2 um |
+| ID/W | 0.202 | uA/um | tables: nfet_g5v0d10v5 fs -40 C, L 2 um, W 2 um |
 | W_finger | 2.00 | um | design: sizing.bias.nmos_finger_width_um |
 
-Result: fingers_NB = 7.00.
+Result: fingers_NB = 6.00.
 
 **23. first stage.** `W_sink = I_half / (ID/W at VGS_M5(rest))`
 
 | input | value | unit | source |
 |---|---|---|---|
 | I_half | 7.50 | uA | I_tail / 2 |
-| VGS_M5(rest) | 0.835 | V | tables: nfet_g5v0d10v5 tt 27 C, L 0.75 um, W 6.17 um |
-| ID/W | 0.488 | uA/um | tables: nfet_g5v0d10v5 tt 27 C, L 0.75 um, W 4 um |
+| VGS_M5(rest) | 0.828 | V | tables: nfet_g5v0d10v5 tt 27 C, L 0.75 um, W 6.17 um |
+| ID/W | 0.431 | uA/um | tables: nfet_g5v0d10v5 tt 27 C, L 0.75 um, W 4 um |
 
-Result: W_sink = 15.4 um.
+Result: W_sink = 17.4 um.
 
 **24. bias cell.** `C_PB = gm_amp gm_pr R_B / (2 pi f_B)`
 
 | input | value | unit | source |
 |---|---|---|---|
-| gm_amp | 3.24 | uS | tables: nfet_g5v0d10v5 tt 27 C, L 2 um, W 2 um at its half of the amplifier's tail |
+| gm_amp | 3.66 | uS | tables: nfet_g5v0d10v5 tt 27 C, L 2 um, W 2 um at its half of the amplifier's tail |
 | gm_pr | 8.48 | uS | tables: pfet_g5v0d10v5 tt 27 C, L 4 um, W 2 um |
 | R_B | 4.80e5 | Ohm | bias cell at the typical corner |
 | f_B | 1.00e6 | Hz | design: sizing.bias.loop_frequency_hz |
 
-Result: C_PB = 2.10e-12 F.
+Result: C_PB = 2.37e-12 F.
 
 **25. bias cell.** `s = (-4 C_p + sqrt(16 C_p^2 + 4 C_a C_PB)) / (2 C_a)`
 
 | input | value | unit | source |
 |---|---|---|---|
-| C_PB | 2.10e-12 | F | bias cell: C_PB = gm_amp gm_pr R_B / (2 pi f_B) |
+| C_PB | 2.37e-12 | F | bias cell: C_PB = gm_amp gm_pr R_B / (2 pi f_B) |
 | C_a | 2.00 | fF/um2 | tables: cap_mim_m3_1 tt 27 C |
 | C_p | 0.151 | fF/um | tables: cap_mim_m3_1 tt 27 C |
 
-Result: s_PB = 32.2 um.
+Result: s_PB = 34.3 um.
 
 **26. CFF.** `f_u = beta A1 (gm5/gmD) gm_pass / (2 pi C_out), solved for |T| = 1 with every pole`
 
 | input | value | unit | source |
 |---|---|---|---|
 | beta | 0.667 |  | divider |
-| A1 | 111 |  | tables at tt |
+| A1 | 112 |  | tables at tt |
 | gm5/gmD | 1.03 |  | tables at tt |
 | gm_pass | 50.8 | mS | tables at tt |
 | C_out | 1.00 | uF | spec: dropout at.cload |
-| C1 | 30.1 | fF | run capacitance_tt_full, at the first-stage pole |
+| C1 | 31.4 | fF | run capacitance_tt_full, at the first-stage pole |
 | C_gate | 1.34 | pF | run capacitance_tt_full, at the gate pole |
 
 Result: f_u,no CFF = 5.69e5 Hz.
@@ -345,13 +346,13 @@ Result: f_z = 3.79e5 Hz.
 | R_upper | 7.50e4 | Ohm | divider at the typical corner |
 | f_z | 3.79e5 | Hz | CFF: f_z = f_u / k |
 
-Result: C_FF = 5.60e-12 F.
+Result: C_FF = 5.59e-12 F.
 
 **29. CFF.** `s = (-4 C_p + sqrt(16 C_p^2 + 4 C_a C_FF)) / (2 C_a)`
 
 | input | value | unit | source |
 |---|---|---|---|
-| C_FF | 5.60e-12 | F | CFF: C_FF = 1 / (2 pi R_upper f_z) |
+| C_FF | 5.59e-12 | F | CFF: C_FF = 1 / (2 pi R_upper f_z) |
 | C_a | 2.00 | fF/um2 | tables: cap_mim_m3_1 tt 27 C |
 | C_p | 0.151 | fF/um | tables: cap_mim_m3_1 tt 27 C |
 
@@ -363,77 +364,91 @@ Result: s_CFF = 52.7 um.
 |---|---|---|---|
 | A_n | 8.37 | mV um | mismatch fit of nfet_g5v0d10v5 |
 | A_p | 13.2 | mV um | mismatch fit of pfet_g5v0d10v5 |
-| s_pair | 1.42 | mV | sqrt(2) A_n / sqrt(W L) of the pair |
+| s_pair | 1.37 | mV | sqrt(2) A_n / sqrt(W L) of the pair |
 | s_mirror | 2.73 | mV | sqrt(2) A_p / sqrt(W L) of each PMOS mirror |
-| s_sink | 3.49 | mV | sqrt(2) A_n / sqrt(W L) of the sink mirror |
-| k_p | 0.308 |  | gm/ID of the mirror over that of the pair, typical corner |
+| s_sink | 3.28 | mV | sqrt(2) A_n / sqrt(W L) of the sink mirror |
+| k_p | 0.303 |  | gm/ID of the mirror over that of the pair, typical corner |
 | k_n | 1.07 |  | gm/ID of the sink over that of the pair, typical corner |
 | beta | 0.667 |  | divider |
 
-Result: 3sigma_VOUT,ota = 18.8 mV.
+Result: 3sigma_VOUT,ota = 17.8 mV.
 
 **31. first stage.** `|VOUT - VREF / beta| over corners, inputs and loads, with the input offset from the balance of OUT, largest`
 
 | input | value | unit | source |
 |---|---|---|---|
-| VOUT error at tt, 2.7 V, 0 mA | 4.19 | mV | A1 65, gate of M5 0.631 V against the sink's rest 0.843 V |
-| VOUT error at tt, 2.7 V, 20 mA | -10.8 | mV | A1 111, gate of M5 1.514 V against the sink's rest 0.843 V |
-| VOUT error at tt, 5.5 V, 0 mA | 6.54 | mV | A1 57, gate of M5 0.536 V against the sink's rest 0.848 V |
-| VOUT error at tt, 5.5 V, 20 mA | -6.86 | mV | A1 102, gate of M5 1.274 V against the sink's rest 0.848 V |
-| VOUT error at ss_cold, 2.7 V, 0 mA | 2.36 | mV | A1 88, gate of M5 0.802 V against the sink's rest 0.958 V |
-| VOUT error at ss_cold, 2.7 V, 20 mA | -7.75 | mV | A1 127, gate of M5 1.531 V against the sink's rest 0.958 V |
-| VOUT error at ss_cold, 5.5 V, 0 mA | 3.73 | mV | A1 82, gate of M5 0.721 V against the sink's rest 0.962 V |
-| VOUT error at ss_cold, 5.5 V, 20 mA | -4.95 | mV | A1 121, gate of M5 1.336 V against the sink's rest 0.962 V |
-| VOUT error at ss_hot, 2.7 V, 0 mA | 7.56 | mV | A1 46, gate of M5 0.463 V against the sink's rest 0.751 V |
-| VOUT error at ss_hot, 2.7 V, 20 mA | -16.2 | mV | A1 102, gate of M5 1.634 V against the sink's rest 0.751 V |
-| VOUT error at ss_hot, 5.5 V, 0 mA | 11.7 | mV | A1 36, gate of M5 0.362 V against the sink's rest 0.758 V |
-| VOUT error at ss_hot, 5.5 V, 20 mA | -10.5 | mV | A1 95, gate of M5 1.325 V against the sink's rest 0.758 V |
-| VOUT error at ff_cold, 2.7 V, 0 mA | 2.74 | mV | A1 77, gate of M5 0.730 V against the sink's rest 0.892 V |
-| VOUT error at ff_cold, 2.7 V, 20 mA | -8.08 | mV | A1 114, gate of M5 1.424 V against the sink's rest 0.892 V |
-| VOUT error at ff_cold, 5.5 V, 0 mA | 4.40 | mV | A1 71, gate of M5 0.638 V against the sink's rest 0.895 V |
-| VOUT error at ff_cold, 5.5 V, 20 mA | -4.91 | mV | A1 107, gate of M5 1.223 V against the sink's rest 0.895 V |
-| VOUT error at ff_hot, 2.7 V, 0 mA | 9.54 | mV | A1 35, gate of M5 0.394 V against the sink's rest 0.691 V |
-| VOUT error at ff_hot, 2.7 V, 20 mA | -17.4 | mV | A1 89, gate of M5 1.499 V against the sink's rest 0.691 V |
-| VOUT error at ff_hot, 5.5 V, 0 mA | 15.2 | mV | A1 26, gate of M5 0.281 V against the sink's rest 0.698 V |
-| VOUT error at ff_hot, 5.5 V, 20 mA | -10.9 | mV | A1 80, gate of M5 1.191 V against the sink's rest 0.698 V |
-| VOUT error at fs_cold, 2.7 V, 0 mA | 2.39 | mV | A1 87, gate of M5 0.848 V against the sink's rest 1.005 V |
-| VOUT error at fs_cold, 2.7 V, 20 mA | -7.86 | mV | A1 121, gate of M5 1.562 V against the sink's rest 1.005 V |
-| VOUT error at fs_cold, 5.5 V, 0 mA | 3.78 | mV | A1 82, gate of M5 0.762 V against the sink's rest 1.009 V |
-| VOUT error at fs_cold, 5.5 V, 20 mA | -4.91 | mV | A1 116, gate of M5 1.366 V against the sink's rest 1.009 V |
-| VOUT error at sf_hot, 2.7 V, 0 mA | 10.1 | mV | A1 32, gate of M5 0.352 V against the sink's rest 0.645 V |
-| VOUT error at sf_hot, 2.7 V, 20 mA | -18.1 | mV | A1 90, gate of M5 1.484 V against the sink's rest 0.645 V |
-| VOUT error at sf_hot, 5.5 V, 0 mA | 16.5 | mV | A1 21, gate of M5 0.246 V against the sink's rest 0.652 V |
-| VOUT error at sf_hot, 5.5 V, 20 mA | -11.6 | mV | A1 80, gate of M5 1.172 V against the sink's rest 0.652 V |
+| VOUT error at tt, 2.7 V, 0 mA | 4.04 | mV | A1 65, gate of M5 0.631 V against the sink's rest 0.836 V |
+| VOUT error at tt, 2.7 V, 20 mA | -11.0 | mV | A1 111, gate of M5 1.514 V against the sink's rest 0.836 V |
+| VOUT error at tt, 5.5 V, 0 mA | 6.36 | mV | A1 58, gate of M5 0.536 V against the sink's rest 0.841 V |
+| VOUT error at tt, 5.5 V, 20 mA | -6.98 | mV | A1 103, gate of M5 1.274 V against the sink's rest 0.841 V |
+| VOUT error at ss_cold, 2.7 V, 0 mA | 2.28 | mV | A1 88, gate of M5 0.802 V against the sink's rest 0.953 V |
+| VOUT error at ss_cold, 2.7 V, 20 mA | -7.85 | mV | A1 126, gate of M5 1.531 V against the sink's rest 0.953 V |
+| VOUT error at ss_cold, 5.5 V, 0 mA | 3.64 | mV | A1 82, gate of M5 0.721 V against the sink's rest 0.957 V |
+| VOUT error at ss_cold, 5.5 V, 20 mA | -5.03 | mV | A1 120, gate of M5 1.336 V against the sink's rest 0.957 V |
+| VOUT error at ss_hot, 2.7 V, 0 mA | 7.31 | mV | A1 46, gate of M5 0.463 V against the sink's rest 0.741 V |
+| VOUT error at ss_hot, 2.7 V, 20 mA | -16.5 | mV | A1 101, gate of M5 1.634 V against the sink's rest 0.741 V |
+| VOUT error at ss_hot, 5.5 V, 0 mA | 11.3 | mV | A1 37, gate of M5 0.362 V against the sink's rest 0.747 V |
+| VOUT error at ss_hot, 5.5 V, 20 mA | -10.7 | mV | A1 94, gate of M5 1.325 V against the sink's rest 0.747 V |
+| VOUT error at ff_cold, 2.7 V, 0 mA | 2.65 | mV | A1 78, gate of M5 0.730 V against the sink's rest 0.887 V |
+| VOUT error at ff_cold, 2.7 V, 20 mA | -8.13 | mV | A1 115, gate of M5 1.424 V against the sink's rest 0.887 V |
+| VOUT error at ff_cold, 5.5 V, 0 mA | 4.29 | mV | A1 72, gate of M5 0.638 V against the sink's rest 0.890 V |
+| VOUT error at ff_cold, 5.5 V, 20 mA | -4.97 | mV | A1 107, gate of M5 1.223 V against the sink's rest 0.890 V |
+| VOUT error at ff_hot, 2.7 V, 0 mA | 9.20 | mV | A1 36, gate of M5 0.394 V against the sink's rest 0.682 V |
+| VOUT error at ff_hot, 2.7 V, 20 mA | -17.6 | mV | A1 89, gate of M5 1.499 V against the sink's rest 0.682 V |
+| VOUT error at ff_hot, 5.5 V, 0 mA | 14.8 | mV | A1 26, gate of M5 0.281 V against the sink's rest 0.688 V |
+| VOUT error at ff_hot, 5.5 V, 20 mA | -11.1 | mV | A1 80, gate of M5 1.191 V against the sink's rest 0.688 V |
+| VOUT error at fs_cold, 2.7 V, 0 mA | 2.30 | mV | A1 87, gate of M5 0.848 V against the sink's rest 1.000 V |
+| VOUT error at fs_cold, 2.7 V, 20 mA | -7.96 | mV | A1 120, gate of M5 1.562 V against the sink's rest 1.000 V |
+| VOUT error at fs_cold, 5.5 V, 0 mA | 3.70 | mV | A1 82, gate of M5 0.762 V against the sink's rest 1.003 V |
+| VOUT error at fs_cold, 5.5 V, 20 mA | -5.01 | mV | A1 116, gate of M5 1.366 V against the sink's rest 1.003 V |
+| VOUT error at sf_hot, 2.7 V, 0 mA | 9.76 | mV | A1 32, gate of M5 0.352 V against the sink's rest 0.636 V |
+| VOUT error at sf_hot, 2.7 V, 20 mA | -18.3 | mV | A1 90, gate of M5 1.484 V against the sink's rest 0.636 V |
+| VOUT error at sf_hot, 5.5 V, 0 mA | 15.9 | mV | A1 22, gate of M5 0.246 V against the sink's rest 0.642 V |
+| VOUT error at sf_hot, 5.5 V, 20 mA | -11.8 | mV | A1 80, gate of M5 1.172 V against the sink's rest 0.642 V |
 
-Result: static error = 18.1 mV. sf_hot (sf 125 C) at 2.7 V and 20 mA has the largest.
+Result: static error = 18.3 mV. sf_hot (sf 125 C) at 2.7 V and 20 mA has the largest.
 
-**32. second stage.** `gmD / (2 pi C_gate) over f_u at full load and the least capacitor, least`
-
-| input | value | unit | source |
-|---|---|---|---|
-| p_gate / f_u at tt | 57.2 |  | p_gate 6.517e7 Hz, f_u 1.139e6 Hz, C_gate from run capacitance_tt_full |
-| p_gate / f_u at ss_cold | 59.2 |  | p_gate 7.840e7 Hz, f_u 1.324e6 Hz, C_gate from run capacitance_ss_cold_full |
-| p_gate / f_u at ss_hot | 94.3 |  | p_gate 5.869e7 Hz, f_u 6.226e5 Hz, C_gate from run capacitance_ss_hot_full |
-| p_gate / f_u at ff_cold | 42.9 |  | p_gate 7.053e7 Hz, f_u 1.646e6 Hz, C_gate from run capacitance_ff_cold_full |
-| p_gate / f_u at ff_hot | 66.3 |  | p_gate 5.227e7 Hz, f_u 7.885e5 Hz, C_gate from run capacitance_ff_hot_full |
-| p_gate / f_u at fs_cold | 60.4 |  | p_gate 7.930e7 Hz, f_u 1.312e6 Hz, C_gate from run capacitance_fs_cold_full |
-| p_gate / f_u at sf_hot | 67.3 |  | p_gate 5.164e7 Hz, f_u 7.669e5 Hz, C_gate from run capacitance_sf_hot_full |
-
-Result: p_gate / f_u = 42.9. ff_cold (ff -40 C) brings the gate pole closest to f_u.
-
-**33. first stage.** `1 / (2 pi Rout C1) over f_u at full load and the least capacitor, least`
+**32. first stage.** `the sink's rest voltage less the nearer end of M5's gate range, least`
 
 | input | value | unit | source |
 |---|---|---|---|
-| p1 / f_u at tt | 5.46 |  | p1 6.217e6 Hz, f_u 1.139e6 Hz, C1 from run capacitance_tt_full |
-| p1 / f_u at ss_cold | 4.51 |  | p1 5.973e6 Hz, f_u 1.324e6 Hz, C1 from run capacitance_ss_cold_full |
-| p1 / f_u at ss_hot | 7.32 |  | p1 4.556e6 Hz, f_u 6.226e5 Hz, C1 from run capacitance_ss_hot_full |
-| p1 / f_u at ff_cold | 5.99 |  | p1 9.859e6 Hz, f_u 1.646e6 Hz, C1 from run capacitance_ff_cold_full |
-| p1 / f_u at ff_hot | 9.97 |  | p1 7.865e6 Hz, f_u 7.885e5 Hz, C1 from run capacitance_ff_hot_full |
-| p1 / f_u at fs_cold | 4.63 |  | p1 6.069e6 Hz, f_u 1.312e6 Hz, C1 from run capacitance_fs_cold_full |
-| p1 / f_u at sf_hot | 10.3 |  | p1 7.920e6 Hz, f_u 7.669e5 Hz, C1 from run capacitance_sf_hot_full |
+| rest inside the gate range at tt | 0.229 | V | rest 0.837 V, gate of M5 0.608 V with no load and 1.432 V at full load |
+| rest inside the gate range at ss_cold | 0.151 | V | rest 0.953 V, gate of M5 0.802 V with no load and 1.531 V at full load |
+| rest inside the gate range at ss_hot | 0.278 | V | rest 0.741 V, gate of M5 0.463 V with no load and 1.634 V at full load |
+| rest inside the gate range at ff_cold | 0.253 | V | rest 0.890 V, gate of M5 0.638 V with no load and 1.223 V at full load |
+| rest inside the gate range at ff_hot | 0.407 | V | rest 0.688 V, gate of M5 0.281 V with no load and 1.191 V at full load |
+| rest inside the gate range at fs_cold | 0.152 | V | rest 1.000 V, gate of M5 0.848 V with no load and 1.562 V at full load |
+| rest inside the gate range at sf_hot | 0.396 | V | rest 0.642 V, gate of M5 0.246 V with no load and 1.172 V at full load |
 
-Result: p1 / f_u = 4.51. ss_cold (ss -40 C) brings the first-stage pole closest to f_u.
+Result: rest margin = 0.151 V. ss_cold (ss -40 C) puts the rest nearest an end.
+
+**33. second stage.** `gmD / (2 pi C_gate) over f_u at full load and the least capacitor, least`
+
+| input | value | unit | source |
+|---|---|---|---|
+| p_gate / f_u at tt | 57.4 |  | p_gate 6.520e7 Hz, f_u 1.136e6 Hz, C_gate from run capacitance_tt_full |
+| p_gate / f_u at ss_cold | 59.5 |  | p_gate 7.842e7 Hz, f_u 1.319e6 Hz, C_gate from run capacitance_ss_cold_full |
+| p_gate / f_u at ss_hot | 94.8 |  | p_gate 5.870e7 Hz, f_u 6.190e5 Hz, C_gate from run capacitance_ss_hot_full |
+| p_gate / f_u at ff_cold | 42.8 |  | p_gate 7.058e7 Hz, f_u 1.649e6 Hz, C_gate from run capacitance_ff_cold_full |
+| p_gate / f_u at ff_hot | 66.3 |  | p_gate 5.231e7 Hz, f_u 7.884e5 Hz, C_gate from run capacitance_ff_hot_full |
+| p_gate / f_u at fs_cold | 60.7 |  | p_gate 7.932e7 Hz, f_u 1.306e6 Hz, C_gate from run capacitance_fs_cold_full |
+| p_gate / f_u at sf_hot | 67.2 |  | p_gate 5.168e7 Hz, f_u 7.689e5 Hz, C_gate from run capacitance_sf_hot_full |
+
+Result: p_gate / f_u = 42.8. ff_cold (ff -40 C) brings the gate pole closest to f_u.
+
+**34. first stage.** `1 / (2 pi Rout C1) over f_u at full load and the least capacitor, least`
+
+| input | value | unit | source |
+|---|---|---|---|
+| p1 / f_u at tt | 5.34 |  | p1 6.065e6 Hz, f_u 1.136e6 Hz, C1 from run capacitance_tt_full |
+| p1 / f_u at ss_cold | 4.43 |  | p1 5.837e6 Hz, f_u 1.319e6 Hz, C1 from run capacitance_ss_cold_full |
+| p1 / f_u at ss_hot | 7.18 |  | p1 4.442e6 Hz, f_u 6.190e5 Hz, C1 from run capacitance_ss_hot_full |
+| p1 / f_u at ff_cold | 5.81 |  | p1 9.584e6 Hz, f_u 1.649e6 Hz, C1 from run capacitance_ff_cold_full |
+| p1 / f_u at ff_hot | 9.65 |  | p1 7.609e6 Hz, f_u 7.884e5 Hz, C1 from run capacitance_ff_hot_full |
+| p1 / f_u at fs_cold | 4.54 |  | p1 5.931e6 Hz, f_u 1.306e6 Hz, C1 from run capacitance_fs_cold_full |
+| p1 / f_u at sf_hot | 9.96 |  | p1 7.658e6 Hz, f_u 7.689e5 Hz, C1 from run capacitance_sf_hot_full |
+
+Result: p1 / f_u = 4.43. ss_cold (ss -40 C) brings the first-stage pole closest to f_u.
 
 ## Predicted and measured
 
@@ -451,89 +466,116 @@ A figure holds when the predicted and measured values differ by no more than the
 
 | figure | corner | condition | predicted | measured | difference | allowed | result | catches x2 | run |
 |---|---|---|---|---|---|---|---|---|---|
-| static error | tt | 2.7 V, 0 mA | 4.19 mV | 4.31 mV | -0.115 | 1.50 | holds | yes | dc_tt, sweep 0 |
-| static error | tt | 2.7 V, 20 mA | -10.8 mV | -11.0 mV | 0.120 | 3.29 | holds | yes | dc_tt, sweep 1 |
-| static error | tt | 5.5 V, 0 mA | 6.54 mV | 7.31 mV | -0.767 | 2.19 | holds | yes | dc_tt, sweep 2 |
-| static error | tt | 5.5 V, 20 mA | -6.86 mV | -8.26 mV | 1.40 | 2.48 | holds | yes | dc_tt, sweep 3 |
-| quiescent current | tt | 3.3 V, 0 mA | 45.9 uA | 44.2 uA | 1.70 | 6.63 | holds | yes | dc_tt, sweep 4 |
-| NB diode current | tt (tt) | 3.3 V, 0 mA | 2.68 uA | 2.67 uA | 0.00681 | 0.401 | holds | yes | dc_tt, sweep 4 |
-| tail current | tt (tt) | 3.3 V, 0 mA | 16.1 uA | 15.2 uA | 0.907 | 2.27 | holds | yes | dc_tt, sweep 4 |
-| static error | ss_hot | 2.7 V, 0 mA | 7.56 mV | 7.74 mV | -0.177 | 2.32 | holds | yes | dc_ss_hot, sweep 0 |
-| NB diode current | ss_hot (hh) | 2.7 V, 0 mA | 2.20 uA | 2.21 uA | -0.00903 | 0.331 | holds | yes | dc_ss_hot, sweep 0 |
-| tail current | ss_hot (hh) | 2.7 V, 0 mA | 13.2 uA | 12.8 uA | 0.391 | 1.92 | holds | yes | dc_ss_hot, sweep 0 |
-| static error | ss_hot | 2.7 V, 20 mA | -16.2 mV | -16.1 mV | -0.0377 | 4.84 | holds | yes | dc_ss_hot, sweep 1 |
-| static error | ss_hot | 5.5 V, 0 mA | 11.7 mV | 12.8 mV | -1.10 | 3.83 | holds | yes | dc_ss_hot, sweep 2 |
-| static error | ss_hot | 5.5 V, 20 mA | -10.5 mV | -12.4 mV | 2.00 | 3.73 | holds | yes | dc_ss_hot, sweep 3 |
-| NB diode current | ff_cold (ll) | 5.5 V, 0 mA | 3.42 uA | 3.39 uA | 0.0367 | 0.508 | holds | yes | dc_ff_cold, sweep 2 |
-| tail current | ff_cold (ll) | 5.5 V, 0 mA | 20.5 uA | 18.9 uA | 1.67 | 2.83 | holds | yes | dc_ff_cold, sweep 2 |
-| quiescent current | ff_hot | 5.5 V, 0 mA | 54.3 uA | 53.5 uA | 0.797 | 8.03 | holds | yes | dc_ff_hot, sweep 2 |
-| VOUT at dropout | sf_hot | 2.7 V, 20 mA | 1.78 V | 1.78 V | -7.54e-4 | 0.00500 | holds | yes | dc_sf_hot, sweep 1 |
-| f_u | tt | 3.3 V, 0 mA, 0.680 uF | 1540 Hz | 1400 Hz | 138 | 419 | holds | yes | ac_tt_none, ac 0 |
-| phase margin | tt | 3.3 V, 0 mA, 0.680 uF | 89.8 deg | 89.8 deg | 0.00275 | 6.00 | holds | yes | ac_tt_none, ac 0 |
-| A1 | tt | 3.3 V, 0 mA, 0.680 uF | 63.9  | 64.1  | -0.198 | 19.2 | holds | yes | ac_tt_none, ac 0 |
-| first-stage pole | tt | 3.3 V, 0 mA, 0.680 uF | 1.14e7 Hz | 9.64e6 Hz | 1.72e6 | 2.89e6 | holds | yes | ac_tt_none, ac 0 |
+| static error | tt | 2.7 V, 0 mA | 4.04 mV | 4.15 mV | -0.108 | 1.50 | holds | yes | dc_tt, sweep 0 |
+| static error | tt | 2.7 V, 20 mA | -11.0 mV | -11.1 mV | 0.136 | 3.33 | holds | yes | dc_tt, sweep 1 |
+| static error | tt | 5.5 V, 0 mA | 6.36 mV | 7.11 mV | -0.753 | 2.13 | holds | yes | dc_tt, sweep 2 |
+| static error | tt | 5.5 V, 20 mA | -6.98 mV | -8.40 mV | 1.42 | 2.52 | holds | yes | dc_tt, sweep 3 |
+| quiescent current | tt | 3.3 V, 0 mA | 45.9 uA | 44.3 uA | 1.69 | 6.64 | holds | yes | dc_tt, sweep 4 |
+| NB diode current | tt (tt) | 3.3 V, 0 mA | 2.68 uA | 2.67 uA | 0.00499 | 0.401 | holds | yes | dc_tt, sweep 4 |
+| tail current | tt (tt) | 3.3 V, 0 mA | 16.1 uA | 15.2 uA | 0.899 | 2.27 | holds | yes | dc_tt, sweep 4 |
+| static error | ss_hot | 2.7 V, 0 mA | 7.31 mV | 7.46 mV | -0.156 | 2.24 | holds | yes | dc_ss_hot, sweep 0 |
+| NB diode current | ss_hot (hh) | 2.7 V, 0 mA | 2.20 uA | 2.21 uA | -0.0100 | 0.331 | holds | yes | dc_ss_hot, sweep 0 |
+| tail current | ss_hot (hh) | 2.7 V, 0 mA | 13.2 uA | 12.8 uA | 0.389 | 1.92 | holds | yes | dc_ss_hot, sweep 0 |
+| static error | ss_hot | 2.7 V, 20 mA | -16.5 mV | -16.3 mV | -0.128 | 4.90 | holds | yes | dc_ss_hot, sweep 1 |
+| static error | ss_hot | 5.5 V, 0 mA | 11.3 mV | 12.4 mV | -1.04 | 3.71 | holds | yes | dc_ss_hot, sweep 2 |
+| static error | ss_hot | 5.5 V, 20 mA | -10.7 mV | -12.6 mV | 1.94 | 3.79 | holds | yes | dc_ss_hot, sweep 3 |
+| NB diode current | ff_cold (ll) | 5.5 V, 0 mA | 3.42 uA | 3.39 uA | 0.0299 | 0.508 | holds | yes | dc_ff_cold, sweep 2 |
+| tail current | ff_cold (ll) | 5.5 V, 0 mA | 20.5 uA | 18.9 uA | 1.63 | 2.83 | holds | yes | dc_ff_cold, sweep 2 |
+| quiescent current | ff_hot | 5.5 V, 0 mA | 54.2 uA | 53.5 uA | 0.655 | 8.03 | holds | yes | dc_ff_hot, sweep 2 |
+| VOUT at dropout | sf_hot | 2.7 V, 20 mA | 1.78 V | 1.78 V | -7.96e-4 | 0.00500 | holds | yes | dc_sf_hot, sweep 1 |
+| f_u | tt | 3.3 V, 0 mA, 0.680 uF | 1540 Hz | 1410 Hz | 139 | 422 | holds | yes | ac_tt_none, ac 0 |
+| phase margin | tt | 3.3 V, 0 mA, 0.680 uF | 89.8 deg | 89.8 deg | 0.00272 | 6.00 | holds | yes | ac_tt_none, ac 0 |
+| A1 | tt | 3.3 V, 0 mA, 0.680 uF | 64.3  | 64.5  | -0.183 | 19.4 | holds | yes | ac_tt_none, ac 0 |
+| first-stage pole | tt | 3.3 V, 0 mA, 0.680 uF | 1.09e7 Hz | 9.35e6 Hz | 1.59e6 | 2.80e6 | holds | yes | ac_tt_none, ac 0 |
 | gate pole | tt | 3.3 V, 0 mA, 0.680 uF | 2.72e5 Hz | 2.48e5 Hz | 2.41e4 | 7.43e4 | holds | yes | ac_tt_none, ac 0 |
 | A2, PG over OUT | tt | 3.3 V, 0 mA, 0.680 uF | 0.859  | 0.860  | -9.37e-4 | 0.258 | holds | yes | ac_tt_none, ac 0 |
-| f_u | tt | 3.3 V, 0 mA, 2.20 uF | 475 Hz | 432 Hz | 42.6 | 130 | holds | yes | ac_tt_none, ac 1 |
-| phase margin | tt | 3.3 V, 0 mA, 2.20 uF | 90.0 deg | 90.0 deg | -0.00386 | 6.00 | holds | yes | ac_tt_none, ac 1 |
-| f_u | tt | 3.3 V, 20 mA, 0.680 uF | 1.14e6 Hz | 1.06e6 Hz | 7.99e4 | 3.18e5 | holds | yes | ac_tt_full, ac 0 |
-| phase margin | tt | 3.3 V, 20 mA, 0.680 uF | 87.1 deg | 87.6 deg | -0.506 | 6.00 | holds | yes | ac_tt_full, ac 0 |
-| A1 | tt | 3.3 V, 20 mA, 0.680 uF | 111  | 106  | 5.59 | 31.8 | holds | yes | ac_tt_full, ac 0 |
-| first-stage pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.22e6 Hz | 5.90e6 Hz | 3.13e5 | 1.77e6 | holds | yes | ac_tt_full, ac 0 |
-| gate pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.52e7 Hz | 6.56e7 Hz | -4.54e5 | 1.97e7 | holds | yes | ac_tt_full, ac 0 |
+| f_u | tt | 3.3 V, 0 mA, 2.20 uF | 478 Hz | 435 Hz | 43.0 | 130 | holds | yes | ac_tt_none, ac 1 |
+| phase margin | tt | 3.3 V, 0 mA, 2.20 uF | 90.0 deg | 90.0 deg | -0.00384 | 6.00 | holds | yes | ac_tt_none, ac 1 |
+| A1 | tt | 3.3 V, 0 mA, 2.20 uF | 64.3  | 64.5  | -0.183 | 19.4 | holds | yes | ac_tt_none, ac 1 |
+| first-stage pole | tt | 3.3 V, 0 mA, 2.20 uF | 1.09e7 Hz | 9.35e6 Hz | 1.59e6 | 2.80e6 | holds | yes | ac_tt_none, ac 1 |
+| gate pole | tt | 3.3 V, 0 mA, 2.20 uF | 2.72e5 Hz | 2.48e5 Hz | 2.41e4 | 7.43e4 | holds | yes | ac_tt_none, ac 1 |
+| A2, PG over OUT | tt | 3.3 V, 0 mA, 2.20 uF | 0.859  | 0.860  | -9.37e-4 | 0.258 | holds | yes | ac_tt_none, ac 1 |
+| f_u | tt | 3.3 V, 20 mA, 0.680 uF | 1.14e6 Hz | 1.05e6 Hz | 8.22e4 | 3.16e5 | holds | yes | ac_tt_full, ac 0 |
+| phase margin | tt | 3.3 V, 20 mA, 0.680 uF | 86.8 deg | 87.4 deg | -0.576 | 6.00 | holds | yes | ac_tt_full, ac 0 |
+| A1 | tt | 3.3 V, 20 mA, 0.680 uF | 112  | 106  | 5.84 | 31.7 | holds | yes | ac_tt_full, ac 0 |
+| first-stage pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.07e6 Hz | 5.79e6 Hz | 2.79e5 | 1.74e6 | holds | yes | ac_tt_full, ac 0 |
+| gate pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.52e7 Hz | 6.56e7 Hz | -4.23e5 | 1.97e7 | holds | yes | ac_tt_full, ac 0 |
 | A2, PG over OUT | tt | 3.3 V, 20 mA, 0.680 uF | 0.951  | 0.943  | 0.00790 | 0.283 | holds | yes | ac_tt_full, ac 0 |
-| f_u | tt | 3.3 V, 20 mA, 2.20 uF | 2.89e5 Hz | 2.67e5 Hz | 2.17e4 | 8.02e4 | holds | yes | ac_tt_full, ac 1 |
-| phase margin | tt | 3.3 V, 20 mA, 2.20 uF | 98.7 deg | 98.3 deg | 0.411 | 6.00 | holds | yes | ac_tt_full, ac 1 |
-| f_u | tt | 3.3 V, 20 mA, 1.00 uF | 7.43e5 Hz | 6.87e5 Hz | 5.62e4 | 2.06e5 | holds | yes | ac_tt_full, ac 2 |
-| phase margin | tt | 3.3 V, 20 mA, 1.00 uF | 93.6 deg | 94.0 deg | -0.361 | 6.00 | holds | yes | ac_tt_full, ac 2 |
-| A1 | ss_hot | 2.7 V, 20 mA, 0.680 uF | 102  | 94.5  | 7.34 | 28.3 | holds | yes | ac_ss_hot_full, ac 0 |
-| A1 | ss_hot | 2.7 V, 20 mA, 2.20 uF | 102  | 94.5  | 7.34 | 28.3 | holds | yes | ac_ss_hot_full, ac 1 |
-| f_u | ff_cold | 5.5 V, 0 mA, 0.680 uF | 2580 Hz | 2210 Hz | 376 | 662 | holds | yes | ac_ff_cold_none, ac 0 |
-| phase margin | ff_cold | 5.5 V, 0 mA, 0.680 uF | 89.1 deg | 89.1 deg | -0.00218 | 6.00 | holds | yes | ac_ff_cold_none, ac 0 |
-| A1 | ff_cold | 5.5 V, 0 mA, 0.680 uF | 71.0  | 67.9  | 3.06 | 20.4 | holds | yes | ac_ff_cold_none, ac 0 |
-| first-stage pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.56e7 Hz | 1.34e7 Hz | 2.17e6 | 4.02e6 | holds | yes | ac_ff_cold_none, ac 0 |
+| f_u | tt | 3.3 V, 20 mA, 2.20 uF | 2.89e5 Hz | 2.67e5 Hz | 2.24e4 | 8.00e4 | holds | yes | ac_tt_full, ac 1 |
+| phase margin | tt | 3.3 V, 20 mA, 2.20 uF | 98.6 deg | 98.2 deg | 0.408 | 6.00 | holds | yes | ac_tt_full, ac 1 |
+| A1 | tt | 3.3 V, 20 mA, 2.20 uF | 112  | 106  | 5.84 | 31.7 | holds | yes | ac_tt_full, ac 1 |
+| first-stage pole | tt | 3.3 V, 20 mA, 2.20 uF | 6.07e6 Hz | 5.79e6 Hz | 2.79e5 | 1.74e6 | holds | yes | ac_tt_full, ac 1 |
+| gate pole | tt | 3.3 V, 20 mA, 2.20 uF | 6.52e7 Hz | 6.56e7 Hz | -4.24e5 | 1.97e7 | holds | yes | ac_tt_full, ac 1 |
+| A2, PG over OUT | tt | 3.3 V, 20 mA, 2.20 uF | 0.951  | 0.943  | 0.00790 | 0.283 | holds | yes | ac_tt_full, ac 1 |
+| f_u | tt | 3.3 V, 20 mA, 1.00 uF | 7.42e5 Hz | 6.84e5 Hz | 5.79e4 | 2.05e5 | holds | yes | ac_tt_full, ac 2 |
+| phase margin | tt | 3.3 V, 20 mA, 1.00 uF | 93.4 deg | 93.8 deg | -0.410 | 6.00 | holds | yes | ac_tt_full, ac 2 |
+| A1 | tt | 3.3 V, 20 mA, 1.00 uF | 112  | 106  | 5.84 | 31.7 | holds | yes | ac_tt_full, ac 2 |
+| first-stage pole | tt | 3.3 V, 20 mA, 1.00 uF | 6.07e6 Hz | 5.79e6 Hz | 2.79e5 | 1.74e6 | holds | yes | ac_tt_full, ac 2 |
+| gate pole | tt | 3.3 V, 20 mA, 1.00 uF | 6.52e7 Hz | 6.56e7 Hz | -4.23e5 | 1.97e7 | holds | yes | ac_tt_full, ac 2 |
+| A2, PG over OUT | tt | 3.3 V, 20 mA, 1.00 uF | 0.951  | 0.943  | 0.00790 | 0.283 | holds | yes | ac_tt_full, ac 2 |
+| A1 | ss_hot | 2.7 V, 20 mA, 0.680 uF | 101  | 94.4  | 7.03 | 28.3 | holds | yes | ac_ss_hot_full, ac 0 |
+| f_u | ff_cold | 5.5 V, 0 mA, 0.680 uF | 2600 Hz | 2220 Hz | 385 | 666 | holds | yes | ac_ff_cold_none, ac 0 |
+| phase margin | ff_cold | 5.5 V, 0 mA, 0.680 uF | 89.1 deg | 89.1 deg | -0.00461 | 6.00 | holds | yes | ac_ff_cold_none, ac 0 |
+| A1 | ff_cold | 5.5 V, 0 mA, 0.680 uF | 71.6  | 68.3  | 3.25 | 20.5 | holds | yes | ac_ff_cold_none, ac 0 |
+| first-stage pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.50e7 Hz | 1.30e7 Hz | 1.96e6 | 3.91e6 | holds | yes | ac_ff_cold_none, ac 0 |
 | gate pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.44e5 Hz | 1.26e5 Hz | 1.79e4 | 3.79e4 | holds | yes | ac_ff_cold_none, ac 0 |
 | A2, PG over OUT | ff_cold | 5.5 V, 0 mA, 0.680 uF | 0.860  | 0.850  | 0.0104 | 0.255 | holds | yes | ac_ff_cold_none, ac 0 |
-| f_u | ff_cold | 5.5 V, 0 mA, 2.20 uF | 798 Hz | 682 Hz | 116 | 205 | holds | yes | ac_ff_cold_none, ac 1 |
-| phase margin | ff_cold | 5.5 V, 0 mA, 2.20 uF | 89.8 deg | 89.8 deg | -0.00633 | 6.00 | holds | yes | ac_ff_cold_none, ac 1 |
-| f_u | ff_cold | 5.5 V, 20 mA, 0.680 uF | 1.65e6 Hz | 1.48e6 Hz | 1.70e5 | 4.43e5 | holds | yes | ac_ff_cold_full, ac 0 |
-| phase margin | ff_cold | 5.5 V, 20 mA, 0.680 uF | 87.7 deg | 88.7 deg | -0.975 | 6.00 | holds | yes | ac_ff_cold_full, ac 0 |
-| A1 | ff_cold | 5.5 V, 20 mA, 0.680 uF | 107  | 104  | 2.81 | 31.1 | holds | yes | ac_ff_cold_full, ac 0 |
-| first-stage pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 9.86e6 Hz | 8.87e6 Hz | 9.85e5 | 2.66e6 | holds | yes | ac_ff_cold_full, ac 0 |
-| gate pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 7.05e7 Hz | 7.01e7 Hz | 4.10e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 0 |
+| f_u | ff_cold | 5.5 V, 0 mA, 2.20 uF | 805 Hz | 686 Hz | 119 | 206 | holds | yes | ac_ff_cold_none, ac 1 |
+| phase margin | ff_cold | 5.5 V, 0 mA, 2.20 uF | 89.8 deg | 89.8 deg | -0.00709 | 6.00 | holds | yes | ac_ff_cold_none, ac 1 |
+| A1 | ff_cold | 5.5 V, 0 mA, 2.20 uF | 71.6  | 68.3  | 3.25 | 20.5 | holds | yes | ac_ff_cold_none, ac 1 |
+| first-stage pole | ff_cold | 5.5 V, 0 mA, 2.20 uF | 1.50e7 Hz | 1.30e7 Hz | 1.96e6 | 3.91e6 | holds | yes | ac_ff_cold_none, ac 1 |
+| gate pole | ff_cold | 5.5 V, 0 mA, 2.20 uF | 1.44e5 Hz | 1.26e5 Hz | 1.79e4 | 3.79e4 | holds | yes | ac_ff_cold_none, ac 1 |
+| A2, PG over OUT | ff_cold | 5.5 V, 0 mA, 2.20 uF | 0.860  | 0.850  | 0.0104 | 0.255 | holds | yes | ac_ff_cold_none, ac 1 |
+| f_u | ff_cold | 5.5 V, 20 mA, 0.680 uF | 1.65e6 Hz | 1.47e6 Hz | 1.79e5 | 4.41e5 | holds | yes | ac_ff_cold_full, ac 0 |
+| phase margin | ff_cold | 5.5 V, 20 mA, 0.680 uF | 87.4 deg | 88.5 deg | -1.13 | 6.00 | holds | yes | ac_ff_cold_full, ac 0 |
+| A1 | ff_cold | 5.5 V, 20 mA, 0.680 uF | 107  | 104  | 3.43 | 31.1 | holds | yes | ac_ff_cold_full, ac 0 |
+| first-stage pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 9.58e6 Hz | 8.71e6 Hz | 8.72e5 | 2.61e6 | holds | yes | ac_ff_cold_full, ac 0 |
+| gate pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 7.06e7 Hz | 7.01e7 Hz | 4.69e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 0 |
 | A2, PG over OUT | ff_cold | 5.5 V, 20 mA, 0.680 uF | 1.03  | 0.998  | 0.0336 | 0.299 | holds | yes | ac_ff_cold_full, ac 0 |
-| f_u | ff_cold | 5.5 V, 20 mA, 2.20 uF | 4.23e5 Hz | 3.73e5 Hz | 5.02e4 | 1.12e5 | holds | yes | ac_ff_cold_full, ac 1 |
-| phase margin | ff_cold | 5.5 V, 20 mA, 2.20 uF | 100 deg | 99.2 deg | 1.22 | 6.00 | holds | yes | ac_ff_cold_full, ac 1 |
-| 3 sigma output error from offset and divider | tt | 3.3 V, no load, 40 samples | 18.9 mV | 24.8 mV | -5.85 | 8.68 | holds | yes | mismatch |
+| f_u | ff_cold | 5.5 V, 20 mA, 2.20 uF | 4.25e5 Hz | 3.72e5 Hz | 5.30e4 | 1.12e5 | holds | yes | ac_ff_cold_full, ac 1 |
+| phase margin | ff_cold | 5.5 V, 20 mA, 2.20 uF | 100 deg | 99.1 deg | 1.22 | 6.00 | holds | yes | ac_ff_cold_full, ac 1 |
+| A1 | ff_cold | 5.5 V, 20 mA, 2.20 uF | 107  | 104  | 3.43 | 31.1 | holds | yes | ac_ff_cold_full, ac 1 |
+| first-stage pole | ff_cold | 5.5 V, 20 mA, 2.20 uF | 9.58e6 Hz | 8.71e6 Hz | 8.72e5 | 2.61e6 | holds | yes | ac_ff_cold_full, ac 1 |
+| gate pole | ff_cold | 5.5 V, 20 mA, 2.20 uF | 7.06e7 Hz | 7.01e7 Hz | 4.67e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 1 |
+| A2, PG over OUT | ff_cold | 5.5 V, 20 mA, 2.20 uF | 1.03  | 0.998  | 0.0336 | 0.299 | holds | yes | ac_ff_cold_full, ac 1 |
+| 3 sigma output error from offset and divider | tt | 3.3 V, no load, 40 samples | 17.9 mV | 23.7 mV | -5.77 | 8.29 | holds | yes | mismatch |
 
-A prediction taken at the wrong corner fails. Each figure predicted at the typical corner was held against the same figure measured at ff_cold, with the tolerance of its kind. These pairs fail, as they must:
+Each figure predicted at the typical corner was also held against the same figure measured at ff_cold, with the tolerance of its kind. Where the two corners lie further apart than the tolerance, the pair fails, as a prediction taken at the wrong corner must, and the build fails when no pair does. These pairs fail:
 
-- f_u (3.3 V, 0 mA, 0.680 uF): 1540 Hz predicted at tt against 2210 Hz measured at ff_cold
+- f_u (3.3 V, 0 mA, 0.680 uF): 1540 Hz predicted at tt against 2220 Hz measured at ff_cold
 - gate pole (3.3 V, 0 mA, 0.680 uF): 2.72e5 Hz predicted at tt against 1.26e5 Hz measured at ff_cold
-- f_u (3.3 V, 0 mA, 2.20 uF): 475 Hz predicted at tt against 682 Hz measured at ff_cold
+- f_u (3.3 V, 0 mA, 2.20 uF): 478 Hz predicted at tt against 686 Hz measured at ff_cold
+- gate pole (3.3 V, 0 mA, 2.20 uF): 2.72e5 Hz predicted at tt against 1.26e5 Hz measured at ff_cold
+- first-stage pole (3.3 V, 20 mA, 0.680 uF): 6.07e6 Hz predicted at tt against 8.71e6 Hz measured at ff_cold
+- first-stage pole (3.3 V, 20 mA, 2.20 uF): 6.07e6 Hz predicted at tt against 8.71e6 Hz measured at ff_cold
 
 These pairs pass, because the two corners lie closer than the tolerance for them:
 
 - phase margin (3.3 V, 0 mA, 0.680 uF): 89.8 deg predicted at tt against 89.1 deg measured at ff_cold
-- A1 (3.3 V, 0 mA, 0.680 uF): 63.9 predicted at tt against 67.9 measured at ff_cold
-- first-stage pole (3.3 V, 0 mA, 0.680 uF): 1.14e7 Hz predicted at tt against 1.34e7 Hz measured at ff_cold
+- A1 (3.3 V, 0 mA, 0.680 uF): 64.3 predicted at tt against 68.3 measured at ff_cold
+- first-stage pole (3.3 V, 0 mA, 0.680 uF): 1.09e7 Hz predicted at tt against 1.30e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 0 mA, 0.680 uF): 0.859 predicted at tt against 0.850 measured at ff_cold
 - phase margin (3.3 V, 0 mA, 2.20 uF): 90.0 deg predicted at tt against 89.8 deg measured at ff_cold
-- f_u (3.3 V, 20 mA, 0.680 uF): 1.14e6 Hz predicted at tt against 1.48e6 Hz measured at ff_cold
-- phase margin (3.3 V, 20 mA, 0.680 uF): 87.1 deg predicted at tt against 88.7 deg measured at ff_cold
-- A1 (3.3 V, 20 mA, 0.680 uF): 111 predicted at tt against 104 measured at ff_cold
-- first-stage pole (3.3 V, 20 mA, 0.680 uF): 6.22e6 Hz predicted at tt against 8.87e6 Hz measured at ff_cold
+- A1 (3.3 V, 0 mA, 2.20 uF): 64.3 predicted at tt against 68.3 measured at ff_cold
+- first-stage pole (3.3 V, 0 mA, 2.20 uF): 1.09e7 Hz predicted at tt against 1.30e7 Hz measured at ff_cold
+- A2, PG over OUT (3.3 V, 0 mA, 2.20 uF): 0.859 predicted at tt against 0.850 measured at ff_cold
+- f_u (3.3 V, 20 mA, 0.680 uF): 1.14e6 Hz predicted at tt against 1.47e6 Hz measured at ff_cold
+- phase margin (3.3 V, 20 mA, 0.680 uF): 86.8 deg predicted at tt against 88.5 deg measured at ff_cold
+- A1 (3.3 V, 20 mA, 0.680 uF): 112 predicted at tt against 104 measured at ff_cold
 - gate pole (3.3 V, 20 mA, 0.680 uF): 6.52e7 Hz predicted at tt against 7.01e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 20 mA, 0.680 uF): 0.951 predicted at tt against 0.998 measured at ff_cold
-- f_u (3.3 V, 20 mA, 2.20 uF): 2.89e5 Hz predicted at tt against 3.73e5 Hz measured at ff_cold
-- phase margin (3.3 V, 20 mA, 2.20 uF): 98.7 deg predicted at tt against 99.2 deg measured at ff_cold
+- f_u (3.3 V, 20 mA, 2.20 uF): 2.89e5 Hz predicted at tt against 3.72e5 Hz measured at ff_cold
+- phase margin (3.3 V, 20 mA, 2.20 uF): 98.6 deg predicted at tt against 99.1 deg measured at ff_cold
+- A1 (3.3 V, 20 mA, 2.20 uF): 112 predicted at tt against 104 measured at ff_cold
+- gate pole (3.3 V, 20 mA, 2.20 uF): 6.52e7 Hz predicted at tt against 7.01e7 Hz measured at ff_cold
+- A2, PG over OUT (3.3 V, 20 mA, 2.20 uF): 0.951 predicted at tt against 0.998 measured at ff_cold
 
 ## Hand check of f_u
 
 - beta = 0.6667, A1 = 111.5, gm5 = 5.2192e-4 S, gmD = 5.0692e-4 S, gm_pass = 5.0813e-2 S, C_out = 1e-6 F (tables at tt; capacitances from run capacitance_tt_full)
-- f_u = beta A1 (gm5/gmD) gm_pass / (2 pi C_out) = 0.6667 x 111.5 x 1.0296 x 5.0813e-2 / (2 pi x 1e-6) = 6.1875e5 Hz
-- with the first-stage pole at 6.2168e6 Hz, the gate pole at 6.5170e7 Hz and CFF, |T| = 1 at 7.4335e5 Hz
-- ngspice measured 6.8717e5 Hz (ac_tt_full, ac 2), -10.0 % from the equation alone
+- f_u = beta A1 (gm5/gmD) gm_pass / (2 pi C_out) = 0.6667 x 111.5 x 1.0296 x 5.0813e-2 / (2 pi x 1e-6) = 6.1894e5 Hz
+- with the first-stage pole at 6.0654e6 Hz, the gate pole at 6.5199e7 Hz and CFF, |T| = 1 at 7.4226e5 Hz
+- ngspice measured 6.8436e5 Hz (ac_tt_full, ac 2), -9.6 % from the equation alone
 
 ## Start-up of the bias cell
 
@@ -541,50 +583,50 @@ The bias cell alone, with VIN ramped from 0 V to the corner's input in 10.0 us a
 
 | corner | settling (us) | RB above VREF at its highest (%) | run |
 |---|---|---|---|
-| tt | 94.8 | 0.985 | startup_tt |
-| ss_cold | 193 | 1.33 | startup_ss_cold |
-| ss_hot | 129 | -0.236 | startup_ss_hot |
-| ff_cold | 40.8 | 1.40 | startup_ff_cold |
-| ff_hot | 29.4 | -0.132 | startup_ff_hot |
-| fs_cold | 178 | 1.45 | startup_fs_cold |
-| sf_hot | 33.2 | -0.125 | startup_sf_hot |
+| tt | 91.8 | 0.479 | startup_tt |
+| ss_cold | 187 | 0.620 | startup_ss_cold |
+| ss_hot | 125 | -0.153 | startup_ss_hot |
+| ff_cold | 38.9 | 1.50 | startup_ff_cold |
+| ff_hot | 28.7 | 0.117 | startup_ff_hot |
+| fs_cold | 173 | 1.07 | startup_fs_cold |
+| sf_hot | 32.5 | 0.0271 | startup_sf_hot |
 
 ## VOUT at every corner
 
-VOUT of the sized loop at every locked corner, with resistive loads and the output held near 1.8 V by a nodeset at the start of each operating point. The band of vout_low and vout_high is 1.746 to 1.854 V; these runs hold no mismatch.
+VOUT of the sized loop at every locked corner with resistive loads, each operating point reached by sweeping VIN up from 0 V. The band of vout_low and vout_high is 1.746 to 1.854 V. These runs hold no mismatch.
 
 | corner | VIN (V) | load (mA) | predicted (V) | measured (V) | band | run |
 |---|---|---|---|---|---|---|
-| tt | 2.70 | 0 | 1.8042 | 1.8043 | inside | dc_tt, sweep 0 |
-| tt | 2.70 | 20.0 | 1.7892 | 1.7890 | inside | dc_tt, sweep 1 |
-| tt | 5.50 | 0 | 1.8065 | 1.8073 | inside | dc_tt, sweep 2 |
-| tt | 5.50 | 20.0 | 1.7931 | 1.7917 | inside | dc_tt, sweep 3 |
-| tt | 3.30 | 0 | 1.8047 | 1.8048 | inside | dc_tt, sweep 4 |
-| tt | 3.30 | 20.0 | 1.7906 | 1.7903 | inside | dc_tt, sweep 5 |
-| ss_cold | 2.70 | 0 | 1.8024 | 1.8023 | inside | dc_ss_cold, sweep 0 |
-| ss_cold | 2.70 | 20.0 | 1.7922 | 1.7924 | inside | dc_ss_cold, sweep 1 |
-| ss_cold | 5.50 | 0 | 1.8037 | 1.8041 | inside | dc_ss_cold, sweep 2 |
-| ss_cold | 5.50 | 20.0 | 1.7951 | 1.7942 | inside | dc_ss_cold, sweep 3 |
-| ss_hot | 2.70 | 0 | 1.8076 | 1.8077 | inside | dc_ss_hot, sweep 0 |
-| ss_hot | 2.70 | 20.0 | 1.7838 | 1.7839 | inside | dc_ss_hot, sweep 1 |
-| ss_hot | 5.50 | 0 | 1.8117 | 1.8128 | inside | dc_ss_hot, sweep 2 |
-| ss_hot | 5.50 | 20.0 | 1.7895 | 1.7876 | inside | dc_ss_hot, sweep 3 |
-| ff_cold | 2.70 | 0 | 1.8027 | 1.8028 | inside | dc_ff_cold, sweep 0 |
-| ff_cold | 2.70 | 20.0 | 1.7919 | 1.7918 | inside | dc_ff_cold, sweep 1 |
-| ff_cold | 5.50 | 0 | 1.8044 | 1.8050 | inside | dc_ff_cold, sweep 2 |
-| ff_cold | 5.50 | 20.0 | 1.7951 | 1.7941 | inside | dc_ff_cold, sweep 3 |
-| ff_hot | 2.70 | 0 | 1.8095 | 1.8096 | inside | dc_ff_hot, sweep 0 |
-| ff_hot | 2.70 | 20.0 | 1.7826 | 1.7830 | inside | dc_ff_hot, sweep 1 |
-| ff_hot | 5.50 | 0 | 1.8152 | 1.8170 | inside | dc_ff_hot, sweep 2 |
-| ff_hot | 5.50 | 20.0 | 1.7891 | 1.7872 | inside | dc_ff_hot, sweep 3 |
-| fs_cold | 2.70 | 0 | 1.8024 | 1.8024 | inside | dc_fs_cold, sweep 0 |
-| fs_cold | 2.70 | 20.0 | 1.7921 | 1.7923 | inside | dc_fs_cold, sweep 1 |
-| fs_cold | 5.50 | 0 | 1.8038 | 1.8042 | inside | dc_fs_cold, sweep 2 |
-| fs_cold | 5.50 | 20.0 | 1.7951 | 1.7943 | inside | dc_fs_cold, sweep 3 |
-| sf_hot | 2.70 | 0 | 1.8101 | 1.8099 | inside | dc_sf_hot, sweep 0 |
-| sf_hot | 2.70 | 20.0 | 1.7819 | 1.7826 | inside | dc_sf_hot, sweep 1 |
-| sf_hot | 5.50 | 0 | 1.8165 | 1.8176 | inside | dc_sf_hot, sweep 2 |
-| sf_hot | 5.50 | 20.0 | 1.7884 | 1.7867 | inside | dc_sf_hot, sweep 3 |
+| tt | 2.70 | 0 | 1.8040 | 1.8042 | inside | dc_tt, sweep 0 |
+| tt | 2.70 | 20.0 | 1.7890 | 1.7889 | inside | dc_tt, sweep 1 |
+| tt | 5.50 | 0 | 1.8064 | 1.8071 | inside | dc_tt, sweep 2 |
+| tt | 5.50 | 20.0 | 1.7930 | 1.7916 | inside | dc_tt, sweep 3 |
+| tt | 3.30 | 0 | 1.8046 | 1.8047 | inside | dc_tt, sweep 4 |
+| tt | 3.30 | 20.0 | 1.7905 | 1.7901 | inside | dc_tt, sweep 5 |
+| ss_cold | 2.70 | 0 | 1.8023 | 1.8023 | inside | dc_ss_cold, sweep 0 |
+| ss_cold | 2.70 | 20.0 | 1.7922 | 1.7923 | inside | dc_ss_cold, sweep 1 |
+| ss_cold | 5.50 | 0 | 1.8036 | 1.8040 | inside | dc_ss_cold, sweep 2 |
+| ss_cold | 5.50 | 20.0 | 1.7950 | 1.7941 | inside | dc_ss_cold, sweep 3 |
+| ss_hot | 2.70 | 0 | 1.8073 | 1.8075 | inside | dc_ss_hot, sweep 0 |
+| ss_hot | 2.70 | 20.0 | 1.7835 | 1.7837 | inside | dc_ss_hot, sweep 1 |
+| ss_hot | 5.50 | 0 | 1.8113 | 1.8124 | inside | dc_ss_hot, sweep 2 |
+| ss_hot | 5.50 | 20.0 | 1.7893 | 1.7874 | inside | dc_ss_hot, sweep 3 |
+| ff_cold | 2.70 | 0 | 1.8026 | 1.8027 | inside | dc_ff_cold, sweep 0 |
+| ff_cold | 2.70 | 20.0 | 1.7919 | 1.7917 | inside | dc_ff_cold, sweep 1 |
+| ff_cold | 5.50 | 0 | 1.8043 | 1.8049 | inside | dc_ff_cold, sweep 2 |
+| ff_cold | 5.50 | 20.0 | 1.7950 | 1.7940 | inside | dc_ff_cold, sweep 3 |
+| ff_hot | 2.70 | 0 | 1.8092 | 1.8093 | inside | dc_ff_hot, sweep 0 |
+| ff_hot | 2.70 | 20.0 | 1.7824 | 1.7828 | inside | dc_ff_hot, sweep 1 |
+| ff_hot | 5.50 | 0 | 1.8148 | 1.8164 | inside | dc_ff_hot, sweep 2 |
+| ff_hot | 5.50 | 20.0 | 1.7889 | 1.7870 | inside | dc_ff_hot, sweep 3 |
+| fs_cold | 2.70 | 0 | 1.8023 | 1.8023 | inside | dc_fs_cold, sweep 0 |
+| fs_cold | 2.70 | 20.0 | 1.7920 | 1.7922 | inside | dc_fs_cold, sweep 1 |
+| fs_cold | 5.50 | 0 | 1.8037 | 1.8041 | inside | dc_fs_cold, sweep 2 |
+| fs_cold | 5.50 | 20.0 | 1.7950 | 1.7942 | inside | dc_fs_cold, sweep 3 |
+| sf_hot | 2.70 | 0 | 1.8098 | 1.8095 | inside | dc_sf_hot, sweep 0 |
+| sf_hot | 2.70 | 20.0 | 1.7817 | 1.7824 | inside | dc_sf_hot, sweep 1 |
+| sf_hot | 5.50 | 0 | 1.8159 | 1.8170 | inside | dc_sf_hot, sweep 2 |
+| sf_hot | 5.50 | 20.0 | 1.7882 | 1.7866 | inside | dc_sf_hot, sweep 3 |
 
 ## Plots
 
@@ -594,7 +636,7 @@ Operating points of the typical corner at full load, from the run's device param
 
 ![PMOS operating points](vreg/operating-points-pmos.svg)
 
-Loop gain from Tian's probe at the case of least measured phase margin, ss_cold, 2.7 V, 20 mA, 0.680 uF, 82.7 degrees (ac_ss_cold_full, ac 0):
+Loop gain from Tian's probe at the case of least measured phase margin, ss_cold, 2.7 V, 20 mA, 0.680 uF, 82.5 degrees (ac_ss_cold_full, ac 0):
 
 ![loop gain magnitude](vreg/loop-gain-magnitude.svg)
 
