@@ -510,12 +510,7 @@ fn size_and_measure(
             }
         }
     }
-    let (worst, vin, load_ma) = pick(&errors, Worst::Greatest)?.clone();
-    let largest = errors
-        .iter()
-        .find(|e| e.0.0.name == worst.name && e.0.1 == vin && e.0.2 == load_ma)
-        .unwrap()
-        .1;
+    let ((worst, vin, load_ma), largest) = pick(&errors, Worst::Greatest)?.clone();
     log.add(
         "first stage",
         "|VOUT - VREF / beta| over corners, inputs and loads, with the input offset from the balance of OUT, largest",
@@ -552,8 +547,7 @@ fn size_and_measure(
         ));
         margins.push((corner.clone(), margin));
     }
-    let least = pick(&margins, Worst::Least)?.clone();
-    let margin = margins.iter().find(|m| m.0.name == least.name).unwrap().1;
+    let (least, margin) = pick(&margins, Worst::Least)?.clone();
     log.add(
         "first stage",
         "the sink's rest voltage less the nearer end of M5's gate range, least",
@@ -598,8 +592,7 @@ fn size_and_measure(
         poles.push((corner.clone(), l.p1 / fu));
         gates.push((corner.clone(), l.pg / fu));
     }
-    let least = pick(&gates, Worst::Least)?.clone();
-    let ratio = gates.iter().find(|m| m.0.name == least.name).unwrap().1;
+    let (least, ratio) = pick(&gates, Worst::Least)?.clone();
     log.add(
         "second stage",
         "gmD / (2 pi C_gate) over f_u at full load and the least capacitor, least",
@@ -618,8 +611,7 @@ fn size_and_measure(
             least.name, choices.pole_factor
         )));
     }
-    let least = pick(&poles, Worst::Least)?.clone();
-    let ratio = poles.iter().find(|m| m.0.name == least.name).unwrap().1;
+    let (least, ratio) = pick(&poles, Worst::Least)?.clone();
     log.add(
         "first stage",
         "1 / (2 pi Rout C1) over f_u at full load and the least capacitor, least",

@@ -111,12 +111,7 @@ pub fn pass(ctx: &Context, log: &mut Log) -> Result<(Geometry, String), SizeErro
         ));
         drive.push((corner.clone(), per_um));
     }
-    let weakest: Corner = pick(&drive, Worst::Least)?.clone();
-    let least = drive
-        .iter()
-        .find(|(c, _)| c.name == weakest.name)
-        .unwrap()
-        .1;
+    let (weakest, least): (Corner, f64) = pick(&drive, Worst::Least)?.clone();
     log.add(
         part,
         "least ID/W over the corners at VSG_pass,dropout",
@@ -295,12 +290,7 @@ pub fn second_stage(
         ));
         margins.push((c.clone(), margin));
     }
-    let worst = pick(&margins, Worst::Least)?.clone();
-    let least = margins
-        .iter()
-        .find(|(c, _)| c.name == worst.name)
-        .unwrap()
-        .1;
+    let (worst, least) = pick(&margins, Worst::Least)?.clone();
     log.add(
         part,
         "saturation margin of M5 at dropout, least",
@@ -412,8 +402,7 @@ pub fn bias(ctx: &Context, log: &mut Log) -> Result<Bias, SizeError> {
         ));
         gates.push((c.clone(), p.vgs));
     }
-    let top = pick(&gates, Worst::Greatest)?.clone();
-    let highest = gates.iter().find(|(c, _)| c.name == top.name).unwrap().1;
+    let (top, highest) = pick(&gates, Worst::Greatest)?.clone();
     let v_pb = log.add(
         part,
         "V_PB = VIN - VSG_pr(I_B), least",
@@ -730,8 +719,7 @@ pub fn ota(
         ));
         nodes.push((c.clone(), tail));
     }
-    let lowest = pick(&nodes, Worst::Least)?.clone();
-    let v_tail = nodes.iter().find(|(c, _)| c.name == lowest.name).unwrap().1;
+    let (lowest, v_tail) = pick(&nodes, Worst::Least)?.clone();
     log.add(
         part,
         "V_TAIL = VREF - VGS_pair(I_half, source at V_TAIL), least",

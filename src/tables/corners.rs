@@ -77,8 +77,9 @@ pub enum Worst {
     Greatest,
 }
 
-/// the item whose value is the least or the greatest; a tie keeps the first, and an empty list or a non-finite value fails
-pub fn pick<T>(items: &[(T, f64)], worst: Worst) -> Result<&T, TableError> {
+/// the item and value where the value is the least or the greatest; a tie keeps the first, and an empty list or a
+/// non-finite value fails
+pub fn pick<T>(items: &[(T, f64)], worst: Worst) -> Result<&(T, f64), TableError> {
     let mut best: Option<&(T, f64)> = None;
     for item in items {
         if !item.1.is_finite() {
@@ -96,8 +97,7 @@ pub fn pick<T>(items: &[(T, f64)], worst: Worst) -> Result<&T, TableError> {
             best = Some(item);
         }
     }
-    best.map(|b| &b.0)
-        .ok_or_else(|| TableError::new("there is nothing to pick from"))
+    best.ok_or_else(|| TableError::new("there is nothing to pick from"))
 }
 
 #[cfg(test)]
@@ -185,8 +185,8 @@ cap = "low"
         let ascending = [("ss_hot", 1.0), ("ff_cold", 2.0)];
         let descending = [("ff_cold", 2.0), ("ss_hot", 1.0)];
         for items in [&ascending, &descending] {
-            assert_eq!(*pick(items, Worst::Least).unwrap(), "ss_hot");
-            assert_eq!(*pick(items, Worst::Greatest).unwrap(), "ff_cold");
+            assert_eq!(*pick(items, Worst::Least).unwrap(), ("ss_hot", 1.0));
+            assert_eq!(*pick(items, Worst::Greatest).unwrap(), ("ff_cold", 2.0));
         }
     }
 

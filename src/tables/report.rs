@@ -184,7 +184,7 @@ impl Checks {
             };
             thresholds.push((section.clone(), lookup::at(mos_tables, &query)?.vt_cc));
         }
-        let highest = pick(&thresholds, Worst::Greatest)?;
+        let (highest, _) = pick(&thresholds, Worst::Greatest)?;
         list.push(Check {
             name: format!("the highest NMOS threshold at {cold} C is fs"),
             detail: thresholds
