@@ -24,7 +24,7 @@ build/tables/device-tables.md: $(POMGEN) $(DESIGN)
 # sizing of the regulation loop, with every prediction measured again in ngspice
 sizing: build/sizing/vreg.md
 
-build/sizing/vreg.md: $(POMGEN) $(DESIGN) build/tables/device-tables.md signoff/vreg.limits.toml
+build/sizing/vreg.md: $(POMGEN) $(DESIGN) build/tables/device-tables.md signoff/vreg.limits.toml benches/vreg/loopgain.spice benches/vreg/loopgain_lc.spice
 	$(POMGEN) size $(DESIGN) --tables build/tables --out build/sizing $(if $(JOBS),--jobs $(JOBS))
 
 # copies the built sizes, netlists, LEF and reports over the committed ones

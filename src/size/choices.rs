@@ -21,7 +21,18 @@ pub struct Choices {
     pub divider: DividerChoice,
     pub cff: CffChoice,
     pub bias: BiasChoice,
+    pub second_method: SecondMethodChoice,
     pub tolerances: Vec<Tolerance>,
+}
+
+/// the decks of the loop gain's two methods, run at the typical corner, full load and nominal capacitor
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SecondMethodChoice {
+    /// the loop-gain bench that signoff runs, with Tian's probe
+    pub tian_deck: String,
+    /// the deck that breaks the loop with an inductor
+    pub break_deck: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]

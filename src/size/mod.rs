@@ -6,6 +6,7 @@ pub mod measure;
 pub mod model;
 pub mod parts;
 pub mod report;
+pub mod second;
 pub mod sizes;
 pub mod spec;
 
@@ -75,6 +76,8 @@ pub struct Outcome {
     pub tables_config: tables::config::TablesConfig,
     /// corner, settling time and overshoot of RB over VREF in the bias cell's start-up, and the run
     pub startups: Vec<(String, f64, f64, String)>,
+    /// f_u and phase margin from signoff's loop-gain bench (as predicted) against the inductor break (as measured)
+    pub second_method: Vec<Figure>,
 }
 
 fn rows_fingers(design: &Design, device: &str) -> Result<u32, SizeError> {
@@ -252,6 +255,7 @@ pub fn run(
     };
     report::write(&ctx, &outcome, &partial)?;
     verdict(&outcome.figures, choices)?;
+    verdict(&outcome.second_method, choices)?;
     for entry in std::fs::read_dir(&runs).map_err(|e| SizeError::new(e.to_string()))? {
         let path = entry.map_err(|e| SizeError::new(e.to_string()))?.path();
         spice::drop_waveforms(&path)?;
@@ -783,8 +787,46 @@ fn size_and_measure(
             plans.push((corner.clone(), name, acs));
         }
     }
+    // the loop gain by a second method: signoff's bench with Tian's probe and the inductor break, both at
+    // the typical corner, full load and the nominal capacitor
+    let second_condition = format!(
+        "{} V, {} mA, {} uF",
+        sig(typical.vdd),
+        sig(iload * 1e3),
+        sig(c_nominal * 1e6)
+    );
+    let second_names = ("second_tian", "second_inductor");
+    {
+        let models = measure::models(&config.library_path, &typical, false)?;
+        let params = [("vdd", typical.vdd), ("iload", iload), ("cload", c_nominal)];
+        let m = &choices.second_method;
+        for (name, path) in [
+            (second_names.0, &m.tian_deck),
+            (second_names.1, &m.break_deck),
+        ] {
+            let deck = std::fs::read_to_string(path)
+                .map_err(|e| SizeError::new(format!("cannot read {path}: {e}")))?;
+            ac_runs.push(second::bench_run(
+                name, &deck, &models, &typical, &params, &netlists,
+            )?);
+        }
+    }
     println!("pomgen: size: {} loop-gain runs", ac_runs.len());
     let folders = simulator.run_all(runs, &ac_runs)?;
+    let method = |name: &str| -> Result<(f64, f64), SizeError> {
+        let folder = spice::folder(&folders, name)?;
+        Ok((
+            second::read(folder, "ugf_hz")?,
+            second::read(folder, "pm_deg")?,
+        ))
+    };
+    let second_method = second::figures(
+        &typical.name,
+        &second_condition,
+        method(second_names.0)?,
+        method(second_names.1)?,
+        second_names,
+    );
 
     // predicted against measured
     let mut figures = Vec::new();
@@ -1092,6 +1134,7 @@ fn size_and_measure(
         typical,
         tables_config: config.clone(),
         startups,
+        second_method,
     })
 }
 

@@ -403,6 +403,7 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     for line in &outcome.hand_check {
         writeln!(text, "- {line}").unwrap();
     }
+    text.push_str(&second_method(ctx, outcome)?);
     let b = &ctx.choices.bias;
     writeln!(
         text,
@@ -450,4 +451,35 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     )
     .map_err(|e| SizeError::new(e.to_string()))?;
     write_plots(ctx, outcome, &out.join("vreg"))
+}
+
+/// the loop gain's two methods side by side, with the tolerance of each kind
+fn second_method(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
+    let m = &ctx.choices.second_method;
+    let mut text = String::new();
+    writeln!(
+        text,
+        "\n## Loop gain by a second method\n\nsignoff's loop-gain bench ({}, Tian's probe between VOUT and VSENSE) and a deck that breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F ({}) were both run by this sizing with the sized netlists. The build fails when the two lie further apart than the tolerance of their kind; a factor of 2 in frequency, or a phase read with the wrong sign, lies far outside it.\n",
+        m.tian_deck, m.break_deck
+    )
+    .unwrap();
+    text.push_str("| figure | corner | condition | Tian's probe | inductor break | difference | allowed | runs |\n|---|---|---|---|---|---|---|---|\n");
+    for f in &outcome.second_method {
+        let tolerance = ctx.choices.tolerance(&f.kind)?;
+        writeln!(
+            text,
+            "| {} | {} | {} | {} {u} | {} {u} | {} {u} | {} {u} | {} |",
+            f.name,
+            f.corner,
+            f.condition,
+            sig(f.predicted),
+            sig(f.measured),
+            sig(f.difference()),
+            sig(tolerance.allowed(f.measured)),
+            f.run,
+            u = f.unit
+        )
+        .unwrap();
+    }
+    Ok(text)
 }

@@ -111,6 +111,48 @@ The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at
 
 The divider and RB are drawn in res_high_po, not in res_xhigh_po as the design first planned. The body of the kit's res_xhigh_po is a behavioural resistor whose voltage coefficient turns negative at large voltages, so the loop has operating points far outside the rails (FB near -190 V at 2.7 V and 20 mA at ff, -40 C), and ngspice's gmin and source stepping reached them from a nodeset, overflowed in its body equation during stepping, and, in a transient of a bias cell that rang, left RB at 4.7 V with VIN at 3.3 V. res_high_po's body is a plain resistor, its sheet resistance is 325 Ohm/sq against 2020, and its mismatch constant is half. Only the start-up resistor, with no feedback around it, stays in res_xhigh_po. The operating points of the loop are reached by sweeping VIN up from 0 V in 10 mV steps, each step starting from the last, and each AC run starts from a nodeset of every node at the operating point that the sweep found. Every node of those points, the saved nodes of the operating points under the capacitance runs and VOUT of every mismatch copy must lie within the rails, or the build fails.
 
+## Testbenches
+
+The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/vreg.toml, [[bench]]). Each instantiates vreg as xdut with the ideal 1.2 V VREF, takes every condition that a row sets as a parameter that signoff supplies, with no default of its own, and prints its figures as "name = number". Until vreg is laid out, signoff holds its schematic (build/spice/*.spice) to each row through the item ROW/schematic.
+
+| bench | analysis | figures | rows |
+|---|---|---|---|
+| regulation | DC sweeps of VIN from 0 V to vin_hi at no load (1 TOhm) and full load (1.8 V / iload), read from vin_lo to vin_hi | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
+| dropout | DC sweep of VIN up to the row's 2.7 V at full load | vout_v | dropout |
+| loopgain | AC with Tian's probe between VOUT and VSENSE, ESR 10 mOhm | pm_deg, ugf_hz, gm_db | pm |
+| psrr | AC on VIN, read at 10 kHz | psrr_db | psrr (stretch) |
+| loadstep | transient, a current load from 0 to iload in 1 us | droop_mv | droop (stretch) |
+
+Loads in the DC benches are resistors, because a current sink would let a state with the pass device off carry the full load (Design review of the first plan, Serious, finding 6). The DC benches reach their operating points by sweeping VIN up from 0 V, each step starting from the last, and not from `.nodeset v(vout)=1.8 v(vsense)=1.8` alone, as first planned: while the divider was res_xhigh_po, such a nodeset reached solutions far outside the rails (see Sizing). The AC and transient benches take their operating point from that nodeset, then compare VOUT with the end of a DC sweep; where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a failing design too.
+
+The sweeps step by 50 mV. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a sweep of this loop needed gmin stepping (checked on the bias cell alone as well), so a regulation run at 10 mV steps took about 22 s against 0.6 s without the mode. At 50 mV one run takes about 5 s, and the figures agree with the 10 mV sweep to 0.1 mV.
+
+Figures on the schematic, from `signoff run signoff/vreg.toml` on 2026-12-23 (build/signoff/vreg/report.json), seven corners and 40 mismatch samples where the row asks:
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| vout_low | at least 1.746 V | 1.7825 V | sf_hot, 2.7 V, 20 mA |
+| vout_high | at most 1.854 V | 1.8170 V | sf_hot, no load |
+| mc_vout_low | at least 1.746 V | 1.7605 V, mean less 3 sigma | ss_hot |
+| mc_vout_high | at most 1.854 V | 1.8333 V, mean plus 3 sigma | ss_hot |
+| dropout | 1.746 to 1.854 V | 1.7825 V | sf_hot |
+| pm | at least 45 deg | 82.5 deg | ss_cold, 20 mA, 0.68 uF |
+| iq | at most 100 uA | 55.8 uA | ff_cold |
+| psrr (stretch) | at least 40 dB | 45.5 dB | ss_hot |
+| droop (stretch) | at most 50 mV | 30.5 mV | sf_hot |
+
+The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 684 kHz and 93.8 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file.
+
+## Faults
+
+Each [[fault]] in signoff/vreg.toml is a patch in tests/faults/ that signoff plants in a copy of the project, whose first lines say that it is a deliberate test bug.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| pass_quarter_width | the generator writes the pass device at a quarter of its sized finger width | make views | spec:dropout |
+
+In the run above, the narrowed pass device held VOUT at 1.04 to 1.53 V at 2.7 V and 20 mA over the seven corners, and the dropout row failed at every one.
+
 ## Files
 
 | path | contents |
@@ -119,6 +161,8 @@ The divider and RB are drawn in res_high_po, not in res_xhigh_po as the design f
 | design/vreg.toml | orders and ports of the drawn cells, the choices of the sizing, and what the device tables sweep |
 | views/ | committed sizes, netlists and LEF, equal to the build (signoff's rebuilt check); `make refresh` copies the build over them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/vreg/ | testbenches that signoff runs, and the inductor-break deck of the second method |
 | benches/vreg/studies/ | study decks of the design review, run by their run.sh |
+| tests/faults/ | fault patches for signoff's fault check |
 | doc/ | design review, device tables and sizing report (both generated, with their plots), CI step times |
 | tests/cases/ | design files with faults, a small table sweep and a stand-in for ngspice, for pomgen's tests |

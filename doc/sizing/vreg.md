@@ -463,6 +463,8 @@ A figure holds when the predicted and measured values differ by no more than the
 | phase | 0 % | 6.00 deg |
 | current | 15.0 % | 0 uA |
 | sigma | 35.0 % | 0 mV |
+| method_frequency | 10.0 % | 0 Hz |
+| method_phase | 0 % | 3.00 deg |
 
 | figure | corner | condition | predicted | measured | difference | allowed | result | catches x2 | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -576,6 +578,15 @@ These pairs pass, because the two corners lie closer than the tolerance for them
 - f_u = beta A1 (gm5/gmD) gm_pass / (2 pi C_out) = 0.6667 x 111.5 x 1.0296 x 5.0813e-2 / (2 pi x 1e-6) = 6.1894e5 Hz
 - with the first-stage pole at 6.0654e6 Hz, the gate pole at 6.5199e7 Hz and CFF, |T| = 1 at 7.4226e5 Hz
 - ngspice measured 6.8436e5 Hz (ac_tt_full, ac 2), -9.6 % from the equation alone
+
+## Loop gain by a second method
+
+signoff's loop-gain bench (benches/vreg/loopgain.spice, Tian's probe between VOUT and VSENSE) and a deck that breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F (benches/vreg/loopgain_lc.spice) were both run by this sizing with the sized netlists. The build fails when the two lie further apart than the tolerance of their kind; a factor of 2 in frequency, or a phase read with the wrong sign, lies far outside it.
+
+| figure | corner | condition | Tian's probe | inductor break | difference | allowed | runs |
+|---|---|---|---|---|---|---|---|
+| f_u | tt | 3.30 V, 20.0 mA, 1.00 uF | 6.84e5 Hz | 6.84e5 Hz | 0 Hz | 6.84e4 Hz | second_tian against second_inductor |
+| phase margin | tt | 3.30 V, 20.0 mA, 1.00 uF | 93.8 deg | 93.8 deg | 1.00e-4 deg | 3.00 deg | second_tian against second_inductor |
 
 ## Start-up of the bias cell
 
