@@ -31,6 +31,9 @@ impl Default for Simulator {
     }
 }
 
+/// the start-up file of every run, which ngspice reads from its working folder: one thread for each run
+pub const SPICEINIT: &str = "set num_threads=1\n";
+
 /// the lines of a log that report an error
 fn errors(log: &str) -> Vec<&str> {
     log.lines()
@@ -55,6 +58,10 @@ impl Simulator {
             .map_err(|e| TableError::run(folder, format!("cannot create: {e}")))?;
         std::fs::write(folder.join("deck.sp"), &run.deck)
             .map_err(|e| TableError::run(folder, format!("cannot write deck.sp: {e}")))?;
+        // ngspice sets its OpenMP threads from its num_threads variable, 2 unless a start-up file says
+        // otherwise, and not from OMP_NUM_THREADS; two runs of two threads on two cores took 25 times longer
+        std::fs::write(folder.join(".spiceinit"), SPICEINIT)
+            .map_err(|e| TableError::run(folder, format!("cannot write .spiceinit: {e}")))?;
 
         let log_path = folder.join("ngspice.log");
         let log = std::fs::File::create(&log_path)
@@ -219,6 +226,11 @@ mod tests {
                 .to_string()
                 .contains("cannot start /nonexistent/ngspice"),
             "{error}"
+        );
+        // the start-up file that holds ngspice to one thread is written before ngspice starts
+        assert_eq!(
+            std::fs::read_to_string(root.join("probe").join(".spiceinit")).unwrap(),
+            SPICEINIT
         );
         std::fs::remove_dir_all(&root).ok();
     }

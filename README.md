@@ -143,6 +143,8 @@ Figures on the schematic, from `signoff run signoff/vreg.toml` on 2026-12-23 (bu
 
 The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 684 kHz and 93.8 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file.
 
+tests/benches.rs runs the regulation and both loop-gain decks on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values: the lowest and highest output with the full load giving either, the input current, and the crossing of a two-pole loop (12.42 kHz, 60.2 degrees), which both decks read within 1 % and 0.5 degrees. A loop that never reaches unity gain must print a margin of 0.
+
 ## Faults
 
 Each [[fault]] in signoff/vreg.toml is a patch in tests/faults/ that signoff plants in a copy of the project, whose first lines say that it is a deliberate test bug.
@@ -165,4 +167,4 @@ In the run above, the narrowed pass device held VOUT at 1.04 to 1.53 V at 2.7 V 
 | benches/vreg/studies/ | study decks of the design review, run by their run.sh |
 | tests/faults/ | fault patches for signoff's fault check |
 | doc/ | design review, device tables and sizing report (both generated, with their plots), CI step times |
-| tests/cases/ | design files with faults, a small table sweep and a stand-in for ngspice, for pomgen's tests |
+| tests/cases/ | design files with faults, a small table sweep, a stand-in for ngspice and stand-ins for vreg, for pomgen's tests |
