@@ -92,88 +92,142 @@ fn regulation_picks_the_lowest_and_highest_output_whichever_load_gives_them() {
     }
 }
 
+#[derive(Clone, Copy)]
 struct Loop {
     gm1: f64,
     r1: f64,
     c1: f64,
+    lq: f64,
+    rq: f64,
+    cq: f64,
     gm2: f64,
     load: f64,
     cload: f64,
     /// the resistor on VSENSE, which the loop's own node sees only when the loop is closed
-    rsense: Option<f64>,
+    rsense: f64,
+    /// whether VOUT's node holds rsense: with Tian's probe it does, with the inductor break it does not
+    sense_on_output: bool,
+}
+
+type Complex = (f64, f64);
+
+fn div(a: Complex, b: Complex) -> Complex {
+    let d = b.0 * b.0 + b.1 * b.1;
+    ((a.0 * b.0 + a.1 * b.1) / d, (a.1 * b.0 - a.0 * b.1) / d)
+}
+
+fn mul(a: Complex, b: Complex) -> Complex {
+    (a.0 * b.0 - a.1 * b.1, a.0 * b.1 + a.1 * b.0)
 }
 
 impl Loop {
-    /// the loop gain at angular frequency w, as magnitude and phase in degrees
-    fn gain(&self, w: f64) -> (f64, f64) {
-        // complex numbers as (re, im)
-        let div = |a: (f64, f64), b: (f64, f64)| {
-            let d = b.0 * b.0 + b.1 * b.1;
-            ((a.0 * b.0 + a.1 * b.1) / d, (a.1 * b.0 - a.0 * b.1) / d)
-        };
-        let mul = |a: (f64, f64), b: (f64, f64)| (a.0 * b.0 - a.1 * b.1, a.0 * b.1 + a.1 * b.0);
-        let z1 = div((self.r1, 0.0), (1.0, w * self.r1 * self.c1));
-        // the output capacitor with its 10 mOhm, in parallel with the load and the sense resistor
-        let ycap = div((1.0, 0.0), (0.01, -1.0 / (w * self.cload)));
-        let y = (
-            ycap.0 + 1.0 / self.load + self.rsense.map_or(0.0, |r| 1.0 / r),
-            ycap.1,
-        );
-        let zout = div((1.0, 0.0), y);
-        let t = mul(mul((self.gm1, 0.0), z1), mul((self.gm2, 0.0), zout));
-        (t.0.hypot(t.1), t.1.atan2(t.0).to_degrees())
+    fn base() -> Loop {
+        Loop {
+            gm1: 1e-3,
+            r1: 1e5,
+            c1: 1e-10,
+            lq: 1e-12,
+            rq: 1e-3,
+            cq: 1e-15,
+            gm2: 1e-3,
+            load: 1.8 / 0.02,
+            cload: 1e-6,
+            rsense: 1e6,
+            sense_on_output: true,
+        }
     }
 
-    /// the unity-gain frequency in Hz and the phase margin, by bisection on the logarithm of frequency
-    fn crossing(&self) -> (f64, f64) {
-        let (mut a, mut b) = (1.0f64.ln(), 1e9f64.ln());
-        for _ in 0..200 {
-            let m = 0.5 * (a + b);
-            if self.gain(m.exp()).0 > 1.0 {
-                a = m;
-            } else {
-                b = m;
-            }
-        }
-        let w = (0.5 * (a + b)).exp();
-        (w / (2.0 * PI), 180.0 + self.gain(w).1)
+    fn params(&self) -> Vec<(&'static str, f64)> {
+        vec![
+            ("vdd", 3.3),
+            ("iload", 1.8 / self.load),
+            ("cload", self.cload),
+            ("gm1", self.gm1),
+            ("r1", self.r1),
+            ("c1", self.c1),
+            ("lq", self.lq),
+            ("rq", self.rq),
+            ("cq", self.cq),
+            ("gm2", self.gm2),
+            ("rsense", self.rsense),
+        ]
     }
+
+    /// the loop gain at angular frequency w
+    fn gain(&self, w: f64) -> Complex {
+        let z1 = div((self.r1, 0.0), (1.0, w * self.r1 * self.c1));
+        let follow = div(
+            (1.0, 0.0),
+            (1.0 - w * w * self.lq * self.cq, w * self.rq * self.cq),
+        );
+        // the output capacitor with its 10 mOhm, in parallel with the load and, closed, the sense resistor
+        let ycap = div((1.0, 0.0), (0.01, -1.0 / (w * self.cload)));
+        let sense = if self.sense_on_output {
+            1.0 / self.rsense
+        } else {
+            0.0
+        };
+        let zout = div((1.0, 0.0), (ycap.0 + 1.0 / self.load + sense, ycap.1));
+        mul(
+            mul((self.gm1, 0.0), z1),
+            mul(follow, mul((self.gm2, 0.0), zout)),
+        )
+    }
+
+    /// every crossing of |T| through 1 between 1 Hz and 1 GHz, as frequency in Hz and margin in degrees,
+    /// with the phase followed continuously from 1 Hz
+    fn crossings(&self) -> Vec<(f64, f64)> {
+        let steps = 200_000;
+        let at = |k: usize| 2.0 * PI * 10f64.powf(9.0 * k as f64 / steps as f64);
+        let mut phase = Vec::with_capacity(steps + 1);
+        let mut turns = 0.0;
+        let mut previous: f64 = 0.0;
+        for k in 0..=steps {
+            let t = self.gain(at(k));
+            let p = t.1.atan2(t.0).to_degrees();
+            if k > 0 {
+                while p + turns - previous > 180.0 {
+                    turns -= 360.0;
+                }
+                while p + turns - previous < -180.0 {
+                    turns += 360.0;
+                }
+            }
+            previous = p + turns;
+            phase.push(previous);
+        }
+        let size = |k: usize| {
+            let t = self.gain(at(k));
+            t.0.hypot(t.1)
+        };
+        (1..=steps)
+            .filter(|&k| (size(k - 1) - 1.0) * (size(k) - 1.0) < 0.0)
+            .map(|k| (at(k) / (2.0 * PI), 180.0 + phase[k]))
+            .collect()
+    }
+}
+
+/// runs a loop-gain deck on the loop stand-in
+fn run_loop(deck: &str, l: &Loop, tag: &str) -> BTreeMap<String, f64> {
+    run(deck, "tests/cases/standin_loop.spice", &l.params(), tag)
 }
 
 #[test]
 fn both_loop_gain_decks_read_the_computed_crossing_of_a_two_pole_loop() {
-    let (iload, cload) = (0.02, 1e-6);
-    let base = Loop {
-        gm1: 1e-3,
-        r1: 1e5,
-        c1: 1e-10,
-        gm2: 1e-3,
-        load: 1.8 / iload,
-        cload,
-        rsense: Some(1e6),
-    };
-    for (deck, rsense, tag) in [
-        ("benches/vreg/loopgain.spice", Some(1e6), "tian"),
-        ("benches/vreg/loopgain_lc.spice", None, "inductor"),
+    for (deck, sense_on_output, tag) in [
+        ("benches/vreg/loopgain.spice", true, "tian"),
+        ("benches/vreg/loopgain_lc.spice", false, "inductor"),
     ] {
-        let expected = Loop { rsense, ..base };
-        let (fu, pm) = expected.crossing();
+        let l = Loop {
+            sense_on_output,
+            ..Loop::base()
+        };
+        let crossings = l.crossings();
+        assert_eq!(crossings.len(), 1, "{crossings:?}");
+        let (fu, pm) = crossings[0];
         // the case is one where a wrong sign of the phase would show: the margin lies far from 90 degrees
         assert!(pm > 40.0 && pm < 80.0, "{pm}");
-        let f = run(
-            deck,
-            "tests/cases/standin_loop.spice",
-            &[
-                ("vdd", 3.3),
-                ("iload", iload),
-                ("cload", cload),
-                ("gm1", base.gm1),
-                ("r1", base.r1),
-                ("c1", base.c1),
-                ("gm2", base.gm2),
-            ],
-            tag,
-        );
+        let f = run_loop(deck, &l, tag);
         assert!(
             (f["ugf_hz"] / fu - 1.0).abs() < 0.01,
             "{tag}: f_u {} against {fu}",
@@ -188,22 +242,72 @@ fn both_loop_gain_decks_read_the_computed_crossing_of_a_two_pole_loop() {
 }
 
 #[test]
-fn a_loop_that_never_reaches_unity_gain_prints_a_failing_margin() {
+fn tians_probe_reads_the_loop_where_the_sense_side_loads_the_output() {
+    // 100 Ohm on VSENSE against 90 Ohm of load: the voltage injection alone reads a different loop, so the
+    // current injection and the combining formula are exercised
+    let l = Loop {
+        rsense: 100.0,
+        ..Loop::base()
+    };
+    let crossings = l.crossings();
+    assert_eq!(crossings.len(), 1, "{crossings:?}");
+    let (fu, pm) = crossings[0];
+    let f = run_loop("benches/vreg/loopgain.spice", &l, "tianloaded");
+    assert!((f["ugf_hz"] / fu - 1.0).abs() < 0.01, "{} against {fu}", f["ugf_hz"]);
+    assert!((f["pm_deg"] - pm).abs() < 0.5, "{} against {pm}", f["pm_deg"]);
+}
+
+#[test]
+fn a_loop_that_never_reaches_unity_gain_or_feeds_back_positively_prints_a_failing_margin() {
     // gm2 a hundred times lower: |T| stays below 1 at every frequency, and the bench must still print
-    let f = run(
-        "benches/vreg/loopgain.spice",
-        "tests/cases/standin_loop.spice",
-        &[
-            ("vdd", 3.3),
-            ("iload", 0.02),
-            ("cload", 1e-6),
-            ("gm1", 1e-3),
-            ("r1", 1e5),
-            ("c1", 1e-10),
-            ("gm2", 1e-5),
-        ],
-        "nogain",
-    );
+    let weak = Loop {
+        gm2: 1e-5,
+        ..Loop::base()
+    };
+    assert!(weak.crossings().is_empty());
+    let f = run_loop("benches/vreg/loopgain.spice", &weak, "nogain");
     assert_eq!(f["pm_deg"], 0.0);
     assert_eq!(f["ugf_hz"], 0.0);
+    // gm1 of the other sign: the loop crosses unity with a positive feedback at low frequency
+    let positive = Loop {
+        gm1: -1e-3,
+        ..Loop::base()
+    };
+    for deck in ["benches/vreg/loopgain.spice", "benches/vreg/loopgain_lc.spice"] {
+        let f = run_loop(deck, &positive, "positive");
+        assert!(f["ugf_hz"] > 0.0, "{deck}");
+        assert_eq!(f["pm_deg"], 0.0, "{deck}");
+    }
+}
+
+#[test]
+fn a_resonance_that_lifts_the_gain_above_unity_again_sets_the_margin() {
+    // a low pass of Q = 20 at 50 kHz, above the first crossing: |T| rises through 1 again with the phase
+    // past -180 degrees, so the least margin is negative while the first crossing's is near 58 degrees
+    let cq = 1e-9;
+    let lq = 1.0 / ((2.0 * PI * 5e4).powi(2) * cq);
+    let l = Loop {
+        lq,
+        rq: (lq / cq).sqrt() / 20.0,
+        cq,
+        ..Loop::base()
+    };
+    let crossings = l.crossings();
+    assert_eq!(crossings.len(), 3, "{crossings:?}");
+    assert!(crossings[0].1 > 45.0, "{crossings:?}");
+    let least = crossings.iter().map(|c| c.1).fold(f64::INFINITY, f64::min);
+    assert!(least < 0.0, "{crossings:?}");
+    for (deck, tag) in [
+        ("benches/vreg/loopgain.spice", "resonant"),
+        ("benches/vreg/loopgain_lc.spice", "resonantlc"),
+    ] {
+        let f = run_loop(deck, &l, tag);
+        assert!(
+            (f["ugf_hz"] / crossings[0].0 - 1.0).abs() < 0.01,
+            "{deck}: {} against {}",
+            f["ugf_hz"],
+            crossings[0].0
+        );
+        assert!(f["pm_deg"] < 0.0, "{deck}: {}", f["pm_deg"]);
+    }
 }

@@ -1,22 +1,24 @@
 * vreg supply rejection: the ratio of VIN to VOUT at 10 kHz, with the loop closed
 * signoff supplies vdd (the corner's input), iload and cload as parameters, and the models, temperature
-* and cells. The output capacitor has an ESR of 10 mOhm, and the load is a resistor of 1.8 V / iload.
-* The operating point under the AC analysis comes from .nodeset v(vout)=1.8 v(vsense)=1.8 and is checked
-* against a DC sweep of VIN up from 0 V, as in the loop-gain bench: a point that differs by more than
-* 2 mV at VOUT prints a rejection of 0 dB, so that the row fails rather than reads a wrong point.
+* and cells. The output capacitor has an ESR of 10 mOhm, and the load is resistive, a current of v(vout)
+* times iload / 1.8 V. VSENSE is tied to VOUT.
+* The operating point under the AC analysis comes from .nodeset v(vout)=1.8 and is checked against a DC
+* sweep as in the loop-gain bench: a point that differs by more than 2 mV at VOUT prints a rejection of
+* 0 dB, so that the row fails rather than reads a wrong point.
 
-vin vin 0 dc {vdd} ac 1
+vstep step 0 dc 2
+vin vin vinner dc 0 ac 1
+bvin vinner 0 v = v(step) < 1 ? {vdd} * v(step) : {vdd}
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vout vreg
-rload vout 0 {1.8 / iload}
+bload vout 0 i = v(vout) * {iload} / 1.8 * min(max(v(step) - 1, 0), 1)
 cout vout esr {cload}
 resr esr 0 0.01
 .nodeset v(vout)=1.8
-.csparam vdd={vdd}
 
 .control
 set noaskquit
-dc vin 0 $&vdd 0.05
+dc vstep 0 2 0.0178571428571
 let vout_sweep = v(vout)[length(v(vout)) - 1]
 set vout_sweep = "$&vout_sweep"
 op

@@ -814,11 +814,7 @@ fn size_and_measure(
     println!("pomgen: size: {} loop-gain runs", ac_runs.len());
     let folders = simulator.run_all(runs, &ac_runs)?;
     let method = |name: &str| -> Result<(f64, f64), SizeError> {
-        let folder = spice::folder(&folders, name)?;
-        Ok((
-            second::read(folder, "ugf_hz")?,
-            second::read(folder, "pm_deg")?,
-        ))
+        second::loop_figures(spice::folder(&folders, name)?)
     };
     let second_method = second::figures(
         &typical.name,

@@ -9,8 +9,10 @@ use crate::tables::spice::Run;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// a bench deck made runnable outside signoff: its title line, then the models, the seed, the
-/// temperature and the run's parameters as signoff writes them, the cells, and the rest of the deck
+/// a bench deck made runnable outside signoff: its title line, then the models, a seed, the solver's
+/// iteration limits of pomgen's other runs, the temperature, the run's parameters and the cells, then the
+/// rest of the deck with `quit` before its `.endc`. signoff's own header differs: it loads the kit's
+/// continuous model files and starts ngspice with `set ngbehavior=hsa`.
 pub fn bench_run(
     name: &str,
     deck: &str,
@@ -92,6 +94,21 @@ pub fn read(folder: &Path, name: &str) -> Result<f64, SizeError> {
             folder.display()
         ))
     })
+}
+
+/// the unity-gain frequency and phase margin that a loop-gain deck printed in `folder`; a deck whose
+/// operating point missed its sweep, or that found no crossing or no margin, fails rather than agrees
+pub fn loop_figures(folder: &Path) -> Result<(f64, f64), SizeError> {
+    let shift = read(folder, "op_shift_mv")?;
+    let ugf = read(folder, "ugf_hz")?;
+    let pm = read(folder, "pm_deg")?;
+    if !(shift <= 2.0 && ugf > 0.0 && pm > 0.0) {
+        return Err(SizeError::new(format!(
+            "{}: the loop gain was not read (op_shift_mv {shift}, ugf_hz {ugf}, pm_deg {pm})",
+            folder.display()
+        )));
+    }
+    Ok((ugf, pm))
 }
 
 /// the unity-gain frequency and phase margin of both methods, as figures whose "predicted" side is
@@ -185,6 +202,35 @@ mod tests {
             .contains("no pm_deg"));
         std::fs::write(folder.join("ngspice.log"), "pm_deg = ninety\n").unwrap();
         assert!(read(&folder, "pm_deg").is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_loop_gain_that_was_not_read_fails_in_both_methods() {
+        let folder = std::env::temp_dir().join(format!("pomgen-loop-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let write = |shift: &str, ugf: &str, pm: &str| {
+            std::fs::write(
+                folder.join("ngspice.log"),
+                format!("op_shift_mv = {shift}\nugf_hz = {ugf}\npm_deg = {pm}\n"),
+            )
+            .unwrap();
+        };
+        write("0.001", "684362", "93.8");
+        assert_eq!(loop_figures(&folder).unwrap(), (684362.0, 93.8));
+        // just inside and just past the 2 mV guard, no crossing, no margin
+        write("1.99", "684362", "93.8");
+        assert!(loop_figures(&folder).is_ok());
+        for (shift, ugf, pm) in [
+            ("2.01", "684362", "93.8"),
+            ("0.001", "0", "93.8"),
+            ("0.001", "684362", "0"),
+        ] {
+            write(shift, ugf, pm);
+            assert!(loop_figures(&folder).is_err(), "{shift} {ugf} {pm}");
+        }
+        std::fs::write(folder.join("ngspice.log"), "ugf_hz = 684362\npm_deg = 93.8\n").unwrap();
+        assert!(loop_figures(&folder).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -63,12 +63,17 @@ impl Simulator {
         std::fs::write(folder.join(".spiceinit"), SPICEINIT)
             .map_err(|e| TableError::run(folder, format!("cannot write .spiceinit: {e}")))?;
 
+        // standard output and standard error go to files of their own: ngspice buffers the first and not the
+        // second, and one file shared by both can hold a printed figure split by a note
         let log_path = folder.join("ngspice.log");
-        let log = std::fs::File::create(&log_path)
-            .map_err(|e| TableError::run(folder, format!("cannot create ngspice.log: {e}")))?;
-        let log_err = log
-            .try_clone()
-            .map_err(|e| TableError::run(folder, e.to_string()))?;
+        let err_path = folder.join("ngspice.err");
+        let create = |path: &Path| {
+            std::fs::File::create(path).map_err(|e| {
+                TableError::run(folder, format!("cannot create {}: {e}", path.display()))
+            })
+        };
+        let log = create(&log_path)?;
+        let log_err = create(&err_path)?;
         let status = Command::new(&self.program)
             .args(["-b", "deck.sp"])
             .current_dir(folder)
@@ -84,9 +89,14 @@ impl Simulator {
                 )
             })?;
 
-        let text = std::fs::read_to_string(&log_path)
-            .map_err(|e| TableError::run(folder, format!("cannot read ngspice.log: {e}")))?;
-        let found = errors(&text);
+        let read = |path: &Path| {
+            std::fs::read_to_string(path).map_err(|e| {
+                TableError::run(folder, format!("cannot read {}: {e}", path.display()))
+            })
+        };
+        let text = read(&log_path)?;
+        let err_text = read(&err_path)?;
+        let found: Vec<&str> = errors(&err_text).into_iter().chain(errors(&text)).collect();
         if let Some(first) = found.first() {
             return Err(TableError::run(
                 folder,

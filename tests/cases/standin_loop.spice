@@ -1,11 +1,16 @@
-* a stand-in for vreg in the tests of the loop-gain decks, with a loop gain known from its elements: a transconductance
-* gm1 from VREF - VSENSE into r1 || c1, then gm2 from that node into VOUT, and 1 MOhm from VSENSE to GND
-* for the divider. VIN feeds nothing but a 1 MOhm resistor.
+* a stand-in for vreg in the tests of the loop-gain decks, with a loop gain known from its elements: a
+* transconductance gm1 from VREF - VSENSE into r1 || c1, a unity follower into a series lq and rq with cq
+* to GND (a second-order low pass, out of the way at lq = 1 pH and cq = 1 fF), then gm2 from that node into
+* VOUT, and rsense from VSENSE to GND for the divider. VIN feeds nothing but a 1 MOhm resistor.
 .subckt vreg VIN GND VREF VOUT VSENSE
 gfirst GND n1 VREF VSENSE {gm1}
 rfirst n1 GND {r1}
 cfirst n1 GND {c1}
-gsecond GND VOUT n1 GND {gm2}
-rsense VSENSE GND 1e6
+efollow m GND n1 GND 1
+lq m q {lq}
+rq q n2 {rq}
+cq n2 GND {cq}
+gsecond GND VOUT n2 GND {gm2}
+rsense VSENSE GND {rsense}
 rin VIN GND 1e6
 .ends vreg

@@ -117,15 +117,17 @@ The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/
 
 | bench | analysis | figures | rows |
 |---|---|---|---|
-| regulation | DC sweeps of VIN from 0 V to vin_hi at no load (1 TOhm) and full load (1.8 V / iload), read from vin_lo to vin_hi | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
-| dropout | DC sweep of VIN up to the row's 2.7 V at full load | vout_v | dropout |
-| loopgain | AC with Tian's probe between VOUT and VSENSE, ESR 10 mOhm | pm_deg, ugf_hz, gm_db | pm |
+| regulation | one DC sweep: VIN from 0 V to vin_lo, then to vin_hi at no load (read), the load raised to full, VIN back to vin_lo at full load (read), 50 mV steps where read | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
+| dropout | one DC sweep: VIN from 0 V to the row's 2.7 V at no load, then the load raised to full | vout_v | dropout |
+| loopgain | AC from 0.1 Hz to 1 GHz with Tian's probe between VOUT and VSENSE, ESR 10 mOhm | pm_deg, ugf_hz, gm_db | pm |
 | psrr | AC on VIN, read at 10 kHz | psrr_db | psrr (stretch) |
 | loadstep | transient, a current load from 0 to iload in 1 us | droop_mv | droop (stretch) |
 
-Loads in the DC benches are resistors, because a current sink would let a state with the pass device off carry the full load (Design review of the first plan, Serious, finding 6). The DC benches reach their operating points by sweeping VIN up from 0 V, each step starting from the last, and not from `.nodeset v(vout)=1.8 v(vsense)=1.8` alone, as first planned: while the divider was res_xhigh_po, such a nodeset reached solutions far outside the rails (see Sizing). The AC and transient benches take their operating point from that nodeset, then compare VOUT with the end of a DC sweep; where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a failing design too.
+The load in the DC and AC benches is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that the DC sweep also walks. Every DC operating point is reached inside one sweep, each point starting from the last, with VIN raised at no load and the load attached only to a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The DC benches do not rely on `.nodeset v(vout)=1.8 v(vsense)=1.8` as first planned: while the divider was res_xhigh_po, that nodeset reached solutions far outside the rails (see Sizing). The AC and transient benches take their operating point from .nodeset v(vout)=1.8 (and v(vsense)=1.8 in the loop-gain bench), then compare VOUT with the end of the same sweep. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. The load-step bench makes this comparison on VOUT just before the step, which is where its transient starts. Every bench prints a number for a design that fails, as long as ngspice converges.
 
-The sweeps step by 50 mV. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a sweep of this loop needed gmin stepping (checked on the bias cell alone as well), so a regulation run at 10 mV steps took about 22 s against 0.6 s without the mode. At 50 mV one run takes about 5 s, and the figures agree with the 10 mV sweep to 0.1 mV.
+The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least, so a resonance that lifts the gain above 1 again counts. It prints 0 where |T| never crosses 1, or where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback. In the run below, that phase lay between -11.6 and 0 degrees.
+
+Each leg of a sweep has 56 steps. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a sweep of this loop needed gmin stepping, on the bias cell alone as well. A regulation run in 10 mV steps took about 22 s, against 0.6 s without the mode. The four legs of the regulation bench take about 8 s, and its figures at tt agree with a 10 mV sweep to 0.1 mV.
 
 Figures on the schematic, from `signoff run signoff/vreg.toml` on 2026-12-23 (build/signoff/vreg/report.json), seven corners and 40 mismatch samples where the row asks:
 
@@ -143,7 +145,7 @@ Figures on the schematic, from `signoff run signoff/vreg.toml` on 2026-12-23 (bu
 
 The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 684 kHz and 93.8 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file.
 
-tests/benches.rs runs the regulation and both loop-gain decks on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values: the lowest and highest output with the full load giving either, the input current, and the crossing of a two-pole loop (12.42 kHz, 60.2 degrees), which both decks read within 1 % and 0.5 degrees. A loop that never reaches unity gain must print a margin of 0.
+tests/benches.rs runs the regulation and both loop-gain decks on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values: the lowest and highest output with the full load giving either, the input current, and the crossing of a two-pole loop (12.42 kHz, 60.2 degrees), which both decks read within 1 % and 0.5 degrees. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must print a negative margin. Each of three planted errors in the loop-gain deck (the sign of Ti, only the first crossing read, no check of the feedback's sign) failed one of these tests; the planted decks were not kept.
 
 ## Faults
 
