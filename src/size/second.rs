@@ -2,8 +2,8 @@
 //! and VSENSE) and a deck that breaks the loop at the same place with an inductor are both run at one
 //! point, and their unity-gain frequency and phase margin must agree within the design's tolerances.
 
-use super::compare::Figure;
 use super::SizeError;
+use super::compare::Figure;
 use crate::tables::corners::Corner;
 use crate::tables::spice::Run;
 use std::collections::BTreeMap;
@@ -58,9 +58,7 @@ pub fn printed(log: &str) -> Result<BTreeMap<String, f64>, String> {
         };
         let name = name.trim();
         if name.is_empty()
-            || !name
-                .chars()
-                .all(|c| c.is_ascii_alphanumeric() || c == '_')
+            || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
             || value.contains('=')
         {
             continue;
@@ -81,13 +79,19 @@ pub fn printed(log: &str) -> Result<BTreeMap<String, f64>, String> {
     Ok(figures)
 }
 
-/// the figure `name` of the run in `folder`, from its ngspice.log
-pub fn read(folder: &Path, name: &str) -> Result<f64, SizeError> {
+/// every figure that the run in `folder` printed in its ngspice.log
+fn read_all(folder: &Path) -> Result<BTreeMap<String, f64>, SizeError> {
     let log = std::fs::read_to_string(folder.join("ngspice.log")).map_err(|e| {
-        SizeError::new(format!("{}: cannot read ngspice.log: {e}", folder.display()))
+        SizeError::new(format!(
+            "{}: cannot read ngspice.log: {e}",
+            folder.display()
+        ))
     })?;
-    let figures =
-        printed(&log).map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?;
+    printed(&log).map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))
+}
+
+/// the figure `name` among those that the run in `folder` printed
+fn figure_of(figures: &BTreeMap<String, f64>, folder: &Path, name: &str) -> Result<f64, SizeError> {
     figures.get(name).copied().ok_or_else(|| {
         SizeError::new(format!(
             "{}: ngspice.log prints no {name} = number",
@@ -96,12 +100,18 @@ pub fn read(folder: &Path, name: &str) -> Result<f64, SizeError> {
     })
 }
 
+/// the figure `name` of the run in `folder`, from its ngspice.log
+pub fn read(folder: &Path, name: &str) -> Result<f64, SizeError> {
+    figure_of(&read_all(folder)?, folder, name)
+}
+
 /// the unity-gain frequency and phase margin that a loop-gain deck printed in `folder`; a deck whose
 /// operating point missed its sweep, or that found no crossing or no margin, fails rather than agrees
 pub fn loop_figures(folder: &Path) -> Result<(f64, f64), SizeError> {
-    let shift = read(folder, "op_shift_mv")?;
-    let ugf = read(folder, "ugf_hz")?;
-    let pm = read(folder, "pm_deg")?;
+    let figures = read_all(folder)?;
+    let shift = figure_of(&figures, folder, "op_shift_mv")?;
+    let ugf = figure_of(&figures, folder, "ugf_hz")?;
+    let pm = figure_of(&figures, folder, "pm_deg")?;
     if !(shift <= 2.0 && ugf > 0.0 && pm > 0.0) {
         return Err(SizeError::new(format!(
             "{}: the loop gain was not read (op_shift_mv {shift}, ugf_hz {ugf}, pm_deg {pm})",
@@ -169,8 +179,21 @@ mod tests {
         assert_eq!(lines[1], ".lib x tt");
         assert!(lines.contains(&".param vdd=3.3") && lines.contains(&".param iload=0.02"));
         assert!(lines.contains(&".temp 27"));
-        assert!(run.deck.ends_with("xdut a b vreg\n.control\nop\nquit\n.endc\n.end\n"));
-        assert!(bench_run("lg", "* title\nxdut a b vreg\n.end\n", "", &corner(), &[], "").is_err());
+        assert!(
+            run.deck
+                .ends_with("xdut a b vreg\n.control\nop\nquit\n.endc\n.end\n")
+        );
+        assert!(
+            bench_run(
+                "lg",
+                "* title\nxdut a b vreg\n.end\n",
+                "",
+                &corner(),
+                &[],
+                ""
+            )
+            .is_err()
+        );
         assert!(bench_run("lg", "xdut a b vreg\n", "", &corner(), &[], "").is_err());
         assert!(bench_run("lg", "", "", &corner(), &[], "").is_err());
     }
@@ -196,10 +219,12 @@ mod tests {
         assert!(read(&folder, "pm_deg").is_err());
         std::fs::write(folder.join("ngspice.log"), "ugf_hz = 1e6\n").unwrap();
         assert!(read(&folder, "ugf_hz").is_ok());
-        assert!(read(&folder, "pm_deg")
-            .unwrap_err()
-            .to_string()
-            .contains("no pm_deg"));
+        assert!(
+            read(&folder, "pm_deg")
+                .unwrap_err()
+                .to_string()
+                .contains("no pm_deg")
+        );
         std::fs::write(folder.join("ngspice.log"), "pm_deg = ninety\n").unwrap();
         assert!(read(&folder, "pm_deg").is_err());
         std::fs::remove_dir_all(&folder).unwrap();
@@ -229,16 +254,19 @@ mod tests {
             write(shift, ugf, pm);
             assert!(loop_figures(&folder).is_err(), "{shift} {ugf} {pm}");
         }
-        std::fs::write(folder.join("ngspice.log"), "ugf_hz = 684362\npm_deg = 93.8\n").unwrap();
+        std::fs::write(
+            folder.join("ngspice.log"),
+            "ugf_hz = 684362\npm_deg = 93.8\n",
+        )
+        .unwrap();
         assert!(loop_figures(&folder).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
     fn design_tolerance(kind: &str) -> Tolerance {
-        let text = std::fs::read_to_string(
-            Path::new(env!("CARGO_MANIFEST_DIR")).join("design/vreg.toml"),
-        )
-        .unwrap();
+        let text =
+            std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("design/vreg.toml"))
+                .unwrap();
         crate::size::choices::Choices::parse(&text)
             .unwrap()
             .tolerance(kind)
