@@ -193,9 +193,9 @@ pub fn folder<'a>(folders: &'a [PathBuf], name: &str) -> Result<&'a Path, TableE
         .ok_or_else(|| TableError::new(format!("no run named {name} was made")))
 }
 
-/// the head of every deck: the title, one thread, and ASCII raw files
+/// the head of every control section: ASCII raw files (the run folder's .spiceinit holds ngspice to one thread)
 pub fn control_head() -> &'static str {
-    "set num_threads=1\nset filetype=ascii\n"
+    "set filetype=ascii\n"
 }
 
 #[cfg(test)]
