@@ -41,6 +41,7 @@ refresh: tables sizing
 test: views sizing
 	$(CARGO) test --release --locked --lib --tests
 	status=0; signoff run signoff/vreg.toml || status=$$?; \
+	$(POMGEN) crosscheck --swept build/sizing/regulation.toml --values build/signoff/vreg/spec/values.csv || status=1; \
 	echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 

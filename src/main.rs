@@ -41,6 +41,15 @@ enum Command {
         #[arg(long, value_parser = clap::value_parser!(u32).range(1..))]
         jobs: Option<u32>,
     },
+    /// compares signoff's regulation figures at one corner with those of pomgen's own DC sweep
+    Crosscheck {
+        /// the figures that `pomgen size` wrote from its sweep (regulation.toml)
+        #[arg(long)]
+        swept: PathBuf,
+        /// the values that signoff wrote for its datasheet (spec/values.csv)
+        #[arg(long)]
+        values: PathBuf,
+    },
     /// writes the netlists, GDS and LEF of every cell at the sizes given
     Views {
         /// the design file, whose rows give the orders and ports of the drawn cells
@@ -76,6 +85,11 @@ fn run(cli: Cli) -> Result<(), String> {
         } => {
             size::run(&design, &tables, &out, &simulator(jobs)).map_err(|e| e.to_string())?;
             println!("pomgen: wrote the sizing to {}", out.display());
+        }
+        Command::Crosscheck { swept, values } => {
+            for line in size::crosscheck::run(&swept, &values)? {
+                println!("pomgen: crosscheck: {line}");
+            }
         }
         Command::Views { design, sizes, out } => {
             let design = Design::read(&design).map_err(|e| e.to_string())?;

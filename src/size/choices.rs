@@ -89,6 +89,8 @@ pub struct OtaChoice {
 #[serde(deny_unknown_fields)]
 pub struct DividerChoice {
     pub device: String,
+    /// why the divider is drawn in its device, for the report
+    pub device_reason: String,
     pub upper_segments: u32,
     pub lower_segments: u32,
     pub width_um: f64,
@@ -106,7 +108,10 @@ pub struct CffChoice {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct BiasChoice {
+    /// the device of RB
     pub device: String,
+    /// why RB is drawn in its device, for the report
+    pub device_reason: String,
     pub width_um: f64,
     pub segments: u32,
     pub current_a: f64,
@@ -133,7 +138,7 @@ pub struct BiasChoice {
 }
 
 /// how far a predicted figure may lie from its measurement: the larger of a share of the measurement and a floor
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Tolerance {
     pub kind: String,

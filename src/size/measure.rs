@@ -98,57 +98,94 @@ pub struct Condition {
 pub const ESR: f64 = 0.01;
 const OPEN: f64 = 1e12;
 
-/// the starting voltages of a loop's operating point: every divider node in proportion to VOUT, and the
-/// predicted pass gate and first-stage output; without the divider's nodes, forty copies overflowed
-/// in the res_xhigh_po body equation during gmin stepping
-#[derive(Clone, Debug, PartialEq)]
-pub struct Guess {
-    pub vin: f64,
-    pub vref: f64,
-    pub vout: f64,
-    pub segments: u32,
-    pub tap: u32,
-    pub pg: f64,
-    pub out: f64,
-    pub tail: f64,
-    /// the PMOS mirror's diodes, NM, NB and PB
-    pub diodes: f64,
-    pub nm: f64,
-    pub nb: f64,
-    pub pb: f64,
-}
-
-impl Guess {
-    /// the nodeset terms of one loop, whose nets are reached through `prefix` ("xdut." or "" at the top level)
-    pub fn terms(&self, prefix: &str, vout_node: &str) -> Vec<String> {
-        let mut terms = vec![format!("v({vout_node})={}", self.vout)];
-        let volts = |k: u32| self.vout * (self.segments - k) as f64 / self.segments as f64;
-        for k in 1..self.segments {
-            if k == self.tap {
-                terms.push(format!("v({prefix}fb)={:.4}", volts(k)));
-            } else {
-                terms.push(format!("v({prefix}xdivider.d{k})={:.4}", volts(k)));
-            }
-        }
-        for (node, value) in [
-            ("pg", self.pg),
-            ("out", self.out),
-            ("tail", self.tail),
-            ("dref", self.diodes),
-            ("dfb", self.diodes),
-            ("nm", self.nm),
-            ("nb", self.nb),
-            ("pb", self.pb),
-            ("xbias.rb", self.vref),
-        ] {
-            terms.push(format!("v({prefix}{node})={value:.4}"));
-        }
-        terms
-    }
-}
-
 /// the step of the input voltage in the DC sweeps
 pub const SWEEP_STEP_V: f64 = 0.01;
+
+/// the steps of the control source over which the load rises from none to full
+pub const LOAD_STEPS: u32 = 100;
+
+/// the DC sweep under every operating point of the loop, in steps of a control source: VIN rises from 0 V to
+/// `vin_hi` with no load, the resistive load rises to full at `vin_hi`, and VIN falls to `vin_lo` at full load;
+/// a load attached before VIN rises could settle with the pass device off once the protection exists
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sweep {
+    pub vin_lo: f64,
+    pub vin_hi: f64,
+    pub load_ohm: f64,
+}
+
+impl Sweep {
+    pub fn new(vin_lo: f64, vin_hi: f64, load_ohm: f64) -> Result<Sweep, SizeError> {
+        if !(vin_lo > 0.0 && vin_hi > vin_lo && load_ohm > 0.0) {
+            return Err(SizeError::new(format!(
+                "a sweep needs 0 < {vin_lo} V < {vin_hi} V and a load above 0 Ohm, not {load_ohm} Ohm"
+            )));
+        }
+        Ok(Sweep {
+            vin_lo,
+            vin_hi,
+            load_ohm,
+        })
+    }
+
+    fn up(&self) -> u32 {
+        (self.vin_hi / SWEEP_STEP_V).round() as u32
+    }
+
+    fn down(&self) -> u32 {
+        ((self.vin_hi - self.vin_lo) / SWEEP_STEP_V).round() as u32
+    }
+
+    /// the last step of the sweep
+    pub fn steps(&self) -> u32 {
+        self.up() + LOAD_STEPS + self.down()
+    }
+
+    /// the step at which the sweep holds condition `c`, which must lie on its grid
+    pub fn step_of(&self, c: &Condition) -> Result<u32, String> {
+        let (up, down) = (self.up() as f64, self.down() as f64);
+        let step = match c.load_ohm {
+            None => c.vin * up / self.vin_hi,
+            Some(r) if (r - self.load_ohm).abs() > 1e-9 * r => {
+                return Err(format!(
+                    "the sweep's full load is {} Ohm, not {r} Ohm",
+                    self.load_ohm
+                ));
+            }
+            Some(_) if c.vin < self.vin_lo - 1e-9 => {
+                return Err(format!(
+                    "{} V lies below the sweep's full-load leg from {} to {} V",
+                    c.vin, self.vin_hi, self.vin_lo
+                ));
+            }
+            Some(_) => {
+                up + LOAD_STEPS as f64 + (self.vin_hi - c.vin) * down / (self.vin_hi - self.vin_lo)
+            }
+        };
+        if c.vin < -1e-9 || c.vin > self.vin_hi + 1e-9 || (step - step.round()).abs() > 1e-6 {
+            return Err(format!(
+                "{} V is not a point of the sweep from 0 to {} V in {} steps",
+                c.vin,
+                self.vin_hi,
+                self.up()
+            ));
+        }
+        Ok(step.round() as u32)
+    }
+
+    /// the control source, VIN and the load that it sweeps, with the regulator's VIN on node `vin` and its
+    /// output on `vout`
+    fn sources(&self, vin: &str, vout: &str) -> String {
+        let (up, down) = (self.up() as f64, self.down() as f64);
+        let full = up + LOAD_STEPS as f64;
+        format!(
+            "vstep step 0 dc 0\nvin {vin} vinner dc 0\nbvin vinner 0 v = v(step) <= {up} ? {hi} * v(step) / {up} : (v(step) <= {full} ? {hi} : {hi} - {span} * (v(step) - {full}) / {down})\nbload {vout} 0 i = v({vout}) / {r} * min(max((v(step) - {up}) / {LOAD_STEPS}, 0), 1)\n",
+            hi = self.vin_hi,
+            span = self.vin_hi - self.vin_lo,
+            r = self.load_ohm,
+        )
+    }
+}
 
 fn loop_circuit(deck: &mut String, netlists: &str, vin: f64, vref: f64, load_ohm: Option<f64>) {
     deck.push_str(netlists);
@@ -158,18 +195,24 @@ fn loop_circuit(deck: &mut String, netlists: &str, vin: f64, vref: f64, load_ohm
     ));
 }
 
-/// operating points of the loop, each reached by sweeping VIN up from 0 V so that every step starts from the
-/// last; an operating point from scratch can settle on a solution of the kit's res_xhigh_po far outside the rails
+/// the operating points of the loop along one sweep, each point starting from the last; an operating point from
+/// scratch or from predicted voltages can settle on a solution of the kit's res_xhigh_po far outside the rails
 pub fn dc_run(
     name: &str,
     models: &str,
     netlists: &str,
     corner: &Corner,
     vref: f64,
-    ops: &[Condition],
+    sweep: &Sweep,
 ) -> Run {
     let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
-    loop_circuit(&mut deck, netlists, 0.0, vref, None);
+    deck.push_str(netlists);
+    write!(
+        deck,
+        "\n{}vref vref 0 dc {vref}\nxdut vin 0 vref vout vsense vreg\ncout vout esr 1e-6\nresr esr 0 {ESR}\nvprobe vsense vout dc 0\n",
+        sweep.sources("vin", "vout")
+    )
+    .unwrap();
     deck.push_str(".control\n");
     deck.push_str(control_head());
     let mut saves = vec!["all".to_string()];
@@ -181,22 +224,16 @@ pub fn dc_run(
     for chunk in saves.chunks(6) {
         writeln!(deck, "save {}", chunk.join(" ")).unwrap();
     }
-    let mut outputs = Vec::new();
-    for (k, c) in ops.iter().enumerate() {
-        writeln!(
-            deck,
-            "alter rload = {}\ndc vin 0 {} {SWEEP_STEP_V}\nwrite dc{k}.raw",
-            c.load_ohm.unwrap_or(OPEN),
-            c.vin
-        )
-        .unwrap();
-        outputs.push(format!("dc{k}.raw"));
-    }
-    deck.push_str("quit\n.endc\n.end\n");
+    writeln!(
+        deck,
+        "dc vstep 0 {} 1\nwrite dc.raw\nquit\n.endc\n.end",
+        sweep.steps()
+    )
+    .unwrap();
     Run {
         name: name.into(),
         deck,
-        outputs,
+        outputs: vec!["dc.raw".into()],
     }
 }
 
@@ -253,7 +290,8 @@ pub fn ac_run(
     }
 }
 
-/// the capacitance of OUT and of PG: the loop is closed through 1 kH for DC and held at VSENSE by 1 F for AC
+/// the capacitance of OUT and of PG from a nodeset of every node of a swept point: the loop is closed through 1 kH
+/// for DC and held at VSENSE by 1 F for AC
 pub fn capacitance_run(
     name: &str,
     models: &str,
@@ -261,7 +299,7 @@ pub fn capacitance_run(
     top_lines: &[String],
     corner: &Corner,
     vref: f64,
-    guess: &Guess,
+    nodes: &[(String, f64)],
     c: &Condition,
 ) -> Run {
     let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
@@ -274,14 +312,24 @@ pub fn capacitance_run(
     }
     write!(
         deck,
-        "vin VIN 0 dc {}\nvref VREF 0 dc {vref}\nrload VOUT 0 {}\ncout VOUT esr {}\nresr esr 0 {ESR}\nlbreak VOUT VSENSE 1e3\ncbreak VSENSE 0 1\n.nodeset v(VSENSE)={} {}\n",
+        "vin VIN 0 dc {}\nvref VREF 0 dc {vref}\nrload VOUT 0 {}\ncout VOUT esr {}\nresr esr 0 {ESR}\nlbreak VOUT VSENSE 1e3\ncbreak VSENSE 0 1\n",
         c.vin,
         c.load_ohm.unwrap_or(OPEN),
         c.cload,
-        guess.vout,
-        guess.terms("", "VOUT").join(" ")
     )
     .unwrap();
+    // the swept point's nodes, from the regulator's instance xdut to the top level
+    let terms: Vec<String> = nodes
+        .iter()
+        .filter(|(node, _)| !node.contains('#'))
+        .map(|(node, v)| match node.strip_prefix("v(xdut.") {
+            Some(inner) => format!("v({inner}={v:.6}"),
+            None => format!("{node}={v:.6}"),
+        })
+        .collect();
+    for chunk in terms.chunks(8) {
+        writeln!(deck, ".nodeset {}", chunk.join(" ")).unwrap();
+    }
     for node in NODES {
         writeln!(deck, "i{node} 0 {node} dc 0 ac 0").unwrap();
     }
@@ -513,29 +561,68 @@ fn last(plot: &RawPlot, name: &str, folder: &Path) -> Result<f64, SizeError> {
         .ok_or_else(|| SizeError::new(format!("{}: {name} is empty", folder.display())))
 }
 
-/// the operating point at the end of DC sweep `k`, with every node voltage there for the nodeset of an AC run;
-/// a sweep that stops short of `vin` or a node outside the rails fails
+/// the sweep of a DC run, which must reach the sweep's last step
+pub fn read_sweep(folder: &Path, sweep: &Sweep) -> Result<RawPlot, SizeError> {
+    let plot = read(folder, "dc.raw")?;
+    sweep_end(&plot, sweep.steps() as f64)
+        .map_err(|m| SizeError::new(format!("{}: dc.raw: {m}", folder.display())))?;
+    Ok(plot)
+}
+
+fn at(plot: &RawPlot, name: &str, k: usize, folder: &Path) -> Result<f64, SizeError> {
+    plot.parameter(name)
+        .map_err(|e| SizeError::new(format!("{}: dc.raw: {e}", folder.display())))?
+        .get(k)
+        .copied()
+        .ok_or_else(|| {
+            SizeError::new(format!(
+                "{}: dc.raw: {name} has no point {k}",
+                folder.display()
+            ))
+        })
+}
+
+/// the nodes of the bench around the regulator that are no node of the loop's AC runs
+const SWEEP_NODES: [&str; 4] = ["v(vin)", "v(vref)", "v(step)", "v(vinner)"];
+
+/// the operating point at condition `c` of a DC sweep, with every node voltage there for the nodeset of an AC
+/// run, and the step that holds it; a node outside the rails fails
 pub fn read_dc(
+    plot: &RawPlot,
     folder: &Path,
-    k: usize,
-    vin: f64,
-) -> Result<(MeasuredOp, Vec<(String, f64)>), SizeError> {
-    let file = format!("dc{k}.raw");
-    let plot = read(folder, &file)?;
-    let fail = |m: String| SizeError::new(format!("{}: {file}: {m}", folder.display()));
-    sweep_end(&plot, vin).map_err(fail)?;
+    sweep: &Sweep,
+    c: &Condition,
+) -> Result<(MeasuredOp, Vec<(String, f64)>, u32), SizeError> {
+    let fail = |m: String| SizeError::new(format!("{}: dc.raw: {m}", folder.display()));
+    let step = sweep.step_of(c).map_err(fail)?;
+    let scale = plot
+        .values
+        .first()
+        .ok_or_else(|| fail("holds no sweep".into()))?;
+    let k = scale
+        .iter()
+        .position(|s| (s - step as f64).abs() < 1e-6)
+        .ok_or_else(|| fail(format!("the sweep holds no step {step}")))?;
+    let vin = at(plot, "v(vin)", k, folder)?;
+    if (vin - c.vin).abs() > 1e-6 {
+        return Err(fail(format!(
+            "VIN is {vin} V at step {step}, not {} V",
+            c.vin
+        )));
+    }
     let mut nodes = Vec::new();
     for (name, values) in plot.variables.iter().zip(&plot.values).skip(1) {
         let node = name.starts_with("v(") && !name.contains('@') && !name.contains("sweep");
-        if !node || name == "v(vin)" || name == "v(vref)" {
+        if !node || SWEEP_NODES.contains(&name.to_lowercase().as_str()) {
             continue;
         }
         let v = *values
-            .last()
-            .ok_or_else(|| fail(format!("{name} is empty")))?;
-        if !(-0.1..=vin + 0.1).contains(&v) {
+            .get(k)
+            .ok_or_else(|| fail(format!("{name} has no point {k}")))?;
+        if !(-0.1..=c.vin + 0.1).contains(&v) {
             return Err(fail(format!(
-                "ngspice settled with {name} at {v:.3} V, outside 0 to {vin} V"
+                "ngspice settled with {name} at {v:.3} V at step {step}, outside 0 to {} V",
+                c.vin
             )));
         }
         nodes.push((name.clone(), v));
@@ -544,18 +631,78 @@ pub fn read_dc(
     for (instance, device, kind) in DEVICES {
         let mut values = [0.0; 4];
         for (i, p) in ["gm", "id", "vgs", "gds"].iter().enumerate() {
-            values[i] = last(&plot, &parameter(instance, device, kind, p), folder)?;
+            values[i] = at(plot, &parameter(instance, device, kind, p), k, folder)?;
         }
         devices.push(values);
     }
     let op = MeasuredOp {
-        vout: last(&plot, "v(vout)", folder)?,
-        iin: -last(&plot, "i(vin)", folder)?,
-        v_out_node: last(&plot, "v(xdut.out)", folder)?,
-        v_pg: last(&plot, "v(xdut.pg)", folder)?,
+        vout: at(plot, "v(vout)", k, folder)?,
+        iin: -at(plot, "i(vin)", k, folder)?,
+        v_out_node: at(plot, "v(xdut.out)", k, folder)?,
+        v_pg: at(plot, "v(xdut.pg)", k, folder)?,
         devices,
     };
-    Ok((op, nodes))
+    Ok((op, nodes, step))
+}
+
+/// what the regulation bench reads of a loop: the least and greatest VOUT over VIN from `vin_lo` to `vin_hi` at
+/// no load and at full load, and the greatest input current at no load
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Regulation {
+    pub vout_min: f64,
+    pub vout_max: f64,
+    pub iq: f64,
+}
+
+/// the regulation figures of a DC sweep, read on its no-load leg inside the input range and on its full-load leg
+pub fn read_regulation(
+    plot: &RawPlot,
+    folder: &Path,
+    sweep: &Sweep,
+) -> Result<Regulation, SizeError> {
+    let fail = |m: String| SizeError::new(format!("{}: dc.raw: {m}", folder.display()));
+    let vector = |name: &str| plot.vector(name).map_err(&fail);
+    let (scale, vin, vout, current) = (
+        plot.values
+            .first()
+            .map(|v| v.as_slice())
+            .ok_or_else(|| fail("holds no sweep".into()))?,
+        vector("v(vin)")?,
+        vector("v(vout)")?,
+        vector("i(vin)")?,
+    );
+    let full = (sweep.up() + LOAD_STEPS) as f64;
+    let mut result: Option<Regulation> = None;
+    for k in 0..scale.len() {
+        let (Some(&v), Some(&i), Some(&input)) = (vout.get(k), current.get(k), vin.get(k)) else {
+            return Err(fail(format!("the sweep is cut at point {k}")));
+        };
+        let none = scale[k] <= sweep.up() as f64 + 1e-6
+            && input >= sweep.vin_lo - 1e-6
+            && input <= sweep.vin_hi + 1e-6;
+        let loaded = scale[k] >= full - 1e-6;
+        if !(none || loaded) {
+            continue;
+        }
+        let r = result.get_or_insert(Regulation {
+            vout_min: v,
+            vout_max: v,
+            iq: f64::NEG_INFINITY,
+        });
+        r.vout_min = r.vout_min.min(v);
+        r.vout_max = r.vout_max.max(v);
+        // the source's current flows into its positive node, so the input current is minus i(vin)
+        if none {
+            r.iq = r.iq.max(-i);
+        }
+    }
+    match result {
+        Some(r) if r.iq.is_finite() => Ok(r),
+        _ => Err(fail(format!(
+            "the sweep holds no point from {} to {} V at no load",
+            sweep.vin_lo, sweep.vin_hi
+        ))),
+    }
 }
 
 /// what an operating point of the loop gives
@@ -829,6 +976,145 @@ mod tests {
         let t = tian(&[(vout, vsense)], &[(i, 0.0)]);
         assert!((t[0].0 - 90.909).abs() < 0.01, "{:?}", t[0]);
         assert!(t[0].1.abs() < 1e-9);
+    }
+
+    fn sweep() -> Sweep {
+        Sweep::new(2.7, 5.5, 90.0).unwrap()
+    }
+
+    /// a sweep's plot with VOUT and the input current given by step
+    fn plot(vout: impl Fn(u32) -> f64, iin: impl Fn(u32) -> f64) -> RawPlot {
+        let s = sweep();
+        let (mut scale, mut vin, mut v, mut i) = (vec![], vec![], vec![], vec![]);
+        for k in 0..=s.steps() {
+            scale.push(k as f64);
+            vin.push(if k <= 550 {
+                5.5 * k as f64 / 550.0
+            } else if k <= 650 {
+                5.5
+            } else {
+                5.5 - 2.8 * (k - 650) as f64 / 280.0
+            });
+            v.push(vout(k));
+            i.push(-iin(k));
+        }
+        RawPlot {
+            name: "DC transfer characteristic".into(),
+            variables: ["v(v-sweep)", "v(vin)", "v(vout)", "i(vin)"]
+                .map(String::from)
+                .to_vec(),
+            values: vec![scale, vin, v, i],
+            imaginary: None,
+        }
+    }
+
+    #[test]
+    fn sweep_steps_hold_each_condition_on_its_own_leg() {
+        let s = sweep();
+        assert_eq!(s.steps(), 930);
+        let at = |vin: f64, load: Option<f64>| {
+            s.step_of(&Condition {
+                vin,
+                load_ohm: load,
+                cload: 1e-6,
+            })
+        };
+        assert_eq!(at(2.7, None), Ok(270));
+        assert_eq!(at(5.5, None), Ok(550));
+        assert_eq!(at(5.5, Some(90.0)), Ok(650));
+        assert_eq!(at(3.3, Some(90.0)), Ok(870));
+        assert_eq!(at(2.7, Some(90.0)), Ok(930));
+        assert!(at(3.305, None).is_err());
+        assert!(at(2.0, Some(90.0)).is_err());
+        assert!(at(6.0, None).is_err());
+        assert!(at(3.3, Some(45.0)).unwrap_err().contains("90 Ohm"));
+        assert!(Sweep::new(5.5, 2.7, 90.0).is_err());
+        assert!(Sweep::new(2.7, 5.5, 0.0).is_err());
+    }
+
+    #[test]
+    fn regulation_reads_the_extremes_of_both_legs_in_either_order() {
+        let s = sweep();
+        let folder = Path::new("dc_test");
+        // the lowest output on the full-load leg and the highest on the no-load leg, then the other way round;
+        // the ramp below 2.7 V, the load's own leg and the full-load current count for nothing
+        let ramp = |k: u32| {
+            if k < 270 || (551..650).contains(&k) {
+                0.5
+            } else {
+                1.8
+            }
+        };
+        let first = plot(
+            |k| match k {
+                400 => 1.81,
+                900 => 1.79,
+                k => ramp(k),
+            },
+            |k| match k {
+                500 => 50e-6,
+                900 => 20e-3,
+                100 => 1.0,
+                _ => 40e-6,
+            },
+        );
+        let r = read_regulation(&first, folder, &s).unwrap();
+        assert_eq!((r.vout_min, r.vout_max, r.iq), (1.79, 1.81, 50e-6));
+        let second = plot(
+            |k| match k {
+                400 => 1.79,
+                900 => 1.81,
+                k => ramp(k),
+            },
+            |k| if k == 270 { 45e-6 } else { 40e-6 },
+        );
+        let r = read_regulation(&second, folder, &s).unwrap();
+        assert_eq!((r.vout_min, r.vout_max, r.iq), (1.79, 1.81, 45e-6));
+    }
+
+    #[test]
+    fn a_cut_or_garbled_sweep_fails() {
+        let s = sweep();
+        let folder = Path::new("dc_test");
+        let mut cut = plot(|_| 1.8, |_| 40e-6);
+        cut.values[2].truncate(300);
+        assert!(
+            read_regulation(&cut, folder, &s)
+                .unwrap_err()
+                .to_string()
+                .contains("cut")
+        );
+        let mut no_current = plot(|_| 1.8, |_| 40e-6);
+        no_current.variables[3] = "i(vout)".into();
+        assert!(
+            read_regulation(&no_current, folder, &s)
+                .unwrap_err()
+                .to_string()
+                .contains("i(vin)")
+        );
+        let mut short = plot(|_| 1.8, |_| 40e-6);
+        for v in &mut short.values {
+            v.truncate(200);
+        }
+        assert!(
+            read_regulation(&short, folder, &s)
+                .unwrap_err()
+                .to_string()
+                .contains("no point")
+        );
+        let c = Condition {
+            vin: 2.7,
+            load_ohm: Some(90.0),
+            cload: 1e-6,
+        };
+        assert!(
+            read_dc(&short, folder, &s, &c)
+                .unwrap_err()
+                .to_string()
+                .contains("no step 930")
+        );
+        let missing = std::env::temp_dir().join(format!("pomgen-dc-{}", std::process::id()));
+        assert!(read_sweep(&missing, &s).is_err());
     }
 
     fn corner(process: &str, res: Option<&str>) -> Corner {

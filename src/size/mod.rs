@@ -1,6 +1,7 @@
 pub mod choices;
 pub mod compare;
 pub mod context;
+pub mod crosscheck;
 pub mod log;
 pub mod measure;
 pub mod model;
@@ -78,6 +79,8 @@ pub struct Outcome {
     pub startups: Vec<(String, f64, f64, String)>,
     /// f_u and phase margin from signoff's loop-gain bench (as predicted) against the inductor break (as measured)
     pub second_method: Vec<Figure>,
+    /// the regulation bench's figures from the typical corner's own DC sweep, with the run and the sweep
+    pub regulation: (measure::Regulation, String, measure::Sweep),
 }
 
 fn rows_fingers(design: &Design, device: &str) -> Result<u32, SizeError> {
@@ -269,6 +272,74 @@ pub fn run(
     })
 }
 
+/// the regulation bench's figures from the typical corner's DC sweep, each beside the row that reads it, for the
+/// comparison with signoff's transient of the same loop
+pub fn swept(ctx: &Context, outcome: &Outcome) -> Result<crosscheck::Swept, SizeError> {
+    let (regulation, run, sweep) = &outcome.regulation;
+    let mut figures = Vec::new();
+    let mut at = std::collections::BTreeMap::new();
+    for (figure, value, kind) in [
+        ("vout_min_v", regulation.vout_min, "signoff_voltage"),
+        ("vout_max_v", regulation.vout_max, "signoff_voltage"),
+        ("iq_ua", regulation.iq, "signoff_current"),
+    ] {
+        let wanted = format!("regulation.{figure}");
+        let rows: Vec<&spec::Row> = ctx
+            .spec
+            .rows
+            .iter()
+            .filter(|r| r.figure == wanted && r.samples.is_none())
+            .collect();
+        let [row] = rows.as_slice() else {
+            return Err(SizeError::new(format!(
+                "the specification has {} rows without samples that read {wanted}, not one",
+                rows.len()
+            )));
+        };
+        let value = match row.unit.as_str() {
+            "V" => value,
+            "uA" => value * 1e6,
+            other => {
+                return Err(SizeError::new(format!(
+                    "row {} is in '{other}', which the sweep does not give",
+                    row.name
+                )));
+            }
+        };
+        for (key, swept) in [
+            ("vin_lo", sweep.vin_lo),
+            ("vin_hi", sweep.vin_hi),
+            (
+                "iload",
+                0.5 * (ctx.spec.limit("vout_low", "min")? + ctx.spec.limit("vout_high", "max")?)
+                    / sweep.load_ohm,
+            ),
+        ] {
+            let given = ctx.spec.at_one(&row.name, key)?;
+            if (given - swept).abs() > 1e-9 * given.abs().max(1.0) {
+                return Err(SizeError::new(format!(
+                    "row {} reads at {key} = {given}, and the sweep ran at {swept}",
+                    row.name
+                )));
+            }
+            at.insert(key.to_string(), given);
+        }
+        figures.push(crosscheck::SweptFigure {
+            row: row.name.clone(),
+            figure: figure.into(),
+            value,
+            unit: row.unit.clone(),
+            tolerance: ctx.choices.tolerance(kind)?.clone(),
+        });
+    }
+    Ok(crosscheck::Swept {
+        corner: outcome.typical.name.clone(),
+        run: run.clone(),
+        at,
+        figures,
+    })
+}
+
 /// a figure further from its measurement than its kind's tolerance fails, naming it
 pub fn verdict(figures: &[Figure], choices: &Choices) -> Result<(), SizeError> {
     let mut failed = Vec::new();
@@ -326,43 +397,45 @@ fn size_and_measure(
         rows_fingers(design, "mdref")?,
     )?;
 
-    // node capacitances of OUT and PG at every corner at full load, and at the typical and fast cold corners at no load
+    // node capacitances of OUT and PG at every corner at no load and at full load, each from a nodeset of the
+    // point that a sweep of its own corner reached
     let first_netlists = netlists(design, &sized, choices)?;
     let top = top_lines(&sized, choices)?;
-    let mut cap_cases = Vec::new();
+    let sweep = measure::Sweep::new(vdd_low, vdd_high, r_load)?;
+    let mut sweep_runs = Vec::new();
     for corner in &spec.corners {
-        cap_cases.push((corner.clone(), Some(r_load)));
+        let models = measure::models(&config.library_path, corner, false)?;
+        sweep_runs.push(measure::dc_run(
+            &format!("sweep_{}", corner.name),
+            &models,
+            &first_netlists,
+            corner,
+            choices.vref_v,
+            &sweep,
+        ));
     }
-    for corner in &spec.corners {
-        cap_cases.push((corner.clone(), None));
+    println!(
+        "pomgen: size: {} sweeps for the capacitance runs",
+        sweep_runs.len()
+    );
+    let sweep_folders = simulator.run_all(runs, &sweep_runs)?;
+    let mut cap_cases = Vec::new();
+    for load in [Some(r_load), None] {
+        for corner in &spec.corners {
+            cap_cases.push((corner.clone(), load));
+        }
     }
     let mut cap_runs = Vec::new();
-    let guess_at =
-        |corner: &Corner, vin: f64, sized: &Sized| -> Result<measure::Guess, SizeError> {
-            let op = model::op(ctx, sized, corner, vin, None)?;
-            Ok(measure::Guess {
-                vin,
-                vref: choices.vref_v,
-                vout: choices.vref_v / sized.divider.beta(),
-                segments: sized.divider.segment.count,
-                tap: sized.divider.upper,
-                pg: vin - op.vsg_pass,
-                out: op.vgs5,
-                tail: op.v_tail,
-                diodes: vin - op.vsg_mirror,
-                nm: op.v_rest,
-                nb: op.v_nb,
-                pb: vin - op.vsg_pb,
-            })
-        };
     for (corner, load) in &cap_cases {
-        let models = measure::models(&config.library_path, corner, false)?;
-        let guess = guess_at(corner, corner.vdd, &sized)?;
+        let folder = spice::folder(&sweep_folders, &format!("sweep_{}", corner.name))?;
+        let plot = measure::read_sweep(folder, &sweep)?;
         let condition = Condition {
             vin: corner.vdd,
             load_ohm: *load,
             cload: c_nominal,
         };
+        let (_, nodes, _) = measure::read_dc(&plot, folder, &sweep, &condition)?;
+        let models = measure::models(&config.library_path, corner, false)?;
         cap_runs.push(measure::capacitance_run(
             &cap_name(corner, *load),
             &models,
@@ -370,7 +443,7 @@ fn size_and_measure(
             &top,
             corner,
             choices.vref_v,
-            &guess,
+            &nodes,
             &condition,
         ));
     }
@@ -635,7 +708,7 @@ fn size_and_measure(
         )));
     }
 
-    // operating points of the sized schematic at every corner, and the mismatch run
+    // operating points of the sized schematic at every corner along one sweep each, and the mismatch run
     let netlists = netlists(design, &sized, choices)?;
     let mut dc_runs = Vec::new();
     let mut dc_plans = Vec::new();
@@ -662,7 +735,7 @@ fn size_and_measure(
             &netlists,
             corner,
             choices.vref_v,
-            &ops,
+            &sweep,
         ));
         dc_plans.push((corner.clone(), name, ops));
     }
@@ -722,19 +795,29 @@ fn size_and_measure(
         startups.push((corner.name.clone(), settle, peak, name));
     }
     let mut measured_ops = Vec::new();
+    let mut regulation = None;
     for (corner, name, ops) in &dc_plans {
         let folder = spice::folder(&dc_folders, name)?;
-        for (k, c) in ops.iter().enumerate() {
-            let (op, nodes) = measure::read_dc(folder, k, c.vin)?;
+        let plot = measure::read_sweep(folder, &sweep)?;
+        for c in ops {
+            let (op, nodes, step) = measure::read_dc(&plot, folder, &sweep, c)?;
             measured_ops.push((
                 corner.name.clone(),
                 *c,
                 op,
                 nodes,
-                format!("{name}, sweep {k}"),
+                format!("{name}, step {step}"),
+            ));
+        }
+        if corner.name == typical.name {
+            regulation = Some((
+                measure::read_regulation(&plot, folder, &sweep)?,
+                name.clone(),
             ));
         }
     }
+    let regulation =
+        regulation.ok_or_else(|| SizeError::new(format!("no sweep ran at {}", typical.name)))?;
     let measured_at = |corner: &str, vin: f64, load: Option<f64>| {
         measured_ops
             .iter()
@@ -1131,6 +1214,7 @@ fn size_and_measure(
         tables_config: config.clone(),
         startups,
         second_method,
+        regulation: (regulation.0, regulation.1, sweep),
     })
 }
 

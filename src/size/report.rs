@@ -1,4 +1,6 @@
 use super::context::{Context, Geometry, NMOS, PMOS};
+use super::crosscheck::Swept;
+use super::measure::Sweep;
 use super::{Outcome, SizeError};
 use crate::plot::{Axis, Plot, Series};
 use crate::tables::lookup::{self, Query};
@@ -372,8 +374,12 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     text.push_str("## Design\n\n");
     writeln!(
         text,
-        "The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical {} segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and its copy MPN feeds the NMOS diode on NB, from which the tail mirrors. A MIM capacitor on the OTA's output PB is the slow pole of the bias cell's own loop.\n",
-        ctx.choices.divider.device
+        "The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical {} segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and its copy MPN feeds the NMOS diode on NB, from which the tail mirrors. A MIM capacitor on the OTA's output PB is the slow pole of the bias cell's own loop.\n\nThe divider is drawn in {}, because {}. RB is drawn in {}, because {}.\n",
+        ctx.choices.divider.device,
+        ctx.choices.divider.device,
+        ctx.choices.divider.device_reason,
+        ctx.choices.bias.device,
+        ctx.choices.bias.device_reason
     )
     .unwrap();
     text.push_str(&devices(outcome)?);
@@ -404,6 +410,8 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
         writeln!(text, "- {line}").unwrap();
     }
     text.push_str(&second_method(ctx, outcome)?);
+    let swept = super::swept(ctx, outcome)?;
+    text.push_str(&regulation(&swept, &outcome.regulation.2));
     let b = &ctx.choices.bias;
     writeln!(
         text,
@@ -450,7 +458,38 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
         outcome.sizes.text().map_err(SizeError::new)?,
     )
     .map_err(|e| SizeError::new(e.to_string()))?;
+    swept
+        .write(&out.join("regulation.toml"))
+        .map_err(SizeError::new)?;
     write_plots(ctx, outcome, &out.join("vreg"))
+}
+
+/// the regulation bench's figures from the typical corner's own DC sweep, which `make test` holds signoff's to
+fn regulation(swept: &Swept, sweep: &Sweep) -> String {
+    let mut text = String::new();
+    writeln!(
+        text,
+        "\n## Regulation at the typical corner\n\nRun {} sweeps VIN from 0 to {} V with no load, raises the load to full at {} V and lowers VIN to {} V at full load, in ngspice without signoff's `ngbehavior=hsa`, each point starting from the last. The regulation bench's figures read from that sweep are written to regulation.toml beside this report. `make test` compares them with the figures of signoff's transient regulation bench on the schematic at {} (`pomgen crosscheck`) and fails when a pair lies further apart than allowed.\n",
+        swept.run, sweep.vin_hi, sweep.vin_hi, sweep.vin_lo, swept.corner
+    )
+    .unwrap();
+    let rows: Vec<Vec<String>> = swept
+        .figures
+        .iter()
+        .map(|f| {
+            vec![
+                f.figure.clone(),
+                f.row.clone(),
+                match f.unit.as_str() {
+                    "V" => format!("{:.5} V", f.value),
+                    unit => format!("{:.2} {unit}", f.value),
+                },
+                format!("{} {}", sig(f.tolerance.allowed(f.value)), f.unit),
+            ]
+        })
+        .collect();
+    text.push_str(&table(&["figure", "row", "sweep", "allowed"], &rows));
+    text
 }
 
 /// the loop gain's two methods side by side, with the tolerance of each kind

@@ -7,6 +7,14 @@ use std::path::{Path, PathBuf};
 #[derive(Clone, Debug, Deserialize)]
 pub struct Row {
     pub name: String,
+    /// BENCH.FIGURE
+    #[serde(default)]
+    pub figure: String,
+    #[serde(default)]
+    pub unit: String,
+    /// mismatch samples, where the row asks for them
+    #[serde(default)]
+    pub samples: Option<u32>,
     #[serde(default)]
     pub min: Option<f64>,
     #[serde(default)]

@@ -4,7 +4,9 @@ Written by `pomgen size design/vreg.toml --tables build/tables --out build/sizin
 
 ## Design
 
-The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical res_high_po segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and its copy MPN feeds the NMOS diode on NB, from which the tail mirrors. A MIM capacitor on the OTA's output PB is the slow pole of the bias cell's own loop.
+The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vreg_sink) that drives the NMOS transconductor M5. M5 feeds the diode MD, which mirrors into the pass device at the ratio N. The divider of identical res_xhigh_po segments sets FB at VREF when VOUT is 1.8 V, and CFF lies across its upper part. The bias cell holds its resistor RB at VREF with a small OTA that drives the PMOS device MPR, and its copy MPN feeds the NMOS diode on NB, from which the tail mirrors. A MIM capacitor on the OTA's output PB is the slow pole of the bias cell's own loop.
+
+The divider is drawn in res_xhigh_po, because the statement of work names a res_xhigh_po divider, and its sheet resistance of about 2 kOhm/sq keeps 225 kOhm to six short segments. RB is drawn in res_high_po, because the start-up current source will take the voltage across its source resistor R3, a res_high_po, from this bias current, and the start-up current then follows only the corner of R3. A bias resistor of another kind would add its own spread over the corners.
 
 | cell | device | kind | finger W (um) | fingers | L (um) | W (um) | gate area (um2) |
 |---|---|---|---|---|---|---|---|
@@ -31,11 +33,11 @@ The regulation loop of vreg is a current-mirror OTA (vreg_pair, vreg_mirror, vre
 
 | cell | resistor | kind | W (um) | L (um) | segments | total at tt (kOhm) |
 |---|---|---|---|---|---|---|
-| vreg_divider | rdiv | res_high_po | 1.41 | 162 | 6 | 225 |
+| vreg_divider | rdiv | res_xhigh_po | 1.41 | 25.4 | 6 | 225 |
 | vreg_bias | rb | res_high_po | 1.41 | 520 | 4 | 480 |
 | vreg_bias | rstart | res_xhigh_po | 0.350 | 400 | 5 | 1.48e4 |
 
-CFF (cff in vreg_cff) is one cap_mim_m3_1 plate of 52.7 by 52.7 um, 5.60 pF at the typical corner.
+CFF (cff in vreg_cff) is one cap_mim_m3_1 plate of 52.7 by 52.7 um, 5.59 pF at the typical corner.
 The bias cell's capacitor on PB (cpb in vreg_bias) is one cap_mim_m3_1 plate of 34.3 by 34.3 um, 2.37 pF at the typical corner.
 
 The pass device was sized at sf_hot, where the tables give the least drive at dropout.
@@ -191,23 +193,23 @@ Result: R_div = 2.25e5 Ohm.
 |---|---|---|---|
 | R_div | 2.25e5 | Ohm | divider: R_total = VOUT / I_div |
 | n | 6.00 |  | design: sizing.divider segments |
-| R_end | 139 | Ohm | tables: res_high_po tt 27 C, W 1.41 um |
+| R_end | 24.2 | Ohm | tables: res_xhigh_po tt 27 C, W 1.41 um |
 | W | 1.41 | um | design: sizing.divider.width_um |
-| R_sheet | 325 | Ohm/sq | tables: res_high_po tt 27 C, W 1.41 um |
+| R_sheet | 2080 | Ohm/sq | tables: res_xhigh_po tt 27 C, W 1.41 um |
 
-Result: L_div,segment = 162 um.
+Result: L_div,segment = 25.4 um.
 
 **15. divider.** `3 sigma_VOUT = 3 VOUT sigma_r sqrt(n_u + n_u^2 / n_d) / (n_u + n_d)`
 
 | input | value | unit | source |
 |---|---|---|---|
-| A_r | 2.28 | % um | mismatch fit of res_high_po (mismatch) |
-| W L | 228 | um2 | segment |
-| sigma_r | 0.151 | % | A_r / sqrt(W L) |
+| A_r | 4.65 | % um | mismatch fit of res_xhigh_po (mismatch) |
+| W L | 35.8 | um2 | segment |
+| sigma_r | 0.777 | % | A_r / sqrt(W L) |
 | n_u | 2.00 |  | design: sizing.divider.upper_segments |
 | n_d | 4.00 |  | design: sizing.divider.lower_segments |
 
-Result: 3sigma_VOUT,divider = 2.36 mV.
+Result: 3sigma_VOUT,divider = 12.1 mV.
 
 **16. first stage.** `I_M5(rest) = I_MD at the VSG that carries I_rest + I_div in the pass device`
 
@@ -381,29 +383,29 @@ Result: 3sigma_VOUT,ota = 17.8 mV.
 | VOUT error at tt, 2.7 V, 20 mA | -11.0 | mV | A1 111, gate of M5 1.514 V against the sink's rest 0.836 V |
 | VOUT error at tt, 5.5 V, 0 mA | 6.36 | mV | A1 58, gate of M5 0.536 V against the sink's rest 0.841 V |
 | VOUT error at tt, 5.5 V, 20 mA | -6.98 | mV | A1 103, gate of M5 1.274 V against the sink's rest 0.841 V |
-| VOUT error at ss_cold, 2.7 V, 0 mA | 2.28 | mV | A1 88, gate of M5 0.802 V against the sink's rest 0.953 V |
+| VOUT error at ss_cold, 2.7 V, 0 mA | 2.31 | mV | A1 88, gate of M5 0.800 V against the sink's rest 0.953 V |
 | VOUT error at ss_cold, 2.7 V, 20 mA | -7.85 | mV | A1 126, gate of M5 1.531 V against the sink's rest 0.953 V |
-| VOUT error at ss_cold, 5.5 V, 0 mA | 3.64 | mV | A1 82, gate of M5 0.721 V against the sink's rest 0.957 V |
+| VOUT error at ss_cold, 5.5 V, 0 mA | 3.68 | mV | A1 82, gate of M5 0.719 V against the sink's rest 0.957 V |
 | VOUT error at ss_cold, 5.5 V, 20 mA | -5.03 | mV | A1 120, gate of M5 1.336 V against the sink's rest 0.957 V |
-| VOUT error at ss_hot, 2.7 V, 0 mA | 7.31 | mV | A1 46, gate of M5 0.463 V against the sink's rest 0.741 V |
+| VOUT error at ss_hot, 2.7 V, 0 mA | 7.18 | mV | A1 46, gate of M5 0.467 V against the sink's rest 0.741 V |
 | VOUT error at ss_hot, 2.7 V, 20 mA | -16.5 | mV | A1 101, gate of M5 1.634 V against the sink's rest 0.741 V |
-| VOUT error at ss_hot, 5.5 V, 0 mA | 11.3 | mV | A1 37, gate of M5 0.362 V against the sink's rest 0.747 V |
+| VOUT error at ss_hot, 5.5 V, 0 mA | 11.2 | mV | A1 37, gate of M5 0.366 V against the sink's rest 0.747 V |
 | VOUT error at ss_hot, 5.5 V, 20 mA | -10.7 | mV | A1 94, gate of M5 1.325 V against the sink's rest 0.747 V |
-| VOUT error at ff_cold, 2.7 V, 0 mA | 2.65 | mV | A1 78, gate of M5 0.730 V against the sink's rest 0.887 V |
+| VOUT error at ff_cold, 2.7 V, 0 mA | 2.67 | mV | A1 78, gate of M5 0.729 V against the sink's rest 0.887 V |
 | VOUT error at ff_cold, 2.7 V, 20 mA | -8.13 | mV | A1 115, gate of M5 1.424 V against the sink's rest 0.887 V |
-| VOUT error at ff_cold, 5.5 V, 0 mA | 4.29 | mV | A1 72, gate of M5 0.638 V against the sink's rest 0.890 V |
+| VOUT error at ff_cold, 5.5 V, 0 mA | 4.31 | mV | A1 71, gate of M5 0.637 V against the sink's rest 0.890 V |
 | VOUT error at ff_cold, 5.5 V, 20 mA | -4.97 | mV | A1 107, gate of M5 1.223 V against the sink's rest 0.890 V |
-| VOUT error at ff_hot, 2.7 V, 0 mA | 9.20 | mV | A1 36, gate of M5 0.394 V against the sink's rest 0.682 V |
+| VOUT error at ff_hot, 2.7 V, 0 mA | 8.99 | mV | A1 36, gate of M5 0.398 V against the sink's rest 0.682 V |
 | VOUT error at ff_hot, 2.7 V, 20 mA | -17.6 | mV | A1 89, gate of M5 1.499 V against the sink's rest 0.682 V |
-| VOUT error at ff_hot, 5.5 V, 0 mA | 14.8 | mV | A1 26, gate of M5 0.281 V against the sink's rest 0.688 V |
+| VOUT error at ff_hot, 5.5 V, 0 mA | 14.5 | mV | A1 27, gate of M5 0.286 V against the sink's rest 0.688 V |
 | VOUT error at ff_hot, 5.5 V, 20 mA | -11.1 | mV | A1 80, gate of M5 1.191 V against the sink's rest 0.688 V |
-| VOUT error at fs_cold, 2.7 V, 0 mA | 2.30 | mV | A1 87, gate of M5 0.848 V against the sink's rest 1.000 V |
+| VOUT error at fs_cold, 2.7 V, 0 mA | 2.33 | mV | A1 87, gate of M5 0.846 V against the sink's rest 1.000 V |
 | VOUT error at fs_cold, 2.7 V, 20 mA | -7.96 | mV | A1 120, gate of M5 1.562 V against the sink's rest 1.000 V |
-| VOUT error at fs_cold, 5.5 V, 0 mA | 3.70 | mV | A1 82, gate of M5 0.762 V against the sink's rest 1.003 V |
+| VOUT error at fs_cold, 5.5 V, 0 mA | 3.73 | mV | A1 81, gate of M5 0.760 V against the sink's rest 1.003 V |
 | VOUT error at fs_cold, 5.5 V, 20 mA | -5.01 | mV | A1 116, gate of M5 1.366 V against the sink's rest 1.003 V |
-| VOUT error at sf_hot, 2.7 V, 0 mA | 9.76 | mV | A1 32, gate of M5 0.352 V against the sink's rest 0.636 V |
+| VOUT error at sf_hot, 2.7 V, 0 mA | 9.54 | mV | A1 33, gate of M5 0.356 V against the sink's rest 0.636 V |
 | VOUT error at sf_hot, 2.7 V, 20 mA | -18.3 | mV | A1 90, gate of M5 1.484 V against the sink's rest 0.636 V |
-| VOUT error at sf_hot, 5.5 V, 0 mA | 15.9 | mV | A1 22, gate of M5 0.246 V against the sink's rest 0.642 V |
+| VOUT error at sf_hot, 5.5 V, 0 mA | 15.6 | mV | A1 23, gate of M5 0.251 V against the sink's rest 0.642 V |
 | VOUT error at sf_hot, 5.5 V, 20 mA | -11.8 | mV | A1 80, gate of M5 1.172 V against the sink's rest 0.642 V |
 
 Result: static error = 18.3 mV. sf_hot (sf 125 C) at 2.7 V and 20 mA has the largest.
@@ -413,42 +415,42 @@ Result: static error = 18.3 mV. sf_hot (sf 125 C) at 2.7 V and 20 mA has the lar
 | input | value | unit | source |
 |---|---|---|---|
 | rest inside the gate range at tt | 0.229 | V | rest 0.837 V, gate of M5 0.608 V with no load and 1.432 V at full load |
-| rest inside the gate range at ss_cold | 0.151 | V | rest 0.953 V, gate of M5 0.802 V with no load and 1.531 V at full load |
-| rest inside the gate range at ss_hot | 0.278 | V | rest 0.741 V, gate of M5 0.463 V with no load and 1.634 V at full load |
-| rest inside the gate range at ff_cold | 0.253 | V | rest 0.890 V, gate of M5 0.638 V with no load and 1.223 V at full load |
-| rest inside the gate range at ff_hot | 0.407 | V | rest 0.688 V, gate of M5 0.281 V with no load and 1.191 V at full load |
-| rest inside the gate range at fs_cold | 0.152 | V | rest 1.000 V, gate of M5 0.848 V with no load and 1.562 V at full load |
-| rest inside the gate range at sf_hot | 0.396 | V | rest 0.642 V, gate of M5 0.246 V with no load and 1.172 V at full load |
+| rest inside the gate range at ss_cold | 0.153 | V | rest 0.953 V, gate of M5 0.800 V with no load and 1.531 V at full load |
+| rest inside the gate range at ss_hot | 0.274 | V | rest 0.741 V, gate of M5 0.467 V with no load and 1.634 V at full load |
+| rest inside the gate range at ff_cold | 0.254 | V | rest 0.890 V, gate of M5 0.637 V with no load and 1.223 V at full load |
+| rest inside the gate range at ff_hot | 0.402 | V | rest 0.688 V, gate of M5 0.286 V with no load and 1.191 V at full load |
+| rest inside the gate range at fs_cold | 0.153 | V | rest 1.000 V, gate of M5 0.846 V with no load and 1.562 V at full load |
+| rest inside the gate range at sf_hot | 0.391 | V | rest 0.642 V, gate of M5 0.251 V with no load and 1.172 V at full load |
 
-Result: rest margin = 0.151 V. ss_cold (ss -40 C) puts the rest nearest an end.
+Result: rest margin = 0.153 V. ss_cold (ss -40 C) puts the rest nearest an end.
 
 **33. second stage.** `gmD / (2 pi C_gate) over f_u at full load and the least capacitor, least`
 
 | input | value | unit | source |
 |---|---|---|---|
-| p_gate / f_u at tt | 57.4 |  | p_gate 6.520e7 Hz, f_u 1.136e6 Hz, C_gate from run capacitance_tt_full |
-| p_gate / f_u at ss_cold | 59.5 |  | p_gate 7.842e7 Hz, f_u 1.319e6 Hz, C_gate from run capacitance_ss_cold_full |
-| p_gate / f_u at ss_hot | 94.8 |  | p_gate 5.870e7 Hz, f_u 6.190e5 Hz, C_gate from run capacitance_ss_hot_full |
-| p_gate / f_u at ff_cold | 42.8 |  | p_gate 7.058e7 Hz, f_u 1.649e6 Hz, C_gate from run capacitance_ff_cold_full |
-| p_gate / f_u at ff_hot | 66.3 |  | p_gate 5.231e7 Hz, f_u 7.884e5 Hz, C_gate from run capacitance_ff_hot_full |
-| p_gate / f_u at fs_cold | 60.7 |  | p_gate 7.932e7 Hz, f_u 1.306e6 Hz, C_gate from run capacitance_fs_cold_full |
-| p_gate / f_u at sf_hot | 67.2 |  | p_gate 5.168e7 Hz, f_u 7.689e5 Hz, C_gate from run capacitance_sf_hot_full |
+| p_gate / f_u at tt | 57.0 |  | p_gate 6.520e7 Hz, f_u 1.144e6 Hz, C_gate from run capacitance_tt_full |
+| p_gate / f_u at ss_cold | 58.9 |  | p_gate 7.843e7 Hz, f_u 1.332e6 Hz, C_gate from run capacitance_ss_cold_full |
+| p_gate / f_u at ss_hot | 95.0 |  | p_gate 5.870e7 Hz, f_u 6.177e5 Hz, C_gate from run capacitance_ss_hot_full |
+| p_gate / f_u at ff_cold | 42.5 |  | p_gate 7.058e7 Hz, f_u 1.661e6 Hz, C_gate from run capacitance_ff_cold_full |
+| p_gate / f_u at ff_hot | 66.8 |  | p_gate 5.231e7 Hz, f_u 7.826e5 Hz, C_gate from run capacitance_ff_hot_full |
+| p_gate / f_u at fs_cold | 60.1 |  | p_gate 7.932e7 Hz, f_u 1.319e6 Hz, C_gate from run capacitance_fs_cold_full |
+| p_gate / f_u at sf_hot | 67.7 |  | p_gate 5.168e7 Hz, f_u 7.631e5 Hz, C_gate from run capacitance_sf_hot_full |
 
-Result: p_gate / f_u = 42.8. ff_cold (ff -40 C) brings the gate pole closest to f_u.
+Result: p_gate / f_u = 42.5. ff_cold (ff -40 C) brings the gate pole closest to f_u.
 
 **34. first stage.** `1 / (2 pi Rout C1) over f_u at full load and the least capacitor, least`
 
 | input | value | unit | source |
 |---|---|---|---|
-| p1 / f_u at tt | 5.34 |  | p1 6.065e6 Hz, f_u 1.136e6 Hz, C1 from run capacitance_tt_full |
-| p1 / f_u at ss_cold | 4.43 |  | p1 5.837e6 Hz, f_u 1.319e6 Hz, C1 from run capacitance_ss_cold_full |
-| p1 / f_u at ss_hot | 7.18 |  | p1 4.442e6 Hz, f_u 6.190e5 Hz, C1 from run capacitance_ss_hot_full |
-| p1 / f_u at ff_cold | 5.81 |  | p1 9.584e6 Hz, f_u 1.649e6 Hz, C1 from run capacitance_ff_cold_full |
-| p1 / f_u at ff_hot | 9.65 |  | p1 7.609e6 Hz, f_u 7.884e5 Hz, C1 from run capacitance_ff_hot_full |
-| p1 / f_u at fs_cold | 4.54 |  | p1 5.931e6 Hz, f_u 1.306e6 Hz, C1 from run capacitance_fs_cold_full |
-| p1 / f_u at sf_hot | 9.96 |  | p1 7.658e6 Hz, f_u 7.689e5 Hz, C1 from run capacitance_sf_hot_full |
+| p1 / f_u at tt | 5.30 |  | p1 6.065e6 Hz, f_u 1.144e6 Hz, C1 from run capacitance_tt_full |
+| p1 / f_u at ss_cold | 4.38 |  | p1 5.837e6 Hz, f_u 1.332e6 Hz, C1 from run capacitance_ss_cold_full |
+| p1 / f_u at ss_hot | 7.19 |  | p1 4.442e6 Hz, f_u 6.177e5 Hz, C1 from run capacitance_ss_hot_full |
+| p1 / f_u at ff_cold | 5.77 |  | p1 9.584e6 Hz, f_u 1.661e6 Hz, C1 from run capacitance_ff_cold_full |
+| p1 / f_u at ff_hot | 9.72 |  | p1 7.609e6 Hz, f_u 7.826e5 Hz, C1 from run capacitance_ff_hot_full |
+| p1 / f_u at fs_cold | 4.50 |  | p1 5.931e6 Hz, f_u 1.319e6 Hz, C1 from run capacitance_fs_cold_full |
+| p1 / f_u at sf_hot | 10.0 |  | p1 7.658e6 Hz, f_u 7.631e5 Hz, C1 from run capacitance_sf_hot_full |
 
-Result: p1 / f_u = 4.43. ss_cold (ss -40 C) brings the first-stage pole closest to f_u.
+Result: p1 / f_u = 4.38. ss_cold (ss -40 C) brings the first-stage pole closest to f_u.
 
 ## Predicted and measured
 
@@ -463,111 +465,113 @@ A figure holds when the predicted and measured values differ by no more than the
 | phase | 0 % | 6.00 deg |
 | current | 15.0 % | 0 uA |
 | sigma | 35.0 % | 0 mV |
+| signoff_voltage | 0 % | 5.00e-4 V |
+| signoff_current | 0 % | 1.00 uA |
 | method_frequency | 10.0 % | 0 Hz |
 | method_phase | 0 % | 3.00 deg |
 
 | figure | corner | condition | predicted | measured | difference | allowed | result | catches x2 | run |
 |---|---|---|---|---|---|---|---|---|---|
-| static error | tt | 2.7 V, 0 mA | 4.04 mV | 4.15 mV | -0.108 | 1.50 | holds | yes | dc_tt, sweep 0 |
-| static error | tt | 2.7 V, 20 mA | -11.0 mV | -11.1 mV | 0.136 | 3.33 | holds | yes | dc_tt, sweep 1 |
-| static error | tt | 5.5 V, 0 mA | 6.36 mV | 7.11 mV | -0.753 | 2.13 | holds | yes | dc_tt, sweep 2 |
-| static error | tt | 5.5 V, 20 mA | -6.98 mV | -8.40 mV | 1.42 | 2.52 | holds | yes | dc_tt, sweep 3 |
-| quiescent current | tt | 3.3 V, 0 mA | 45.9 uA | 44.3 uA | 1.69 | 6.64 | holds | yes | dc_tt, sweep 4 |
-| NB diode current | tt (tt) | 3.3 V, 0 mA | 2.68 uA | 2.67 uA | 0.00499 | 0.401 | holds | yes | dc_tt, sweep 4 |
-| tail current | tt (tt) | 3.3 V, 0 mA | 16.1 uA | 15.2 uA | 0.899 | 2.27 | holds | yes | dc_tt, sweep 4 |
-| static error | ss_hot | 2.7 V, 0 mA | 7.31 mV | 7.46 mV | -0.156 | 2.24 | holds | yes | dc_ss_hot, sweep 0 |
-| NB diode current | ss_hot (hh) | 2.7 V, 0 mA | 2.20 uA | 2.21 uA | -0.0100 | 0.331 | holds | yes | dc_ss_hot, sweep 0 |
-| tail current | ss_hot (hh) | 2.7 V, 0 mA | 13.2 uA | 12.8 uA | 0.389 | 1.92 | holds | yes | dc_ss_hot, sweep 0 |
-| static error | ss_hot | 2.7 V, 20 mA | -16.5 mV | -16.3 mV | -0.128 | 4.90 | holds | yes | dc_ss_hot, sweep 1 |
-| static error | ss_hot | 5.5 V, 0 mA | 11.3 mV | 12.4 mV | -1.04 | 3.71 | holds | yes | dc_ss_hot, sweep 2 |
-| static error | ss_hot | 5.5 V, 20 mA | -10.7 mV | -12.6 mV | 1.94 | 3.79 | holds | yes | dc_ss_hot, sweep 3 |
-| NB diode current | ff_cold (ll) | 5.5 V, 0 mA | 3.42 uA | 3.39 uA | 0.0299 | 0.508 | holds | yes | dc_ff_cold, sweep 2 |
-| tail current | ff_cold (ll) | 5.5 V, 0 mA | 20.5 uA | 18.9 uA | 1.63 | 2.83 | holds | yes | dc_ff_cold, sweep 2 |
-| quiescent current | ff_hot | 5.5 V, 0 mA | 54.2 uA | 53.5 uA | 0.655 | 8.03 | holds | yes | dc_ff_hot, sweep 2 |
-| VOUT at dropout | sf_hot | 2.7 V, 20 mA | 1.78 V | 1.78 V | -7.96e-4 | 0.00500 | holds | yes | dc_sf_hot, sweep 1 |
-| f_u | tt | 3.3 V, 0 mA, 0.680 uF | 1540 Hz | 1410 Hz | 139 | 422 | holds | yes | ac_tt_none, ac 0 |
-| phase margin | tt | 3.3 V, 0 mA, 0.680 uF | 89.8 deg | 89.8 deg | 0.00272 | 6.00 | holds | yes | ac_tt_none, ac 0 |
-| A1 | tt | 3.3 V, 0 mA, 0.680 uF | 64.3  | 64.5  | -0.183 | 19.4 | holds | yes | ac_tt_none, ac 0 |
+| static error | tt | 2.7 V, 0 mA | 4.04 mV | 3.86 mV | 0.179 | 1.50 | holds | yes | dc_tt, step 270 |
+| static error | tt | 2.7 V, 20 mA | -11.0 mV | -11.4 mV | 0.416 | 3.41 | holds | yes | dc_tt, step 930 |
+| static error | tt | 5.5 V, 0 mA | 6.36 mV | 6.82 mV | -0.465 | 2.05 | holds | yes | dc_tt, step 550 |
+| static error | tt | 5.5 V, 20 mA | -6.98 mV | -8.68 mV | 1.70 | 2.60 | holds | yes | dc_tt, step 650 |
+| quiescent current | tt | 3.3 V, 0 mA | 45.9 uA | 44.3 uA | 1.69 | 6.64 | holds | yes | dc_tt, step 330 |
+| NB diode current | tt (tt) | 3.3 V, 0 mA | 2.68 uA | 2.67 uA | 0.00499 | 0.401 | holds | yes | dc_tt, step 330 |
+| tail current | tt (tt) | 3.3 V, 0 mA | 16.1 uA | 15.2 uA | 0.899 | 2.27 | holds | yes | dc_tt, step 330 |
+| static error | ss_hot | 2.7 V, 0 mA | 7.18 mV | 7.07 mV | 0.111 | 2.12 | holds | yes | dc_ss_hot, step 270 |
+| NB diode current | ss_hot (hh) | 2.7 V, 0 mA | 2.20 uA | 2.21 uA | -0.0100 | 0.331 | holds | yes | dc_ss_hot, step 270 |
+| tail current | ss_hot (hh) | 2.7 V, 0 mA | 13.2 uA | 12.8 uA | 0.389 | 1.92 | holds | yes | dc_ss_hot, step 270 |
+| static error | ss_hot | 2.7 V, 20 mA | -16.5 mV | -16.6 mV | 0.150 | 4.98 | holds | yes | dc_ss_hot, step 930 |
+| static error | ss_hot | 5.5 V, 0 mA | 11.2 mV | 11.9 mV | -0.765 | 3.58 | holds | yes | dc_ss_hot, step 550 |
+| static error | ss_hot | 5.5 V, 20 mA | -10.7 mV | -12.9 mV | 2.23 | 3.88 | holds | yes | dc_ss_hot, step 650 |
+| NB diode current | ff_cold (ll) | 5.5 V, 0 mA | 3.42 uA | 3.39 uA | 0.0299 | 0.508 | holds | yes | dc_ff_cold, step 550 |
+| tail current | ff_cold (ll) | 5.5 V, 0 mA | 20.5 uA | 18.9 uA | 1.63 | 2.83 | holds | yes | dc_ff_cold, step 550 |
+| quiescent current | ff_hot | 5.5 V, 0 mA | 54.8 uA | 54.2 uA | 0.583 | 8.13 | holds | yes | dc_ff_hot, step 550 |
+| VOUT at dropout | sf_hot | 2.7 V, 20 mA | 1.78 V | 1.78 V | -5.18e-4 | 0.00500 | holds | yes | dc_sf_hot, step 930 |
+| f_u | tt | 3.3 V, 0 mA, 0.680 uF | 1540 Hz | 1410 Hz | 138 | 422 | holds | yes | ac_tt_none, ac 0 |
+| phase margin | tt | 3.3 V, 0 mA, 0.680 uF | 89.8 deg | 89.8 deg | 0.00284 | 6.00 | holds | yes | ac_tt_none, ac 0 |
+| A1 | tt | 3.3 V, 0 mA, 0.680 uF | 64.3  | 64.5  | -0.184 | 19.4 | holds | yes | ac_tt_none, ac 0 |
 | first-stage pole | tt | 3.3 V, 0 mA, 0.680 uF | 1.09e7 Hz | 9.35e6 Hz | 1.59e6 | 2.80e6 | holds | yes | ac_tt_none, ac 0 |
 | gate pole | tt | 3.3 V, 0 mA, 0.680 uF | 2.72e5 Hz | 2.48e5 Hz | 2.41e4 | 7.43e4 | holds | yes | ac_tt_none, ac 0 |
-| A2, PG over OUT | tt | 3.3 V, 0 mA, 0.680 uF | 0.859  | 0.860  | -9.37e-4 | 0.258 | holds | yes | ac_tt_none, ac 0 |
-| f_u | tt | 3.3 V, 0 mA, 2.20 uF | 478 Hz | 435 Hz | 43.0 | 130 | holds | yes | ac_tt_none, ac 1 |
-| phase margin | tt | 3.3 V, 0 mA, 2.20 uF | 90.0 deg | 90.0 deg | -0.00384 | 6.00 | holds | yes | ac_tt_none, ac 1 |
-| A1 | tt | 3.3 V, 0 mA, 2.20 uF | 64.3  | 64.5  | -0.183 | 19.4 | holds | yes | ac_tt_none, ac 1 |
+| A2, PG over OUT | tt | 3.3 V, 0 mA, 0.680 uF | 0.859  | 0.860  | -9.41e-4 | 0.258 | holds | yes | ac_tt_none, ac 0 |
+| f_u | tt | 3.3 V, 0 mA, 2.20 uF | 478 Hz | 435 Hz | 42.8 | 130 | holds | yes | ac_tt_none, ac 1 |
+| phase margin | tt | 3.3 V, 0 mA, 2.20 uF | 90.0 deg | 90.0 deg | -0.00380 | 6.00 | holds | yes | ac_tt_none, ac 1 |
+| A1 | tt | 3.3 V, 0 mA, 2.20 uF | 64.3  | 64.5  | -0.184 | 19.4 | holds | yes | ac_tt_none, ac 1 |
 | first-stage pole | tt | 3.3 V, 0 mA, 2.20 uF | 1.09e7 Hz | 9.35e6 Hz | 1.59e6 | 2.80e6 | holds | yes | ac_tt_none, ac 1 |
 | gate pole | tt | 3.3 V, 0 mA, 2.20 uF | 2.72e5 Hz | 2.48e5 Hz | 2.41e4 | 7.43e4 | holds | yes | ac_tt_none, ac 1 |
-| A2, PG over OUT | tt | 3.3 V, 0 mA, 2.20 uF | 0.859  | 0.860  | -9.37e-4 | 0.258 | holds | yes | ac_tt_none, ac 1 |
-| f_u | tt | 3.3 V, 20 mA, 0.680 uF | 1.14e6 Hz | 1.05e6 Hz | 8.22e4 | 3.16e5 | holds | yes | ac_tt_full, ac 0 |
-| phase margin | tt | 3.3 V, 20 mA, 0.680 uF | 86.8 deg | 87.4 deg | -0.576 | 6.00 | holds | yes | ac_tt_full, ac 0 |
+| A2, PG over OUT | tt | 3.3 V, 0 mA, 2.20 uF | 0.859  | 0.860  | -9.40e-4 | 0.258 | holds | yes | ac_tt_none, ac 1 |
+| f_u | tt | 3.3 V, 20 mA, 0.680 uF | 1.14e6 Hz | 1.06e6 Hz | 8.20e4 | 3.18e5 | holds | yes | ac_tt_full, ac 0 |
+| phase margin | tt | 3.3 V, 20 mA, 0.680 uF | 86.9 deg | 87.5 deg | -0.593 | 6.00 | holds | yes | ac_tt_full, ac 0 |
 | A1 | tt | 3.3 V, 20 mA, 0.680 uF | 112  | 106  | 5.84 | 31.7 | holds | yes | ac_tt_full, ac 0 |
 | first-stage pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.07e6 Hz | 5.79e6 Hz | 2.79e5 | 1.74e6 | holds | yes | ac_tt_full, ac 0 |
-| gate pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.52e7 Hz | 6.56e7 Hz | -4.23e5 | 1.97e7 | holds | yes | ac_tt_full, ac 0 |
-| A2, PG over OUT | tt | 3.3 V, 20 mA, 0.680 uF | 0.951  | 0.943  | 0.00790 | 0.283 | holds | yes | ac_tt_full, ac 0 |
-| f_u | tt | 3.3 V, 20 mA, 2.20 uF | 2.89e5 Hz | 2.67e5 Hz | 2.24e4 | 8.00e4 | holds | yes | ac_tt_full, ac 1 |
-| phase margin | tt | 3.3 V, 20 mA, 2.20 uF | 98.6 deg | 98.2 deg | 0.408 | 6.00 | holds | yes | ac_tt_full, ac 1 |
+| gate pole | tt | 3.3 V, 20 mA, 0.680 uF | 6.52e7 Hz | 6.56e7 Hz | -4.17e5 | 1.97e7 | holds | yes | ac_tt_full, ac 0 |
+| A2, PG over OUT | tt | 3.3 V, 20 mA, 0.680 uF | 0.951  | 0.943  | 0.00789 | 0.283 | holds | yes | ac_tt_full, ac 0 |
+| f_u | tt | 3.3 V, 20 mA, 2.20 uF | 2.89e5 Hz | 2.67e5 Hz | 2.24e4 | 8.01e4 | holds | yes | ac_tt_full, ac 1 |
+| phase margin | tt | 3.3 V, 20 mA, 2.20 uF | 98.8 deg | 98.4 deg | 0.400 | 6.00 | holds | yes | ac_tt_full, ac 1 |
 | A1 | tt | 3.3 V, 20 mA, 2.20 uF | 112  | 106  | 5.84 | 31.7 | holds | yes | ac_tt_full, ac 1 |
 | first-stage pole | tt | 3.3 V, 20 mA, 2.20 uF | 6.07e6 Hz | 5.79e6 Hz | 2.79e5 | 1.74e6 | holds | yes | ac_tt_full, ac 1 |
-| gate pole | tt | 3.3 V, 20 mA, 2.20 uF | 6.52e7 Hz | 6.56e7 Hz | -4.24e5 | 1.97e7 | holds | yes | ac_tt_full, ac 1 |
-| A2, PG over OUT | tt | 3.3 V, 20 mA, 2.20 uF | 0.951  | 0.943  | 0.00790 | 0.283 | holds | yes | ac_tt_full, ac 1 |
-| f_u | tt | 3.3 V, 20 mA, 1.00 uF | 7.42e5 Hz | 6.84e5 Hz | 5.79e4 | 2.05e5 | holds | yes | ac_tt_full, ac 2 |
-| phase margin | tt | 3.3 V, 20 mA, 1.00 uF | 93.4 deg | 93.8 deg | -0.410 | 6.00 | holds | yes | ac_tt_full, ac 2 |
+| gate pole | tt | 3.3 V, 20 mA, 2.20 uF | 6.52e7 Hz | 6.56e7 Hz | -4.19e5 | 1.97e7 | holds | yes | ac_tt_full, ac 1 |
+| A2, PG over OUT | tt | 3.3 V, 20 mA, 2.20 uF | 0.951  | 0.943  | 0.00789 | 0.283 | holds | yes | ac_tt_full, ac 1 |
+| f_u | tt | 3.3 V, 20 mA, 1.00 uF | 7.46e5 Hz | 6.89e5 Hz | 5.79e4 | 2.07e5 | holds | yes | ac_tt_full, ac 2 |
+| phase margin | tt | 3.3 V, 20 mA, 1.00 uF | 93.6 deg | 94.0 deg | -0.432 | 6.00 | holds | yes | ac_tt_full, ac 2 |
 | A1 | tt | 3.3 V, 20 mA, 1.00 uF | 112  | 106  | 5.84 | 31.7 | holds | yes | ac_tt_full, ac 2 |
 | first-stage pole | tt | 3.3 V, 20 mA, 1.00 uF | 6.07e6 Hz | 5.79e6 Hz | 2.79e5 | 1.74e6 | holds | yes | ac_tt_full, ac 2 |
-| gate pole | tt | 3.3 V, 20 mA, 1.00 uF | 6.52e7 Hz | 6.56e7 Hz | -4.23e5 | 1.97e7 | holds | yes | ac_tt_full, ac 2 |
-| A2, PG over OUT | tt | 3.3 V, 20 mA, 1.00 uF | 0.951  | 0.943  | 0.00790 | 0.283 | holds | yes | ac_tt_full, ac 2 |
-| A1 | ss_hot | 2.7 V, 20 mA, 0.680 uF | 101  | 94.4  | 7.03 | 28.3 | holds | yes | ac_ss_hot_full, ac 0 |
-| f_u | ff_cold | 5.5 V, 0 mA, 0.680 uF | 2600 Hz | 2220 Hz | 385 | 666 | holds | yes | ac_ff_cold_none, ac 0 |
-| phase margin | ff_cold | 5.5 V, 0 mA, 0.680 uF | 89.1 deg | 89.1 deg | -0.00461 | 6.00 | holds | yes | ac_ff_cold_none, ac 0 |
-| A1 | ff_cold | 5.5 V, 0 mA, 0.680 uF | 71.6  | 68.3  | 3.25 | 20.5 | holds | yes | ac_ff_cold_none, ac 0 |
-| first-stage pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.50e7 Hz | 1.30e7 Hz | 1.96e6 | 3.91e6 | holds | yes | ac_ff_cold_none, ac 0 |
-| gate pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.44e5 Hz | 1.26e5 Hz | 1.79e4 | 3.79e4 | holds | yes | ac_ff_cold_none, ac 0 |
-| A2, PG over OUT | ff_cold | 5.5 V, 0 mA, 0.680 uF | 0.860  | 0.850  | 0.0104 | 0.255 | holds | yes | ac_ff_cold_none, ac 0 |
-| f_u | ff_cold | 5.5 V, 0 mA, 2.20 uF | 805 Hz | 686 Hz | 119 | 206 | holds | yes | ac_ff_cold_none, ac 1 |
-| phase margin | ff_cold | 5.5 V, 0 mA, 2.20 uF | 89.8 deg | 89.8 deg | -0.00709 | 6.00 | holds | yes | ac_ff_cold_none, ac 1 |
-| A1 | ff_cold | 5.5 V, 0 mA, 2.20 uF | 71.6  | 68.3  | 3.25 | 20.5 | holds | yes | ac_ff_cold_none, ac 1 |
-| first-stage pole | ff_cold | 5.5 V, 0 mA, 2.20 uF | 1.50e7 Hz | 1.30e7 Hz | 1.96e6 | 3.91e6 | holds | yes | ac_ff_cold_none, ac 1 |
-| gate pole | ff_cold | 5.5 V, 0 mA, 2.20 uF | 1.44e5 Hz | 1.26e5 Hz | 1.79e4 | 3.79e4 | holds | yes | ac_ff_cold_none, ac 1 |
-| A2, PG over OUT | ff_cold | 5.5 V, 0 mA, 2.20 uF | 0.860  | 0.850  | 0.0104 | 0.255 | holds | yes | ac_ff_cold_none, ac 1 |
-| f_u | ff_cold | 5.5 V, 20 mA, 0.680 uF | 1.65e6 Hz | 1.47e6 Hz | 1.79e5 | 4.41e5 | holds | yes | ac_ff_cold_full, ac 0 |
-| phase margin | ff_cold | 5.5 V, 20 mA, 0.680 uF | 87.4 deg | 88.5 deg | -1.13 | 6.00 | holds | yes | ac_ff_cold_full, ac 0 |
+| gate pole | tt | 3.3 V, 20 mA, 1.00 uF | 6.52e7 Hz | 6.56e7 Hz | -4.18e5 | 1.97e7 | holds | yes | ac_tt_full, ac 2 |
+| A2, PG over OUT | tt | 3.3 V, 20 mA, 1.00 uF | 0.951  | 0.943  | 0.00789 | 0.283 | holds | yes | ac_tt_full, ac 2 |
+| A1 | ss_hot | 2.7 V, 20 mA, 0.680 uF | 101  | 94.4  | 7.04 | 28.3 | holds | yes | ac_ss_hot_full, ac 0 |
+| f_u | ff_cold | 5.5 V, 0 mA, 0.680 uF | 2530 Hz | 2180 Hz | 356 | 654 | holds | yes | ac_ff_cold_none, ac 0 |
+| phase margin | ff_cold | 5.5 V, 0 mA, 0.680 uF | 89.1 deg | 89.1 deg | -0.00353 | 6.00 | holds | yes | ac_ff_cold_none, ac 0 |
+| A1 | ff_cold | 5.5 V, 0 mA, 0.680 uF | 71.5  | 68.3  | 3.21 | 20.5 | holds | yes | ac_ff_cold_none, ac 0 |
+| first-stage pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.50e7 Hz | 1.31e7 Hz | 1.98e6 | 3.92e6 | holds | yes | ac_ff_cold_none, ac 0 |
+| gate pole | ff_cold | 5.5 V, 0 mA, 0.680 uF | 1.41e5 Hz | 1.24e5 Hz | 1.65e4 | 3.72e4 | holds | yes | ac_ff_cold_none, ac 0 |
+| A2, PG over OUT | ff_cold | 5.5 V, 0 mA, 0.680 uF | 0.859  | 0.850  | 0.00990 | 0.255 | holds | yes | ac_ff_cold_none, ac 0 |
+| f_u | ff_cold | 5.5 V, 0 mA, 2.20 uF | 784 Hz | 674 Hz | 110 | 202 | holds | yes | ac_ff_cold_none, ac 1 |
+| phase margin | ff_cold | 5.5 V, 0 mA, 2.20 uF | 89.8 deg | 89.8 deg | -0.00689 | 6.00 | holds | yes | ac_ff_cold_none, ac 1 |
+| A1 | ff_cold | 5.5 V, 0 mA, 2.20 uF | 71.5  | 68.3  | 3.21 | 20.5 | holds | yes | ac_ff_cold_none, ac 1 |
+| first-stage pole | ff_cold | 5.5 V, 0 mA, 2.20 uF | 1.50e7 Hz | 1.31e7 Hz | 1.98e6 | 3.92e6 | holds | yes | ac_ff_cold_none, ac 1 |
+| gate pole | ff_cold | 5.5 V, 0 mA, 2.20 uF | 1.41e5 Hz | 1.24e5 Hz | 1.65e4 | 3.72e4 | holds | yes | ac_ff_cold_none, ac 1 |
+| A2, PG over OUT | ff_cold | 5.5 V, 0 mA, 2.20 uF | 0.859  | 0.850  | 0.00990 | 0.255 | holds | yes | ac_ff_cold_none, ac 1 |
+| f_u | ff_cold | 5.5 V, 20 mA, 0.680 uF | 1.66e6 Hz | 1.48e6 Hz | 1.79e5 | 4.45e5 | holds | yes | ac_ff_cold_full, ac 0 |
+| phase margin | ff_cold | 5.5 V, 20 mA, 0.680 uF | 87.2 deg | 88.4 deg | -1.21 | 6.00 | holds | yes | ac_ff_cold_full, ac 0 |
 | A1 | ff_cold | 5.5 V, 20 mA, 0.680 uF | 107  | 104  | 3.43 | 31.1 | holds | yes | ac_ff_cold_full, ac 0 |
 | first-stage pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 9.58e6 Hz | 8.71e6 Hz | 8.72e5 | 2.61e6 | holds | yes | ac_ff_cold_full, ac 0 |
-| gate pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 7.06e7 Hz | 7.01e7 Hz | 4.69e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 0 |
+| gate pole | ff_cold | 5.5 V, 20 mA, 0.680 uF | 7.06e7 Hz | 7.01e7 Hz | 4.74e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 0 |
 | A2, PG over OUT | ff_cold | 5.5 V, 20 mA, 0.680 uF | 1.03  | 0.998  | 0.0336 | 0.299 | holds | yes | ac_ff_cold_full, ac 0 |
-| f_u | ff_cold | 5.5 V, 20 mA, 2.20 uF | 4.25e5 Hz | 3.72e5 Hz | 5.30e4 | 1.12e5 | holds | yes | ac_ff_cold_full, ac 1 |
-| phase margin | ff_cold | 5.5 V, 20 mA, 2.20 uF | 100 deg | 99.1 deg | 1.22 | 6.00 | holds | yes | ac_ff_cold_full, ac 1 |
+| f_u | ff_cold | 5.5 V, 20 mA, 2.20 uF | 4.28e5 Hz | 3.74e5 Hz | 5.43e4 | 1.12e5 | holds | yes | ac_ff_cold_full, ac 1 |
+| phase margin | ff_cold | 5.5 V, 20 mA, 2.20 uF | 101 deg | 99.4 deg | 1.19 | 6.00 | holds | yes | ac_ff_cold_full, ac 1 |
 | A1 | ff_cold | 5.5 V, 20 mA, 2.20 uF | 107  | 104  | 3.43 | 31.1 | holds | yes | ac_ff_cold_full, ac 1 |
 | first-stage pole | ff_cold | 5.5 V, 20 mA, 2.20 uF | 9.58e6 Hz | 8.71e6 Hz | 8.72e5 | 2.61e6 | holds | yes | ac_ff_cold_full, ac 1 |
-| gate pole | ff_cold | 5.5 V, 20 mA, 2.20 uF | 7.06e7 Hz | 7.01e7 Hz | 4.67e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 1 |
+| gate pole | ff_cold | 5.5 V, 20 mA, 2.20 uF | 7.06e7 Hz | 7.01e7 Hz | 4.72e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 1 |
 | A2, PG over OUT | ff_cold | 5.5 V, 20 mA, 2.20 uF | 1.03  | 0.998  | 0.0336 | 0.299 | holds | yes | ac_ff_cold_full, ac 1 |
-| 3 sigma output error from offset and divider | tt | 3.3 V, no load, 40 samples | 17.9 mV | 23.7 mV | -5.77 | 8.29 | holds | yes | mismatch |
+| 3 sigma output error from offset and divider | tt | 3.3 V, no load, 40 samples | 21.5 mV | 21.0 mV | 0.525 | 7.34 | holds | yes | mismatch |
 
 Each figure predicted at the typical corner was also held against the same figure measured at ff_cold, with the tolerance of its kind. Where the two corners lie further apart than the tolerance, the pair fails, as a prediction taken at the wrong corner must, and the build fails when no pair does. These pairs fail:
 
-- f_u (3.3 V, 0 mA, 0.680 uF): 1540 Hz predicted at tt against 2220 Hz measured at ff_cold
-- gate pole (3.3 V, 0 mA, 0.680 uF): 2.72e5 Hz predicted at tt against 1.26e5 Hz measured at ff_cold
-- f_u (3.3 V, 0 mA, 2.20 uF): 478 Hz predicted at tt against 686 Hz measured at ff_cold
-- gate pole (3.3 V, 0 mA, 2.20 uF): 2.72e5 Hz predicted at tt against 1.26e5 Hz measured at ff_cold
+- gate pole (3.3 V, 0 mA, 0.680 uF): 2.72e5 Hz predicted at tt against 1.24e5 Hz measured at ff_cold
+- gate pole (3.3 V, 0 mA, 2.20 uF): 2.72e5 Hz predicted at tt against 1.24e5 Hz measured at ff_cold
 - first-stage pole (3.3 V, 20 mA, 0.680 uF): 6.07e6 Hz predicted at tt against 8.71e6 Hz measured at ff_cold
 - first-stage pole (3.3 V, 20 mA, 2.20 uF): 6.07e6 Hz predicted at tt against 8.71e6 Hz measured at ff_cold
 
 These pairs pass, because the two corners lie closer than the tolerance for them:
 
+- f_u (3.3 V, 0 mA, 0.680 uF): 1540 Hz predicted at tt against 2180 Hz measured at ff_cold
 - phase margin (3.3 V, 0 mA, 0.680 uF): 89.8 deg predicted at tt against 89.1 deg measured at ff_cold
 - A1 (3.3 V, 0 mA, 0.680 uF): 64.3 predicted at tt against 68.3 measured at ff_cold
-- first-stage pole (3.3 V, 0 mA, 0.680 uF): 1.09e7 Hz predicted at tt against 1.30e7 Hz measured at ff_cold
+- first-stage pole (3.3 V, 0 mA, 0.680 uF): 1.09e7 Hz predicted at tt against 1.31e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 0 mA, 0.680 uF): 0.859 predicted at tt against 0.850 measured at ff_cold
+- f_u (3.3 V, 0 mA, 2.20 uF): 478 Hz predicted at tt against 674 Hz measured at ff_cold
 - phase margin (3.3 V, 0 mA, 2.20 uF): 90.0 deg predicted at tt against 89.8 deg measured at ff_cold
 - A1 (3.3 V, 0 mA, 2.20 uF): 64.3 predicted at tt against 68.3 measured at ff_cold
-- first-stage pole (3.3 V, 0 mA, 2.20 uF): 1.09e7 Hz predicted at tt against 1.30e7 Hz measured at ff_cold
+- first-stage pole (3.3 V, 0 mA, 2.20 uF): 1.09e7 Hz predicted at tt against 1.31e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 0 mA, 2.20 uF): 0.859 predicted at tt against 0.850 measured at ff_cold
-- f_u (3.3 V, 20 mA, 0.680 uF): 1.14e6 Hz predicted at tt against 1.47e6 Hz measured at ff_cold
-- phase margin (3.3 V, 20 mA, 0.680 uF): 86.8 deg predicted at tt against 88.5 deg measured at ff_cold
+- f_u (3.3 V, 20 mA, 0.680 uF): 1.14e6 Hz predicted at tt against 1.48e6 Hz measured at ff_cold
+- phase margin (3.3 V, 20 mA, 0.680 uF): 86.9 deg predicted at tt against 88.4 deg measured at ff_cold
 - A1 (3.3 V, 20 mA, 0.680 uF): 112 predicted at tt against 104 measured at ff_cold
 - gate pole (3.3 V, 20 mA, 0.680 uF): 6.52e7 Hz predicted at tt against 7.01e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 20 mA, 0.680 uF): 0.951 predicted at tt against 0.998 measured at ff_cold
-- f_u (3.3 V, 20 mA, 2.20 uF): 2.89e5 Hz predicted at tt against 3.72e5 Hz measured at ff_cold
-- phase margin (3.3 V, 20 mA, 2.20 uF): 98.6 deg predicted at tt against 99.1 deg measured at ff_cold
+- f_u (3.3 V, 20 mA, 2.20 uF): 2.89e5 Hz predicted at tt against 3.74e5 Hz measured at ff_cold
+- phase margin (3.3 V, 20 mA, 2.20 uF): 98.8 deg predicted at tt against 99.4 deg measured at ff_cold
 - A1 (3.3 V, 20 mA, 2.20 uF): 112 predicted at tt against 104 measured at ff_cold
 - gate pole (3.3 V, 20 mA, 2.20 uF): 6.52e7 Hz predicted at tt against 7.01e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 20 mA, 2.20 uF): 0.951 predicted at tt against 0.998 measured at ff_cold
@@ -576,8 +580,8 @@ These pairs pass, because the two corners lie closer than the tolerance for them
 
 - beta = 0.6667, A1 = 111.5, gm5 = 5.2192e-4 S, gmD = 5.0692e-4 S, gm_pass = 5.0813e-2 S, C_out = 1e-6 F (tables at tt; capacitances from run capacitance_tt_full)
 - f_u = beta A1 (gm5/gmD) gm_pass / (2 pi C_out) = 0.6667 x 111.5 x 1.0296 x 5.0813e-2 / (2 pi x 1e-6) = 6.1894e5 Hz
-- with the first-stage pole at 6.0654e6 Hz, the gate pole at 6.5199e7 Hz and CFF, |T| = 1 at 7.4226e5 Hz
-- ngspice measured 6.8436e5 Hz (ac_tt_full, ac 2), -9.6 % from the equation alone
+- with the first-stage pole at 6.0654e6 Hz, the gate pole at 6.5200e7 Hz and CFF, |T| = 1 at 7.4643e5 Hz
+- ngspice measured 6.8857e5 Hz (ac_tt_full, ac 2), -10.1 % from the equation alone
 
 ## Loop gain by a second method
 
@@ -585,8 +589,18 @@ signoff's loop-gain bench (benches/vreg/loopgain.spice, Tian's probe between VOU
 
 | figure | corner | condition | Tian's probe | inductor break | difference | allowed | runs |
 |---|---|---|---|---|---|---|---|
-| f_u | tt | 3.30 V, 20.0 mA, 1.00 uF | 6.84e5 Hz | 6.84e5 Hz | 0 Hz | 6.84e4 Hz | second_tian against second_inductor |
-| phase margin | tt | 3.30 V, 20.0 mA, 1.00 uF | 93.8 deg | 93.8 deg | 1.00e-4 deg | 3.00 deg | second_tian against second_inductor |
+| f_u | tt | 3.30 V, 20.0 mA, 1.00 uF | 6.89e5 Hz | 6.89e5 Hz | 0 Hz | 6.89e4 Hz | second_tian against second_inductor |
+| phase margin | tt | 3.30 V, 20.0 mA, 1.00 uF | 94.0 deg | 94.0 deg | 1.00e-4 deg | 3.00 deg | second_tian against second_inductor |
+
+## Regulation at the typical corner
+
+Run dc_tt sweeps VIN from 0 to 5.5 V with no load, raises the load to full at 5.5 V and lowers VIN to 2.7 V at full load, in ngspice without signoff's `ngbehavior=hsa`, each point starting from the last. The regulation bench's figures read from that sweep are written to regulation.toml beside this report. `make test` compares them with the figures of signoff's transient regulation bench on the schematic at tt (`pomgen crosscheck`) and fails when a pair lies further apart than allowed.
+
+| figure | row | sweep | allowed |
+|---|---|---|---|
+| vout_min_v | vout_low | 1.78862 V | 5.00e-4 V |
+| vout_max_v | vout_high | 1.80682 V | 5.00e-4 V |
+| iq_ua | iq | 47.34 uA | 1.00 uA |
 
 ## Start-up of the bias cell
 
@@ -608,36 +622,36 @@ VOUT of the sized loop at every locked corner with resistive loads, each operati
 
 | corner | VIN (V) | load (mA) | predicted (V) | measured (V) | band | run |
 |---|---|---|---|---|---|---|
-| tt | 2.70 | 0 | 1.8040 | 1.8042 | inside | dc_tt, sweep 0 |
-| tt | 2.70 | 20.0 | 1.7890 | 1.7889 | inside | dc_tt, sweep 1 |
-| tt | 5.50 | 0 | 1.8064 | 1.8071 | inside | dc_tt, sweep 2 |
-| tt | 5.50 | 20.0 | 1.7930 | 1.7916 | inside | dc_tt, sweep 3 |
-| tt | 3.30 | 0 | 1.8046 | 1.8047 | inside | dc_tt, sweep 4 |
-| tt | 3.30 | 20.0 | 1.7905 | 1.7901 | inside | dc_tt, sweep 5 |
-| ss_cold | 2.70 | 0 | 1.8023 | 1.8023 | inside | dc_ss_cold, sweep 0 |
-| ss_cold | 2.70 | 20.0 | 1.7922 | 1.7923 | inside | dc_ss_cold, sweep 1 |
-| ss_cold | 5.50 | 0 | 1.8036 | 1.8040 | inside | dc_ss_cold, sweep 2 |
-| ss_cold | 5.50 | 20.0 | 1.7950 | 1.7941 | inside | dc_ss_cold, sweep 3 |
-| ss_hot | 2.70 | 0 | 1.8073 | 1.8075 | inside | dc_ss_hot, sweep 0 |
-| ss_hot | 2.70 | 20.0 | 1.7835 | 1.7837 | inside | dc_ss_hot, sweep 1 |
-| ss_hot | 5.50 | 0 | 1.8113 | 1.8124 | inside | dc_ss_hot, sweep 2 |
-| ss_hot | 5.50 | 20.0 | 1.7893 | 1.7874 | inside | dc_ss_hot, sweep 3 |
-| ff_cold | 2.70 | 0 | 1.8026 | 1.8027 | inside | dc_ff_cold, sweep 0 |
-| ff_cold | 2.70 | 20.0 | 1.7919 | 1.7917 | inside | dc_ff_cold, sweep 1 |
-| ff_cold | 5.50 | 0 | 1.8043 | 1.8049 | inside | dc_ff_cold, sweep 2 |
-| ff_cold | 5.50 | 20.0 | 1.7950 | 1.7940 | inside | dc_ff_cold, sweep 3 |
-| ff_hot | 2.70 | 0 | 1.8092 | 1.8093 | inside | dc_ff_hot, sweep 0 |
-| ff_hot | 2.70 | 20.0 | 1.7824 | 1.7828 | inside | dc_ff_hot, sweep 1 |
-| ff_hot | 5.50 | 0 | 1.8148 | 1.8164 | inside | dc_ff_hot, sweep 2 |
-| ff_hot | 5.50 | 20.0 | 1.7889 | 1.7870 | inside | dc_ff_hot, sweep 3 |
-| fs_cold | 2.70 | 0 | 1.8023 | 1.8023 | inside | dc_fs_cold, sweep 0 |
-| fs_cold | 2.70 | 20.0 | 1.7920 | 1.7922 | inside | dc_fs_cold, sweep 1 |
-| fs_cold | 5.50 | 0 | 1.8037 | 1.8041 | inside | dc_fs_cold, sweep 2 |
-| fs_cold | 5.50 | 20.0 | 1.7950 | 1.7942 | inside | dc_fs_cold, sweep 3 |
-| sf_hot | 2.70 | 0 | 1.8098 | 1.8095 | inside | dc_sf_hot, sweep 0 |
-| sf_hot | 2.70 | 20.0 | 1.7817 | 1.7824 | inside | dc_sf_hot, sweep 1 |
-| sf_hot | 5.50 | 0 | 1.8159 | 1.8170 | inside | dc_sf_hot, sweep 2 |
-| sf_hot | 5.50 | 20.0 | 1.7882 | 1.7866 | inside | dc_sf_hot, sweep 3 |
+| tt | 2.70 | 0 | 1.8040 | 1.8039 | inside | dc_tt, step 270 |
+| tt | 2.70 | 20.0 | 1.7890 | 1.7886 | inside | dc_tt, step 930 |
+| tt | 5.50 | 0 | 1.8064 | 1.8068 | inside | dc_tt, step 550 |
+| tt | 5.50 | 20.0 | 1.7930 | 1.7913 | inside | dc_tt, step 650 |
+| tt | 3.30 | 0 | 1.8046 | 1.8044 | inside | dc_tt, step 330 |
+| tt | 3.30 | 20.0 | 1.7905 | 1.7898 | inside | dc_tt, step 870 |
+| ss_cold | 2.70 | 0 | 1.8023 | 1.8020 | inside | dc_ss_cold, step 270 |
+| ss_cold | 2.70 | 20.0 | 1.7922 | 1.7920 | inside | dc_ss_cold, step 930 |
+| ss_cold | 5.50 | 0 | 1.8037 | 1.8037 | inside | dc_ss_cold, step 550 |
+| ss_cold | 5.50 | 20.0 | 1.7950 | 1.7939 | inside | dc_ss_cold, step 650 |
+| ss_hot | 2.70 | 0 | 1.8072 | 1.8071 | inside | dc_ss_hot, step 270 |
+| ss_hot | 2.70 | 20.0 | 1.7835 | 1.7834 | inside | dc_ss_hot, step 930 |
+| ss_hot | 5.50 | 0 | 1.8112 | 1.8119 | inside | dc_ss_hot, step 550 |
+| ss_hot | 5.50 | 20.0 | 1.7893 | 1.7871 | inside | dc_ss_hot, step 650 |
+| ff_cold | 2.70 | 0 | 1.8027 | 1.8024 | inside | dc_ff_cold, step 270 |
+| ff_cold | 2.70 | 20.0 | 1.7919 | 1.7915 | inside | dc_ff_cold, step 930 |
+| ff_cold | 5.50 | 0 | 1.8043 | 1.8047 | inside | dc_ff_cold, step 550 |
+| ff_cold | 5.50 | 20.0 | 1.7950 | 1.7937 | inside | dc_ff_cold, step 650 |
+| ff_hot | 2.70 | 0 | 1.8090 | 1.8087 | inside | dc_ff_hot, step 270 |
+| ff_hot | 2.70 | 20.0 | 1.7824 | 1.7825 | inside | dc_ff_hot, step 930 |
+| ff_hot | 5.50 | 0 | 1.8145 | 1.8158 | inside | dc_ff_hot, step 550 |
+| ff_hot | 5.50 | 20.0 | 1.7889 | 1.7868 | inside | dc_ff_hot, step 650 |
+| fs_cold | 2.70 | 0 | 1.8023 | 1.8020 | inside | dc_fs_cold, step 270 |
+| fs_cold | 2.70 | 20.0 | 1.7920 | 1.7919 | inside | dc_fs_cold, step 930 |
+| fs_cold | 5.50 | 0 | 1.8037 | 1.8038 | inside | dc_fs_cold, step 550 |
+| fs_cold | 5.50 | 20.0 | 1.7950 | 1.7939 | inside | dc_fs_cold, step 650 |
+| sf_hot | 2.70 | 0 | 1.8095 | 1.8090 | inside | dc_sf_hot, step 270 |
+| sf_hot | 2.70 | 20.0 | 1.7817 | 1.7822 | inside | dc_sf_hot, step 930 |
+| sf_hot | 5.50 | 0 | 1.8156 | 1.8163 | inside | dc_sf_hot, step 550 |
+| sf_hot | 5.50 | 20.0 | 1.7882 | 1.7863 | inside | dc_sf_hot, step 650 |
 
 ## Plots
 
@@ -647,7 +661,7 @@ Operating points of the typical corner at full load, from the run's device param
 
 ![PMOS operating points](vreg/operating-points-pmos.svg)
 
-Loop gain from Tian's probe at the case of least measured phase margin, ss_cold, 2.7 V, 20 mA, 0.680 uF, 82.5 degrees (ac_ss_cold_full, ac 0):
+Loop gain from Tian's probe at the case of least measured phase margin, ss_cold, 2.7 V, 20 mA, 0.680 uF, 82.3 degrees (ac_ss_cold_full, ac 0):
 
 ![loop gain magnitude](vreg/loop-gain-magnitude.svg)
 
