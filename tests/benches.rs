@@ -22,10 +22,8 @@ fn corner() -> Corner {
 
 /// runs a committed bench deck on a stand-in with the given parameters and returns what it printed
 fn run(deck: &str, standin: &str, params: &[(&str, f64)], tag: &str) -> BTreeMap<String, f64> {
-    let folder: PathBuf = std::env::temp_dir().join(format!(
-        "pomgen-benches-{tag}-{}",
-        std::process::id()
-    ));
+    let folder: PathBuf =
+        std::env::temp_dir().join(format!("pomgen-benches-{tag}-{}", std::process::id()));
     let text = std::fs::read_to_string(deck).unwrap();
     let cells = std::fs::read_to_string(standin).unwrap();
     let run = bench_run(tag, &text, "", &corner(), params, &cells).unwrap();
@@ -41,54 +39,229 @@ fn run(deck: &str, standin: &str, params: &[(&str, f64)], tag: &str) -> BTreeMap
     printed(&log).unwrap()
 }
 
-/// the stand-in's output at input `vin` and a load of `r` Ohm (None: no load)
-fn standin_vout(vin: f64, rout: f64, r: Option<f64>) -> f64 {
-    let source = 1.8 + 0.01 * (vin - 3.0);
-    match r {
-        Some(r) => source * r / (r + rout),
-        None => source,
+/// the elements of the regulation stand-in (tests/cases/standin_regulation.spice)
+#[derive(Clone, Copy)]
+struct Source {
+    /// V/V of VIN in the source
+    slope: f64,
+    rout: f64,
+    /// V/A of the output current in the source
+    kload: f64,
+    tslow: f64,
+    tsense: f64,
+    /// V/s that a transient adds to the source
+    drift: f64,
+    /// V that a transient adds to the source over its first millisecond
+    shift: f64,
+}
+
+impl Source {
+    fn base() -> Source {
+        Source {
+            slope: 0.01,
+            rout: 2.0,
+            kload: 0.0,
+            tslow: 1e-9,
+            tsense: 1e-5,
+            drift: 0.0,
+            shift: 0.0,
+        }
     }
+
+    fn params(&self, conditions: &[(&'static str, f64)]) -> Vec<(&'static str, f64)> {
+        let mut all = conditions.to_vec();
+        all.extend([
+            ("slope", self.slope),
+            ("rout", self.rout),
+            ("kload", self.kload),
+            ("tslow", self.tslow),
+            ("tsense", self.tsense),
+            ("drift", self.drift),
+            ("shift", self.shift),
+        ]);
+        all
+    }
+
+    /// the settled output at input `vin` and a load of `r` Ohm (None: no load), without drift or shift
+    fn vout(&self, vin: f64, r: Option<f64>) -> f64 {
+        let source = 1.8 + self.slope * (vin - 3.0);
+        match r {
+            Some(r) => source * r / (r + self.rout - self.kload),
+            None => source,
+        }
+    }
+}
+
+const REGULATION: &str = "benches/vreg/regulation.spice";
+const DROPOUT: &str = "benches/vreg/dropout.spice";
+const SOURCE: &str = "tests/cases/standin_regulation.spice";
+
+/// the conditions of the rows that read each deck
+fn conditions(deck: &str) -> Vec<(&'static str, f64)> {
+    if deck == REGULATION {
+        vec![
+            ("vdd", 3.3),
+            ("vin_lo", 2.7),
+            ("vin_hi", 5.5),
+            ("iload", 0.02),
+            ("cload", 1e-6),
+        ]
+    } else if deck == DROPOUT {
+        vec![("vdd", 2.7), ("iload", 0.02), ("cload", 1e-6)]
+    } else {
+        vec![("vdd", 3.3), ("iload", 0.02), ("cload", 1e-6)]
+    }
+}
+
+/// runs a deck on the regulation stand-in at its rows' conditions
+fn run_source(deck: &str, source: &Source, tag: &str) -> BTreeMap<String, f64> {
+    let name = deck
+        .trim_start_matches("benches/vreg/")
+        .trim_end_matches(".spice");
+    run(
+        deck,
+        SOURCE,
+        &source.params(&conditions(deck)),
+        &format!("{name}{tag}"),
+    )
 }
 
 #[test]
 fn regulation_picks_the_lowest_and_highest_output_whichever_load_gives_them() {
-    let (lo, hi, iload) = (2.7, 5.5, 0.02);
-    let r = 1.8 / iload;
-    // with rout = 2 Ohm the full load gives the lowest output; with -2 Ohm it gives the highest
-    for rout in [2.0, -2.0] {
-        let f = run(
-            "benches/vreg/regulation.spice",
-            "tests/cases/standin_regulation.spice",
-            &[
-                ("vdd", 3.3),
-                ("vin_lo", lo),
-                ("vin_hi", hi),
-                ("iload", iload),
-                ("cload", 1e-6),
-                ("rout", rout),
-            ],
-            &format!("regulation{}", if rout > 0.0 { "down" } else { "up" }),
-        );
+    let (lo, hi, vdd, r) = (2.7, 5.5, 3.3, 1.8 / 0.02);
+    // with rout = 2 Ohm the full load gives the lowest output; with 0.1 Ohm less kload = 2.1 Ohm it gives the
+    // highest
+    let down = Source::base();
+    let up = Source {
+        rout: 0.1,
+        kload: 2.1,
+        ..Source::base()
+    };
+    for (source, tag) in [(down, "down"), (up, "up")] {
+        let f = run_source(REGULATION, &source, tag);
         let all = [
-            standin_vout(lo, rout, None),
-            standin_vout(hi, rout, None),
-            standin_vout(lo, rout, Some(r)),
-            standin_vout(hi, rout, Some(r)),
+            source.vout(lo, None),
+            source.vout(hi, None),
+            source.vout(lo, Some(r)),
+            source.vout(hi, Some(r)),
         ];
         let least = all.iter().copied().fold(f64::INFINITY, f64::min);
         let most = all.iter().copied().fold(f64::NEG_INFINITY, f64::max);
         assert!(
             (f["vout_min_v"] - least).abs() < 1e-4,
-            "rout {rout}: {} against {least}",
+            "{tag}: {} against {least}",
             f["vout_min_v"]
         );
         assert!(
             (f["vout_max_v"] - most).abs() < 1e-4,
-            "rout {rout}: {} against {most}",
+            "{tag}: {} against {most}",
             f["vout_max_v"]
         );
         // the input current at no load is highest at vin_hi: 40 uA + 2 uA/V x 5.5 V
-        assert!((f["iq_ua"] - 51.0).abs() < 0.05, "{}", f["iq_ua"]);
+        assert!((f["iq_ua"] - 51.0).abs() < 0.05, "{tag}: {}", f["iq_ua"]);
+        // the outputs at vdd, read along the ramps
+        let none = source.vout(vdd, None);
+        let full = source.vout(vdd, Some(r));
+        assert!(
+            (f["vout_vdd_none_v"] - none).abs() < 1e-4,
+            "{tag}: {} against {none}",
+            f["vout_vdd_none_v"]
+        );
+        assert!(
+            (f["vout_vdd_full_v"] - full).abs() < 1e-4,
+            "{tag}: {} against {full}",
+            f["vout_vdd_full_v"]
+        );
+    }
+}
+
+#[test]
+fn the_input_current_along_the_ramp_leaves_out_the_output_capacitors_current() {
+    // slope 0.2: VOUT rises by 0.56 V on the no-load ramp, which over the deck's 20 ms draws 28 uA into 1 uF
+    // through VIN, more than the 11 uA that the input current itself rises
+    let source = Source {
+        slope: 0.2,
+        ..Source::base()
+    };
+    let f = run_source(REGULATION, &source, "steep");
+    assert!((f["iq_ua"] - 51.0).abs() < 0.05, "{}", f["iq_ua"]);
+    let least = source.vout(2.7, Some(90.0));
+    let most = source.vout(5.5, None);
+    assert!(
+        (f["vout_min_v"] - least).abs() < 1e-4,
+        "{} against {least}",
+        f["vout_min_v"]
+    );
+    assert!(
+        (f["vout_max_v"] - most).abs() < 1e-4,
+        "{} against {most}",
+        f["vout_max_v"]
+    );
+}
+
+#[test]
+fn dropout_reads_the_output_at_the_rows_input_and_the_full_load() {
+    for (source, tag) in [
+        (Source::base(), "down"),
+        (
+            Source {
+                rout: 0.1,
+                kload: 2.1,
+                ..Source::base()
+            },
+            "up",
+        ),
+    ] {
+        let f = run_source(DROPOUT, &source, tag);
+        let expected = source.vout(2.7, Some(90.0));
+        assert!(
+            (f["vout_v"] - expected).abs() < 1e-4,
+            "{tag}: {} against {expected}",
+            f["vout_v"]
+        );
+    }
+}
+
+/// whether each deck printed its failing figures
+fn failed(deck: &str, f: &BTreeMap<String, f64>) -> bool {
+    if deck == REGULATION {
+        f["vout_min_v"] == 0.0 && f["vout_max_v"] == 10.0 && f["iq_ua"] == 1e4
+    } else {
+        f["vout_v"] == 0.0
+    }
+}
+
+#[test]
+fn a_hold_that_has_not_settled_prints_the_failing_figures() {
+    let base = Source::base();
+    // a slow low pass on the output fails every hold, and a slow current sense of kload those at full load; a
+    // drift of 0.26 V/s moves VOUT by 0.051 mV (full load) to 0.052 mV (no load) in 200 us
+    let slow = Source {
+        tslow: 5e-3,
+        ..base
+    };
+    let sensed = Source {
+        kload: 0.5,
+        tsense: 5e-3,
+        ..base
+    };
+    let past = Source {
+        drift: 0.26,
+        ..base
+    };
+    for deck in [REGULATION, DROPOUT] {
+        assert!(failed(deck, &run_source(deck, &slow, "slow")), "{deck}");
+        assert!(failed(deck, &run_source(deck, &past, "drift")), "{deck}");
+        assert!(failed(deck, &run_source(deck, &sensed, "sensed")), "{deck}");
+    }
+    // 0.24 V/s moves it by at most 0.048 mV, which passes
+    let within = Source {
+        drift: 0.24,
+        ..base
+    };
+    for deck in [REGULATION, DROPOUT] {
+        let f = run_source(deck, &within, "withindrift");
+        assert!(!failed(deck, &f), "{deck}: {f:?}");
     }
 }
 
@@ -253,8 +426,16 @@ fn tians_probe_reads_the_loop_where_the_sense_side_loads_the_output() {
     assert_eq!(crossings.len(), 1, "{crossings:?}");
     let (fu, pm) = crossings[0];
     let f = run_loop("benches/vreg/loopgain.spice", &l, "tianloaded");
-    assert!((f["ugf_hz"] / fu - 1.0).abs() < 0.01, "{} against {fu}", f["ugf_hz"]);
-    assert!((f["pm_deg"] - pm).abs() < 0.5, "{} against {pm}", f["pm_deg"]);
+    assert!(
+        (f["ugf_hz"] / fu - 1.0).abs() < 0.01,
+        "{} against {fu}",
+        f["ugf_hz"]
+    );
+    assert!(
+        (f["pm_deg"] - pm).abs() < 0.5,
+        "{} against {pm}",
+        f["pm_deg"]
+    );
 }
 
 #[test]
@@ -273,7 +454,10 @@ fn a_loop_that_never_reaches_unity_gain_or_feeds_back_positively_prints_a_failin
         gm1: -1e-3,
         ..Loop::base()
     };
-    for deck in ["benches/vreg/loopgain.spice", "benches/vreg/loopgain_lc.spice"] {
+    for deck in [
+        "benches/vreg/loopgain.spice",
+        "benches/vreg/loopgain_lc.spice",
+    ] {
         let f = run_loop(deck, &positive, "positive");
         assert!(f["ugf_hz"] > 0.0, "{deck}");
         assert_eq!(f["pm_deg"], 0.0, "{deck}");

@@ -1,85 +1,108 @@
-* vreg regulation: output over input 2.7 to 5.5 V at no load and full load, and the input current at no load
-* signoff supplies vin_lo, vin_hi, iload and cload as parameters, vdd as the corner's own input, and the
-* models, temperature and cells. The output at vdd is printed as well, for the datasheet.
-* One DC sweep of the control source vstep walks the regulator through four legs of 56 steps, each point
-* starting from the last, so no guess is needed:
-*   vstep 0 to 1: VIN rises from 0 V to vin_lo with no load;
-*   vstep 1 to 2: VIN rises from vin_lo to vin_hi with no load, in 50 mV steps (read);
-*   vstep 2 to 3: the load rises to full at vin_hi;
-*   vstep 3 to 4: VIN falls from vin_hi to vin_lo at full load, in 50 mV steps (read).
-* The load is resistive, a current of v(vout) times a conductance of iload / 1.8 V scaled by the leg, so
-* the full load is attached only to a regulating output. A load attached from the start, or a current
-* sink, would let the state with the pass device off carry it (Design review of the first plan, Serious,
-* finding 6). While the divider was drawn in res_xhigh_po, operating points reached from
-* .nodeset v(vout)=1.8 v(vsense)=1.8 alone settled on solutions far outside the rails (README, Sizing).
+* vreg regulation: output over input vin_lo to vin_hi at no load and full load, and the input current at no load
+* signoff supplies vin_lo, vin_hi, iload, cload and the corner's vdd as parameters. One transient settles the
+* loop, with no DC sweep (README, Testbenches): VIN rises from 0 V to vin_lo in 100 us and holds at no load,
+* ramps to vin_hi in 20 ms (read along it) and holds (read); the load rises to full in 100 us and holds
+* (read); VIN ramps back to vin_lo in 5 ms (read along it) and holds (read). A read hold has settled when VOUT
+* spans less than 0.05 mV over its last 200 us; where one has not, the bench prints vout_min_v = 0,
+* vout_max_v = 10 and iq_ua = 1e4. The load is resistive, v(vout) times iload / 1.8 V scaled by v(ctl), so
+* the full load meets only a regulating output.
 
-vstep step 0 dc 0
-vin vin vinner dc 0
-bvin vinner 0 v = v(step) < 1 ? {vin_lo} * v(step) : (v(step) < 2 ? {vin_lo} + (v(step) - 1) * ({vin_hi} - {vin_lo}) : (v(step) < 3 ? {vin_hi} : {vin_hi} - (v(step) - 3) * ({vin_hi} - {vin_lo})))
+.param t_rise = 100u
+* the no-load loop slows with cload, to a time constant near 1 ms at 2.2 uF
+.param t_none_lo = {t_rise + 1m + 3e3 * cload}
+.param t_none_up = {t_none_lo + 20m}
+.param t_none_hi = {t_none_up + 2m}
+.param t_full_hi = {t_none_hi + 100u + 500u}
+.param t_full_down = {t_full_hi + 5m}
+.param t_full_lo = {t_full_down + 500u}
+
+vin vin 0 dc 0 pwl(0 0 {t_rise} {vin_lo} {t_none_lo} {vin_lo} {t_none_up} {vin_hi} {t_full_hi} {vin_hi} {t_full_down} {vin_lo})
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vout vreg
-bload vout 0 i = v(vout) * {iload} / 1.8 * min(max(v(step) - 2, 0), 1)
-cout vout esr {cload}
+* the corners 200 us before each read hold's end put a time point where its settling check starts
+vctl ctl 0 dc 0 pwl(0 0 {t_none_lo - 200u} 0 {t_none_hi - 200u} 0 {t_none_hi} 0 {t_none_hi + 100u} 1 {t_full_hi - 200u} 1 {t_full_lo - 200u} 1)
+bload vout 0 i = v(vout) * {iload} / 1.8 * v(ctl)
+vcap vout top dc 0
+cout top esr {cload}
 resr esr 0 0.01
+* at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
+* run then shows an overshoot that finer steps do not; at a hold's long steps the trapezoidal rule rings
+* on the loaded output's fast pole, which the settling check would read as a span
+.option trtol=1 method=gear
 .csparam vin_lo={vin_lo} vin_hi={vin_hi} vdd={vdd}
+.csparam t_none_lo={t_none_lo} t_none_up={t_none_up} t_none_hi={t_none_hi}
+.csparam t_full_hi={t_full_hi} t_full_down={t_full_down} t_full_lo={t_full_lo}
 
 .control
 set noaskquit
-dc vstep 0 4 0.0178571428571
-let s = v(step)
-let vin_v = v(vin)
-let vout_v = v(vout)
-* the source's current flows into its positive node, so the input current is minus i(vin)
-let iin_ua = -1e6 * i(vin)
-let n = length(s)
-let vout_min_v = 1e3
-let vout_max_v = -1e3
-let iq_ua = -1e9
-let vout_vdd_none_v = 0
-let vout_vdd_full_v = 0
-let best_none = 1e3
-let best_full = 1e3
-let k = 0
-while k < n
-  * within the input range, with half a step of slack at each end
-  if vin_v[k] >= vin_lo - 0.005
-    if vin_v[k] <= vin_hi + 0.005
-      * the no-load leg from vin_lo to vin_hi, and the full-load leg; the others are not read
-      if s[k] >= 0.9999
-      if s[k] <= 2.0001
-        if vout_v[k] < vout_min_v
-          let vout_min_v = vout_v[k]
-        end
-        if vout_v[k] > vout_max_v
-          let vout_max_v = vout_v[k]
-        end
-        if iin_ua[k] > iq_ua
-          let iq_ua = iin_ua[k]
-        end
-        if abs(vin_v[k] - vdd) < best_none
-          let best_none = abs(vin_v[k] - vdd)
-          let vout_vdd_none_v = vout_v[k]
-        end
-      end
-      end
-      if s[k] >= 2.9999
-        if vout_v[k] < vout_min_v
-          let vout_min_v = vout_v[k]
-        end
-        if vout_v[k] > vout_max_v
-          let vout_max_v = vout_v[k]
-        end
-        if abs(vin_v[k] - vdd) < best_full
-          let best_full = abs(vin_v[k] - vdd)
-          let vout_vdd_full_v = vout_v[k]
-        end
-      end
-    end
-  end
-  let k = k + 1
+save v(vout) i(vin) i(vcap)
+tran 100u $&t_full_lo
+* input current less the output capacitor's, whose C dVOUT/dt on the no-load ramp reaches 0.6 uA
+let iin = -i(vin) - i(vcap)
+
+* the span of VOUT over the last 200 us of each read hold, for the settling check
+let t_before = t_none_lo - 200u
+meas tran span_none_lo pp v(vout) from=$&t_before to=$&t_none_lo
+let t_before = t_none_hi - 200u
+meas tran span_none_hi pp v(vout) from=$&t_before to=$&t_none_hi
+let t_before = t_full_hi - 200u
+meas tran span_full_hi pp v(vout) from=$&t_before to=$&t_full_hi
+let t_before = t_full_lo - 200u
+meas tran span_full_lo pp v(vout) from=$&t_before to=$&t_full_lo
+
+* readings
+meas tran at_none_lo find v(vout) at=$&t_none_lo
+meas tran up_least min v(vout) from=$&t_none_lo to=$&t_none_up
+meas tran up_most max v(vout) from=$&t_none_lo to=$&t_none_up
+meas tran at_none_hi find v(vout) at=$&t_none_hi
+meas tran at_full_hi find v(vout) at=$&t_full_hi
+meas tran down_least min v(vout) from=$&t_full_hi to=$&t_full_down
+meas tran down_most max v(vout) from=$&t_full_hi to=$&t_full_down
+meas tran at_full_lo find v(vout) at=$&t_full_lo
+meas tran iin_up max iin from=$&t_none_lo to=$&t_none_up
+meas tran iin_none_hi find iin at=$&t_none_hi
+compose read values $&at_none_lo $&up_least $&up_most $&at_none_hi $&at_full_hi $&down_least $&down_most $&at_full_lo
+let vout_min_v = vecmin(read)
+let vout_max_v = vecmax(read)
+let iq_ua = 1e6 * iin_up
+if iin_none_hi > iin_up
+  let iq_ua = 1e6 * iin_none_hi
 end
-echo "vout_vdd_none_v = $&vout_vdd_none_v"
-echo "vout_vdd_full_v = $&vout_vdd_full_v"
+
+* VOUT at the corner's own vdd on each ramp, for the datasheet
+let share = 0
+if vin_hi > vin_lo
+  let share = (vdd - vin_lo) / (vin_hi - vin_lo)
+end
+if share < 0
+  let share = 0
+end
+if share > 1
+  let share = 1
+end
+let t_vdd = t_none_lo + share * (t_none_up - t_none_lo)
+meas tran at_vdd_none find v(vout) at=$&t_vdd
+let t_vdd = t_full_down - share * (t_full_down - t_full_hi)
+meas tran at_vdd_full find v(vout) at=$&t_vdd
+echo "vout_vdd_none_v = $&at_vdd_none"
+echo "vout_vdd_full_v = $&at_vdd_full"
+
+let span_none_lo_mv = 1e3 * span_none_lo
+let span_none_hi_mv = 1e3 * span_none_hi
+let span_full_hi_mv = 1e3 * span_full_hi
+let span_full_lo_mv = 1e3 * span_full_lo
+echo "span_none_lo_mv = $&span_none_lo_mv"
+echo "span_none_hi_mv = $&span_none_hi_mv"
+echo "span_full_hi_mv = $&span_full_hi_mv"
+echo "span_full_lo_mv = $&span_full_lo_mv"
+compose spans values $&span_none_lo_mv $&span_none_hi_mv $&span_full_hi_mv $&span_full_lo_mv
+let span_mv = vecmax(spans)
+if span_mv >= 0.05
+  echo "regulation: VOUT spans $&span_mv mV over the last 200 us of a hold, so it has not settled"
+  let vout_min_v = 0
+  let vout_max_v = 10
+  let iq_ua = 1e4
+end
 echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
 echo "iq_ua = $&iq_ua"
