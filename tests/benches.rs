@@ -90,10 +90,21 @@ impl Source {
             None => source,
         }
     }
+
+    /// the supply rejection in dB at `f` Hz with a load of `r` Ohm and `cload` behind 10 mOhm, for kload 0
+    fn rejection_db(&self, f: f64, r: f64, cload: f64) -> f64 {
+        let w = 2.0 * PI * f;
+        let ycap = div((1.0, 0.0), (0.01, -1.0 / (w * cload)));
+        let zload = div((1.0, 0.0), (ycap.0 + 1.0 / r, ycap.1));
+        let ratio = div(zload, (zload.0 + self.rout, zload.1));
+        -20.0 * (self.slope * ratio.0.hypot(ratio.1)).log10()
+    }
 }
 
 const REGULATION: &str = "benches/vreg/regulation.spice";
 const DROPOUT: &str = "benches/vreg/dropout.spice";
+const PSRR: &str = "benches/vreg/psrr.spice";
+const LOADSTEP: &str = "benches/vreg/loadstep.spice";
 const SOURCE: &str = "tests/cases/standin_regulation.spice";
 
 /// the conditions of the rows that read each deck
@@ -222,20 +233,40 @@ fn dropout_reads_the_output_at_the_rows_input_and_the_full_load() {
     }
 }
 
+#[test]
+fn the_supply_rejection_and_the_load_step_read_the_stand_in() {
+    let source = Source::base();
+    let f = run_source(PSRR, &source, "");
+    let expected = source.rejection_db(1e4, 90.0, 1e-6);
+    assert!(
+        (f["psrr_db"] - expected).abs() < 0.01,
+        "{} against {expected}",
+        f["psrr_db"]
+    );
+    // a current step of 20 mA behind 2 Ohm, which the output settles to within 320 us
+    let f = run_source(LOADSTEP, &source, "");
+    assert!((f["droop_mv"] - 40.0).abs() < 0.01, "{}", f["droop_mv"]);
+}
+
 /// whether each deck printed its failing figures
 fn failed(deck: &str, f: &BTreeMap<String, f64>) -> bool {
     if deck == REGULATION {
         f["vout_min_v"] == 0.0 && f["vout_max_v"] == 10.0 && f["iq_ua"] == 1e4
-    } else {
+    } else if deck == DROPOUT {
         f["vout_v"] == 0.0
+    } else if deck == PSRR {
+        f["psrr_db"] == 0.0
+    } else {
+        f["droop_mv"] == 1000.0
     }
 }
 
 #[test]
 fn a_hold_that_has_not_settled_prints_the_failing_figures() {
     let base = Source::base();
-    // a slow low pass on the output fails every hold, and a slow current sense of kload those at full load; a
-    // drift of 0.26 V/s moves VOUT by 0.051 mV (full load) to 0.052 mV (no load) in 200 us
+    // a slow low pass on the output fails every hold; a slow current sense of kload fails only those at full
+    // load, which the load step does not read; a drift of 0.26 V/s moves VOUT by 0.051 mV (full load) to
+    // 0.052 mV (no load) in 200 us
     let slow = Source {
         tslow: 5e-3,
         ..base
@@ -249,18 +280,39 @@ fn a_hold_that_has_not_settled_prints_the_failing_figures() {
         drift: 0.26,
         ..base
     };
-    for deck in [REGULATION, DROPOUT] {
+    for deck in [REGULATION, DROPOUT, PSRR, LOADSTEP] {
         assert!(failed(deck, &run_source(deck, &slow, "slow")), "{deck}");
         assert!(failed(deck, &run_source(deck, &past, "drift")), "{deck}");
-        assert!(failed(deck, &run_source(deck, &sensed, "sensed")), "{deck}");
+        let f = run_source(deck, &sensed, "sensed");
+        assert_eq!(failed(deck, &f), deck != LOADSTEP, "{deck}");
     }
     // 0.24 V/s moves it by at most 0.048 mV, which passes
     let within = Source {
         drift: 0.24,
         ..base
     };
-    for deck in [REGULATION, DROPOUT] {
+    for deck in [REGULATION, DROPOUT, PSRR, LOADSTEP] {
         let f = run_source(deck, &within, "withindrift");
+        assert!(!failed(deck, &f), "{deck}: {f:?}");
+    }
+}
+
+#[test]
+fn an_operating_point_away_from_the_settled_transient_prints_the_failing_figures() {
+    // the transient settles with the source shift higher than the operating point; VOUT follows it by
+    // r / (r + rout) at full load in the supply-rejection deck, and fully at no load in the load-step deck
+    let base = Source::base();
+    for (deck, share) in [(PSRR, 90.0 / 92.0), (LOADSTEP, 1.0)] {
+        let past = Source {
+            shift: 2.1e-3 / share,
+            ..base
+        };
+        assert!(failed(deck, &run_source(deck, &past, "shift")), "{deck}");
+        let within = Source {
+            shift: 1.9e-3 / share,
+            ..base
+        };
+        let f = run_source(deck, &within, "withinshift");
         assert!(!failed(deck, &f), "{deck}: {f:?}");
     }
 }
@@ -280,6 +332,10 @@ struct Loop {
     rsense: f64,
     /// whether VOUT's node holds rsense: with Tian's probe it does, with the inductor break it does not
     sense_on_output: bool,
+    /// V/s that a transient adds to the reference
+    drift: f64,
+    /// V that a transient adds to the reference over its first millisecond
+    shift: f64,
 }
 
 type Complex = (f64, f64);
@@ -307,6 +363,8 @@ impl Loop {
             cload: 1e-6,
             rsense: 1e6,
             sense_on_output: true,
+            drift: 0.0,
+            shift: 0.0,
         }
     }
 
@@ -323,7 +381,16 @@ impl Loop {
             ("cq", self.cq),
             ("gm2", self.gm2),
             ("rsense", self.rsense),
+            ("drift", self.drift),
+            ("shift", self.shift),
         ]
+    }
+
+    /// the share of a move of the reference that VOUT follows at DC, with VSENSE on VOUT
+    fn follows(&self) -> f64 {
+        let t =
+            self.gm1 * self.r1 * self.gm2 * (self.load * self.rsense / (self.load + self.rsense));
+        t / (1.0 + t)
     }
 
     /// the loop gain at angular frequency w
@@ -454,12 +521,18 @@ fn a_loop_that_never_reaches_unity_gain_or_feeds_back_positively_prints_a_failin
         gm1: -1e-3,
         ..Loop::base()
     };
+    // with Tian's probe such a loop also runs away in the settling transient, which fails the margin as well
     for deck in [
         "benches/vreg/loopgain.spice",
         "benches/vreg/loopgain_lc.spice",
     ] {
         let f = run_loop(deck, &positive, "positive");
         assert!(f["ugf_hz"] > 0.0, "{deck}");
+        assert!(
+            f["phase_low_deg"].abs() > 90.0,
+            "{deck}: {}",
+            f["phase_low_deg"]
+        );
         assert_eq!(f["pm_deg"], 0.0, "{deck}");
     }
 }
@@ -481,6 +554,8 @@ fn a_resonance_that_lifts_the_gain_above_unity_again_sets_the_margin() {
     assert!(crossings[0].1 > 45.0, "{crossings:?}");
     let least = crossings.iter().map(|c| c.1).fold(f64::INFINITY, f64::min);
     assert!(least < 0.0, "{crossings:?}");
+    // the inductor break prints the negative margin; Tian's bench reads it as well, but the loop rings up in
+    // its settling transient, so it prints 0
     for (deck, tag) in [
         ("benches/vreg/loopgain.spice", "resonant"),
         ("benches/vreg/loopgain_lc.spice", "resonantlc"),
@@ -492,6 +567,42 @@ fn a_resonance_that_lifts_the_gain_above_unity_again_sets_the_margin() {
             f["ugf_hz"],
             crossings[0].0
         );
-        assert!(f["pm_deg"] < 0.0, "{deck}: {}", f["pm_deg"]);
+        if tag == "resonant" {
+            assert!(f["margin_deg"] < 0.0, "{deck}: {f:?}");
+            assert_eq!(f["pm_deg"], 0.0, "{deck}");
+        } else {
+            assert!(f["pm_deg"] < 0.0, "{deck}: {}", f["pm_deg"]);
+        }
+    }
+}
+
+#[test]
+fn a_loop_that_has_not_settled_or_settles_away_from_the_operating_point_prints_no_margin() {
+    let base = Loop::base();
+    let (_, pm) = base.crossings()[0];
+    // VOUT follows the reference by T / (1 + T) = 0.9: 0.06 mV in 200 us fails, 0.04 mV passes; the loop's
+    // ringing after the load's rise leaves a few uV at the end of the hold
+    for (moved, fails) in [(0.06e-3, true), (0.04e-3, false)] {
+        let l = Loop {
+            drift: moved / 200e-6 / base.follows(),
+            ..base
+        };
+        let f = run_loop("benches/vreg/loopgain.spice", &l, "loopdrift");
+        assert_eq!(f["pm_deg"] == 0.0, fails, "{moved}: {f:?}");
+        if !fails {
+            assert!((f["pm_deg"] - pm).abs() < 0.5, "{f:?}");
+        }
+    }
+    // a transient that settles 2.1 mV away from the operating point fails, 1.9 mV passes
+    for (away, fails) in [(2.1e-3, true), (1.9e-3, false)] {
+        let l = Loop {
+            shift: away / base.follows(),
+            ..base
+        };
+        let f = run_loop("benches/vreg/loopgain.spice", &l, "loopshift");
+        assert_eq!(f["pm_deg"] == 0.0, fails, "{away}: {f:?}");
+        if !fails {
+            assert!((f["pm_deg"] - pm).abs() < 0.5, "{f:?}");
+        }
     }
 }

@@ -2,40 +2,66 @@
 * signoff supplies vdd (the corner's input), iload and cload as parameters, and the models, temperature
 * and cells. The output capacitor has an ESR of 10 mOhm, and the load is resistive, a current of v(vout)
 * times iload / 1.8 V, none when iload is 0.
-* The operating point under the AC analyses comes from .nodeset v(vout)=1.8 v(vsense)=1.8. It is checked
-* against a DC sweep of the control source vstep, which raises VIN from 0 V to vdd with no load and then
-* the load to full, in 56 steps each, every point starting from the last: where VOUT of the two differs
-* by more than 2 mV, the bench prints a phase margin of 0, so that the row fails rather than reads a loop
-* at a wrong operating point.
+* The operating point under the AC analyses comes from .nodeset and op. It is checked against a transient
+* that settles the loop as the regulation bench does: VIN rises from 0 V to vdd in 100 us and holds at no
+* load, then, where iload > 0, the load rises to full in 100 us and holds. Where VOUT spans 0.05 mV or
+* more over the last 200 us of the last hold, or the operating point's VOUT lies more than 2 mV from its
+* end, the bench prints a phase margin of 0, so that the row fails rather than reads a loop at a
+* wrong operating point.
 * Tian's probe: vprobe in series from VOUT to VSENSE, and iprobe into VOUT. With Tv = -v(vout)/v(vsense)
 * under the voltage injection and Ti = (1 + i(vprobe)) / -i(vprobe) under the current injection, the loop
 * gain is T = (Tv Ti - 1) / (Tv + Ti + 2) (Tian and others, Striving for small-signal stability).
-* pm_deg is the least margin over every crossing of |T| through 1, in either direction, and 0 where the
-* loop's gain at 0.1 Hz is not negative feedback (its phase further than 90 degrees from 0) or |T| never
-* crosses 1. ugf_hz is the first crossing, and gm_db the gain margin where the phase first falls through
-* -180 degrees above it.
+* margin_deg is the least margin over every crossing of |T| through 1, in either direction, or 0 where |T|
+* never crosses 1. pm_deg is margin_deg, and 0 where the loop's gain at 0.1 Hz is not negative feedback (its
+* phase further than 90 degrees from 0) or where either check of the operating point fails. ugf_hz is the
+* first crossing, and gm_db the gain margin where the phase first falls through -180 degrees above it.
 
-vstep step 0 dc 2
-vin vin vinner dc 0
-bvin vinner 0 v = v(step) < 1 ? {vdd} * v(step) : {vdd}
+.param t_rise = 100u
+* the no-load loop slows with cload, to a time constant near 1 ms at 2.2 uF
+.param t_none = {t_rise + 1m + 3e3 * cload}
+.param t_full = {t_none + 100u + 500u}
+
+* op takes each source's dc value, VIN at vdd and the full load, and the transient starts from each pwl's
+* first value, VIN at 0 V and no load
+vin vin 0 dc {vdd} pwl(0 0 {t_rise} {vdd})
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vsense vreg
-bload vout 0 i = v(vout) * {iload} / 1.8 * min(max(v(step) - 1, 0), 1)
+* the corners 200 us before each hold's end put a time point where the settling check starts
+vctl ctl 0 dc 1 pwl(0 0 {t_none - 200u} 0 {t_none} 0 {t_none + 100u} 1 {t_full - 200u} 1)
+bload vout 0 i = v(vout) * {iload} / 1.8 * v(ctl)
 cout vout esr {cload}
 resr esr 0 0.01
 vprobe vsense vout dc 0 ac 0
 iprobe 0 vout dc 0 ac 0
-.nodeset v(vout)=1.8 v(vsense)=1.8
+* FB at VREF as well: from VOUT and VSENSE alone, op at tt and 20 mA overflowed in the res_xhigh_po
+* body's equation on its way to the right point, and any ngspice error voids a run
+.nodeset v(vout)=1.8 v(vsense)=1.8 v(xdut.fb)=1.2
+* at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
+* run then shows an overshoot that finer steps do not; at a hold's long steps the trapezoidal rule rings
+* on the loaded output's fast pole, which the settling check would read as a span
+.option trtol=1 method=gear
+.csparam iload={iload} t_none={t_none} t_full={t_full}
 
 .control
 set noaskquit
-* the operating point that the sweep reaches
-dc vstep 0 2 0.0178571428571
-let vout_sweep = v(vout)[length(v(vout)) - 1]
-set vout_sweep = "$&vout_sweep"
+* the settled transient, which ends with the last hold
+let t_end = t_none
+if iload > 0
+  let t_end = t_full
+end
+tran 100u $&t_end
+let t_before = t_end - 200u
+meas tran span_end pp v(vout) from=$&t_before to=$&t_end
+meas tran vout_end find v(vout) at=$&t_end
+let span_mv = 1e3 * span_end
+echo "vout_settled_v = $&vout_end"
+echo "span_mv = $&span_mv"
+set vout_settled = "$&vout_end"
+set span_mv = "$&span_mv"
+
 op
 let vout_op = v(vout)
-let op_shift_mv = 1000 * abs(vout_op - $vout_sweep)
+let op_shift_mv = 1000 * abs(vout_op - $vout_settled)
 echo "vout_op_v = $&vout_op"
 echo "op_shift_mv = $&op_shift_mv"
 set op_shift_mv = "$&op_shift_mv"
@@ -79,6 +105,8 @@ end
 if first = 0
   let pm_deg = 0
 end
+* the least margin as read, before the checks below, which an unstable loop fails as well
+let margin_deg = pm_deg
 let phase_low_deg = tph[0]
 if abs(phase_low_deg) > 90
   echo "loopgain: the loop's phase at 0.1 Hz is $&phase_low_deg degrees, not negative feedback"
@@ -103,13 +131,18 @@ while k < n
   let k = k + 1
 end
 let gain_low_db = tdb[0]
+if $span_mv >= 0.05
+  echo "loopgain: VOUT spans $span_mv mV over the last 200 us of the hold, so it has not settled and no margin is read"
+  let pm_deg = 0
+end
 if $op_shift_mv > 2
-  echo "loopgain: the operating point lies $op_shift_mv mV from the sweep's, so no margin is read"
+  echo "loopgain: the operating point lies $op_shift_mv mV from the settled transient's, so no margin is read"
   let pm_deg = 0
 end
 echo "gain_low_db = $&gain_low_db"
 echo "phase_low_deg = $&phase_low_deg"
 echo "ugf_hz = $&ugf_hz"
+echo "margin_deg = $&margin_deg"
 echo "pm_deg = $&pm_deg"
 echo "gm_db = $&gm_db"
 .endc

@@ -2,28 +2,53 @@
 * signoff supplies vdd (the corner's input), iload and cload as parameters, and the models, temperature
 * and cells. The output capacitor has an ESR of 10 mOhm, and the load is resistive, a current of v(vout)
 * times iload / 1.8 V. VSENSE is tied to VOUT.
-* The operating point under the AC analysis comes from .nodeset v(vout)=1.8 and is checked against a DC
-* sweep as in the loop-gain bench: a point that differs by more than 2 mV at VOUT prints a rejection of
-* 0 dB, so that the row fails rather than reads a wrong point.
+* The operating point under the AC analysis comes from .nodeset v(vout)=1.8 and op, and is checked against
+* a settled transient as in the loop-gain bench: where that transient has not settled, or the operating
+* point's VOUT lies more than 2 mV from it, the bench prints a rejection of 0 dB, so that the row fails
+* rather than reads a wrong point.
 
-vstep step 0 dc 2
-vin vin vinner dc 0 ac 1
-bvin vinner 0 v = v(step) < 1 ? {vdd} * v(step) : {vdd}
+.param t_rise = 100u
+* the no-load loop slows with cload, to a time constant near 1 ms at 2.2 uF
+.param t_none = {t_rise + 1m + 3e3 * cload}
+.param t_full = {t_none + 100u + 500u}
+
+* op takes each source's dc value, VIN at vdd and the full load, and the transient starts from each pwl's
+* first value, VIN at 0 V and no load
+vin vin 0 dc {vdd} ac 1 pwl(0 0 {t_rise} {vdd})
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vout vreg
-bload vout 0 i = v(vout) * {iload} / 1.8 * min(max(v(step) - 1, 0), 1)
+* the corners 200 us before each hold's end put a time point where the settling check starts
+vctl ctl 0 dc 1 pwl(0 0 {t_none - 200u} 0 {t_none} 0 {t_none + 100u} 1 {t_full - 200u} 1)
+bload vout 0 i = v(vout) * {iload} / 1.8 * v(ctl)
 cout vout esr {cload}
 resr esr 0 0.01
 .nodeset v(vout)=1.8
+* at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
+* run then shows an overshoot that finer steps do not; at a hold's long steps the trapezoidal rule rings
+* on the loaded output's fast pole, which the settling check would read as a span
+.option trtol=1 method=gear
+.csparam iload={iload} t_none={t_none} t_full={t_full}
 
 .control
 set noaskquit
-dc vstep 0 2 0.0178571428571
-let vout_sweep = v(vout)[length(v(vout)) - 1]
-set vout_sweep = "$&vout_sweep"
+* the settled transient, which ends with the last hold
+let t_end = t_none
+if iload > 0
+  let t_end = t_full
+end
+tran 100u $&t_end
+let t_before = t_end - 200u
+meas tran span_end pp v(vout) from=$&t_before to=$&t_end
+meas tran vout_end find v(vout) at=$&t_end
+let span_mv = 1e3 * span_end
+echo "vout_settled_v = $&vout_end"
+echo "span_mv = $&span_mv"
+set vout_settled = "$&vout_end"
+set span_mv = "$&span_mv"
+
 op
 let vout_op = v(vout)
-let op_shift_mv = 1000 * abs(vout_op - $vout_sweep)
+let op_shift_mv = 1000 * abs(vout_op - $vout_settled)
 echo "vout_op_v = $&vout_op"
 echo "op_shift_mv = $&op_shift_mv"
 set op_shift_mv = "$&op_shift_mv"
@@ -36,8 +61,12 @@ let psrr_db = psrr_all[1]
 let psrr_100khz_db = psrr_all[2]
 let f_mid = real(frequency[1])
 echo "f_read_hz = $&f_mid"
+if $span_mv >= 0.05
+  echo "psrr: VOUT spans $span_mv mV over the last 200 us of the hold, so it has not settled and no rejection is read"
+  let psrr_db = 0
+end
 if $op_shift_mv > 2
-  echo "psrr: the operating point lies $op_shift_mv mV from the sweep's, so no rejection is read"
+  echo "psrr: the operating point lies $op_shift_mv mV from the settled transient's, so no rejection is read"
   let psrr_db = 0
 end
 echo "psrr_1khz_db = $&psrr_1khz_db"

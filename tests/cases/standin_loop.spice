@@ -1,9 +1,14 @@
 * a stand-in for vreg in the tests of the loop-gain decks, with a loop gain known from its elements: a
-* transconductance gm1 from VREF - VSENSE into r1 || c1, a unity follower into a series lq and rq with cq
-* to GND (a second-order low pass, out of the way at lq = 1 pH and cq = 1 fF), then gm2 from that node into
-* VOUT, and rsense from VSENSE to GND for the divider. VIN feeds nothing but a 1 MOhm resistor.
+* transconductance gm1 from VREF + offset - VSENSE into r1 || c1, a unity follower into a series lq and rq with
+* cq to GND (a second-order low pass, out of the way at lq = 1 pH and cq = 1 fF), then gm2 from that node into
+* VOUT, and rsense from VSENSE to GND for the divider, tapped at FB for the loop-gain deck's nodeset. VIN feeds
+* nothing but a 1 MOhm resistor. In a transient the offset grows by drift per second and by shift over the
+* first millisecond, which the operating point does not hold, so that VOUT moves at the end of a hold or
+* settles away from the operating point.
 .subckt vreg VIN GND VREF VOUT VSENSE
 gfirst GND n1 VREF VSENSE {gm1}
+goffset GND n1 offset GND {gm1}
+boffset offset GND v = {drift} * time + {shift} * min(time / 1e-3, 1)
 rfirst n1 GND {r1}
 cfirst n1 GND {c1}
 efollow m GND n1 GND 1
@@ -11,6 +16,7 @@ lq m q {lq}
 rq q n2 {rq}
 cq n2 GND {cq}
 gsecond GND VOUT n2 GND {gm2}
-rsense VSENSE GND {rsense}
+rsense_top VSENSE FB {rsense / 3}
+rsense_bottom FB GND {2 * rsense / 3}
 rin VIN GND 1e6
 .ends vreg
