@@ -17,6 +17,9 @@ for deck in "$@"; do
     mkdir -p "$folder"
     printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n' "$PDK_ROOT" > "$folder/kit.spice"
     cp "$studies/$name.spice" "$folder/"
+    # STUDY_NGBEHAVIOR=hsa runs a deck in the compatibility mode that signoff starts ngspice in
+    printf 'set num_threads=1\n%s' "${STUDY_NGBEHAVIOR:+set ngbehavior=$STUDY_NGBEHAVIOR
+}" > "$folder/.spiceinit"
 
     echo "$name"
     if (cd "$folder" && ngspice -b "$name.spice" > "$name.log" 2>&1); then

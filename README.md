@@ -37,7 +37,7 @@ The sizes of every cell come from the sizing and are committed in views/vreg.siz
 | vreg_sink | NMOS sink mirror (msinkd, msinko) and the amplifier's tail (mtail) |
 | vreg_stage2 | M5 and the diode MD |
 | vreg_pass | the pass device |
-| vreg_divider | six res_high_po segments, two above FB and four below |
+| vreg_divider | six res_xhigh_po segments, two above FB and four below |
 | vreg_cff | cap_mim_m3_1 across the divider's upper part |
 | vreg_bias | the bias cell: a small OTA holds RB at VREF through mpr, a copy of the current feeds the NMOS diode on NB, and rstart lifts NB out of the zero-current state |
 
@@ -109,7 +109,7 @@ The prediction of an operating point walks the loop through the tables. The tabl
 
 The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at the corner's own input, at 0 and 20 mA with resistive loads, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one circuit at the tt section with mismatch, swept like the others, give the spread of VOUT. The bias cell alone is started by a ramp of VIN at every corner, and RB must settle near VREF within the design's time. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also holds each figure predicted at the typical corner against the same figure measured at ff, -40 C, and fails when no such pair lies outside its tolerance, and it works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
 
-The divider and RB are drawn in res_high_po, not in res_xhigh_po as the design first planned. The body of the kit's res_xhigh_po is a behavioural resistor whose voltage coefficient turns negative at large voltages, so the loop has operating points far outside the rails (FB near -190 V at 2.7 V and 20 mA at ff, -40 C), and ngspice's gmin and source stepping reached them from a nodeset, overflowed in its body equation during stepping, and, in a transient of a bias cell that rang, left RB at 4.7 V with VIN at 3.3 V. res_high_po's body is a plain resistor, its sheet resistance is 325 Ohm/sq against 2020, and its mismatch constant is half. Only the start-up resistor, with no feedback around it, stays in res_xhigh_po. The operating points of the loop are reached by sweeping VIN up from 0 V in 10 mV steps, each step starting from the last, and each AC run starts from a nodeset of every node at the operating point that the sweep found. Every node of those points, the saved nodes of the operating points under the capacitance runs and VOUT of every mismatch copy must lie within the rails, or the build fails.
+The divider is drawn in res_xhigh_po, as the statement of work names it, and RB in res_high_po, the kind of the start-up current source's R3 (doc/sizing/vreg.md, Design). The body of the kit's res_xhigh_po is a behavioural resistor, but the divider alone behaves as a plain one: benches/vreg/studies/divider_alone.spice, run by run.sh once as it is and once with STUDY_NGBEHAVIOR=hsa, gave 224.7 to 225.0 kOhm from 0.05 to 6 V and FB at 1.20019 V with VSENSE at 1.8 V both times. The points far outside the rails that the loop reached with it were artefacts of the analysis. An `op` of the capacitance run at ff_cold, 5.5 V and 20 mA from a nodeset of predicted voltages settled with FB at -188.7 V (`pomgen size` at 8460ba1 with only the divider's device changed). Under signoff's `set ngbehavior=hsa` every point of a DC sweep of the loop falls back to gmin stepping, which overflowed in the body equation ("out of range for ^") and voided every run of the former DC regulation bench at tt and ff_hot (`signoff sim signoff/vreg.toml regulation --schematic` at ea7288d). pomgen therefore reaches every operating point of the loop along one DC sweep a corner, outside that mode, each point starting from the last: VIN rises from 0 to 5.5 V in 10 mV steps with no load, the resistive load rises to full in 100 steps at 5.5 V, and VIN falls to 2.7 V at full load. The capacitance runs and the AC runs of Tian's probe start from a nodeset of every node of such a swept point, never from predicted voltages. Source stepping is not used, because it raises VREF together with VIN and, once the protection exists, settles a loaded output in the protected state. Every node of the points read, the nodes of the operating points under the capacitance and AC runs and VOUT of every mismatch copy must lie within the rails, or the build fails.
 
 ## Testbenches
 
