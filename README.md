@@ -117,17 +117,23 @@ The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/
 
 | bench | analysis | figures | rows |
 |---|---|---|---|
-| regulation | one DC sweep: VIN from 0 V to vin_lo, then to vin_hi at no load (read), the load raised to full, VIN back to vin_lo at full load (read), 50 mV steps where read | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
-| dropout | one DC sweep: VIN from 0 V to the row's 2.7 V at no load, then the load raised to full | vout_v | dropout |
+| regulation | one transient: VIN from 0 V to vin_lo in 100 us and held at no load, a 20 ms ramp to vin_hi (read) and a hold (read), the load raised to full in 100 us and held (read), a 5 ms ramp back to vin_lo (read) and a hold (read) | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
+| dropout | one transient: VIN from 0 V to the row's 2.7 V in 100 us and held at no load, the load raised to full in 100 us and held (read) | vout_v | dropout |
 | loopgain | AC from 0.1 Hz to 1 GHz with Tian's probe between VOUT and VSENSE, ESR 10 mOhm | pm_deg, ugf_hz, gm_db | pm |
 | psrr | AC on VIN, read at 10 kHz | psrr_db | psrr (stretch) |
 | loadstep | transient, a current load from 0 to iload in 1 us | droop_mv | droop (stretch) |
 
-The load in the DC and AC benches is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that the DC sweep also walks. Every DC operating point is reached inside one sweep, each point starting from the last, with VIN raised at no load and the load attached only to a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The DC benches do not rely on `.nodeset v(vout)=1.8 v(vsense)=1.8` as first planned: while the divider was res_xhigh_po, that nodeset reached solutions far outside the rails (see Sizing). The AC and transient benches take their operating point from .nodeset v(vout)=1.8 (and v(vsense)=1.8 in the loop-gain bench), then compare VOUT with the end of the same sweep. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. The load-step bench makes this comparison on VOUT just before the step, which is where its transient starts. Every bench prints a number for a design that fails, as long as ngspice converges.
+No bench walks a DC sweep. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a DC sweep of this loop falls back to gmin stepping. With the divider in res_xhigh_po, whose body is a behavioural resistor, that stepping lands on points that are no solution (VOUT of 6 to 8 V and mA of input current) or overflows in the body's equation, and any ngspice error voids a run. Transients under the same mode are correct, so each bench reaches its operating point by settling the loop in one.
 
-The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least, so a resonance that lifts the gain above 1 again counts. It prints 0 where |T| never crosses 1, or where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback. In the run below, that phase lay between -11.6 and 0 degrees.
+The load is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that is 0 until the load's ramp, so that the full load meets only a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The regulation bench reads VOUT at the end of each hold and along both ramps, and the input current along the no-load ramp and at the end of the hold at vin_hi. The input current leaves out the output capacitor's, which a 0 V source in series with it carries: C dVOUT/dt on the no-load ramp reaches 0.6 uA.
 
-Each leg of a sweep has 56 steps. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a sweep of this loop needed gmin stepping, on the bias cell alone as well. A regulation run in 10 mV steps took about 22 s, against 0.6 s without the mode. The four legs of the regulation bench take about 8 s, and its figures at tt agree with a 10 mV sweep to 0.1 mV.
+A hold that is read has settled when VOUT spans less than 0.05 mV over its last 200 us. Where one has not, the bench prints failing figures and says why: vout_min_v = 0, vout_max_v = 10 and iq_ua = 1e4, or vout_v = 0, a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV. The first hold at no load lasts 1 ms plus 3 ms per uF of cload, since the no-load loop slows with the capacitor: its time constant is near 0.4 ms at ss_hot and 2.7 V with 1 uF, and near 1 ms at sf_hot and 5.5 V with 2.2 uF. The hold at vin_hi lasts 2 ms, because the no-load ramp's lag decays in it, and each hold at full load 0.5 ms. At no load only the divider, about 8 uA, pulls an overshoot back down, about 8 mV/ms into 1 uF; with the time steps resolved, no corner overshoots at power-up, and VOUT approaches from below. The benches set trtol=1: at ngspice's default of 7, the step that brings VOUT into regulation at power-up can be too long, and the run then shows an overshoot that finer steps do not, 48 mV at tt with the time step limited to 50 us. The benches that read a hold at full load integrate by Gear's method, since the trapezoidal rule rings on the loaded output's fast pole at a hold's long steps, which the settling check reads as a span.
+
+Along the 20 ms no-load ramp at tt, VOUT lagged its value at the end of a 3 ms hold at the same input by 0.02 to 0.05 mV, most at 5.5 V, and the input current by at most 0.001 uA; along the 5 ms ramp at full load, VOUT lagged by at most 0.002 mV. At sf_hot the no-load lag reaches 0.37 mV at 5.5 V, where the hold at vin_hi reads the settled value. At every corner the regulation bench's figures agree within the last of their six printed digits with the same transient at time steps of at most 5 us, and at tt they are 1.78862 to 1.80689 V and 47.03 uA. A run of any bench takes 0.35 to 0.9 s on the schematic, of which about 0.16 s loads the models.
+
+The AC benches take their operating point from .nodeset and op: v(vout)=1.8 in the supply-rejection bench, and v(vout)=1.8, v(vsense)=1.8 and v(xdut.fb)=1.2 in the loop-gain bench. From VOUT and VSENSE alone, that op at tt and 20 mA overflowed in the res_xhigh_po body's equation on its way to the right point. Each compares the op's VOUT with the end of a settled transient (VIN from 0 V to vdd and a hold at no load, then, where iload > 0, the load's ramp and a hold), and the load-step bench compares VOUT just before the step, where its transient from the op starts, with the end of a settled transient at no load. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a design that fails, as long as ngspice converges.
+
+The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least as margin_deg, so a resonance that lifts the gain above 1 again counts. pm_deg is that margin, and 0 where |T| never crosses 1, where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback, or where a check of the operating point fails. In the run below, that phase lay between -11.6 and 0 degrees.
 
 Figures on the schematic, from `signoff run signoff/vreg.toml` on 2026-12-23 (build/signoff/vreg/report.json), seven corners and 40 mismatch samples where the row asks:
 
@@ -145,7 +151,9 @@ Figures on the schematic, from `signoff run signoff/vreg.toml` on 2026-12-23 (bu
 
 The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 684 kHz and 93.8 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file.
 
-tests/benches.rs runs the regulation and both loop-gain decks on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values: the lowest and highest output with the full load giving either, the input current, and the crossing of a two-pole loop (12.42 kHz, 60.2 degrees), which both decks read within 1 % and 0.5 degrees. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must print a negative margin. Each of three planted errors in the loop-gain deck (the sign of Ti, only the first crossing read, no check of the feedback's sign) failed one of these tests; the planted decks were not kept.
+tests/benches.rs runs the five decks and the inductor-break deck on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values. The regulation stand-in is a source that follows VIN behind rout, with an input current of its own plus the output current: the regulation bench must read the lowest and highest output with the full load giving either, the outputs at vdd on both ramps, and an input current of 51 uA also where VOUT rises with VIN steeply enough that the capacitor's current on the ramp would add 28 uA; the dropout, supply-rejection and load-step benches must read the output at 2.7 V and full load, the rejection at 10 kHz, and a droop of rout times iload. A slow low pass on the output must make each of these benches print its failing figures, a slow sense of the load current each one that reads a hold at full load, and a drift of the source by 0.26 V/s, which moves VOUT by 0.051 to 0.052 mV in 200 us, each one, where 0.24 V/s passes. A transient that settles 2.1 mV away from the operating point must fail the AC and load-step benches, and one 1.9 mV away pass.
+
+The loop stand-in has a two-pole loop (12.42 kHz, 60.2 degrees), which both loop-gain decks read within 1 % and 0.5 degrees. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must read a negative margin. The positive-feedback and resonant loops run away in Tian's settling transient, so that bench prints a margin of 0 for both, and the resonant loop's negative margin as margin_deg. A drift of VOUT by 0.06 mV in 200 us, or a settled transient 2.1 mV from the operating point, must print a margin of 0, where 0.04 mV and 1.9 mV read the loop's margin. Each of these planted errors failed one of the tests: the capacitor's current left in the input current, the holds at full load left out of the settling check, the settling limit raised to 0.06 mV in the regulation bench and to 0.5 mV in each of the others, the full load left out of the regulation bench's extremes, the dropout read before the load, the guard of the operating point raised to 3 mV in the AC benches and to 20 mV in the load-step bench, the sign of Ti, and only the first crossing read. A missing check of the feedback's sign in Tian's deck failed none, since the positive-feedback loop also fails the settling check there; the inductor-break deck's test still holds that check. The planted decks were not kept.
 
 ## Faults
 
