@@ -1,20 +1,49 @@
 Design review
 =============
 
-Three reviews of vreg filed the findings below. The first two read the first
-design, and the third read the architecture as the second review changed it.
+Four reviews of vreg filed the findings below. The first two read the first
+design, the third read the architecture as the second review changed it, and
+the fourth read the settling benches and the split of the protection's work.
 Each finding is listed with the case that fails without its fix and with the
 test that must catch it if it returns.
 
-Two cells exist so far, the OTA's NMOS input pair vreg_pair and its PMOS
-mirror load vreg_mirror, and signoff runs their DRC, LVS and extraction. The
-device tables (``pomgen tables``) and the sizing of the regulation loop
-(``pomgen size``) with its sizing report are built as well. No covering test
-below is built yet except the sizing report's comparisons for finding 1 of the
-first review and finding 2 of the review of the changed architecture. Each stands on the pending list under
-the key given, where a key ending in an asterisk covers every row whose name
-begins with it. Finding 8 of the first review is covered by the CI step-time
-record and has no key.
+The device tables (``pomgen tables``, doc/device-tables.md with its checks)
+and the sizing of the regulation loop (``pomgen size``, doc/sizing/vreg.md)
+are built. Every cell of the loop has a netlist. The OTA's NMOS input pair
+vreg_pair and its PMOS mirror load vreg_mirror are drawn, and signoff runs
+their DRC, LVS and extraction. The protection (comparator, start-up path, soft
+start, M3 and its pull-up) is not built yet.
+
+The divider is drawn in res_xhigh_po and sized from the res_xhigh_po tables and
+its mismatch fit. RB stays in res_high_po, the kind of R3. signoff runs ngspice
+with ``set ngbehavior=hsa``, and in that mode every point of a DC sweep of this
+loop falls back to gmin stepping. With the behavioural body of the res_xhigh_po
+divider, that stepping lands on points that are no solution of the circuit or
+overflows in the body equation (pomgen and the protected 1.8 V regulator,
+Verification, Testbenches). The regulation and dropout benches therefore settle
+the loop in a transient instead of a DC sweep. The loop-gain, PSRR and
+load-step benches keep their 2 mV guard, now against the VOUT of a settled
+transient. pomgen's own operating points are reached outside that mode by one
+DC sweep per corner, which raises VIN at no load, then raises the load, and
+then lowers VIN at full load. pomgen's capacitance and AC runs start from a
+nodeset of every node of such a point. At tt, ``make test`` compares signoff's
+regulation figures with those of pomgen's own DC sweep (``pomgen crosscheck``)
+and fails when they differ by more than 0.5 mV or 1 uA, the tolerances
+signoff_voltage and signoff_current of design/vreg.toml.
+
+The rows of the loop run through signoff on the schematic at the seven locked
+corners, with 40 mismatch samples where the row asks: vout_low, vout_high,
+mc_vout_low, mc_vout_high, dropout, pm, iq, and the stretch rows psrr and
+droop. Each stands on the pending list only because the layout is missing, and
+its item ``ROW/schematic`` (for example ``dropout/schematic``) fails CI when
+the schematic misses the row. The pass_quarter_width fault
+(tests/faults/pass_quarter_width.patch) is built and fails the dropout row.
+
+Each covering test below that is not built yet, or that runs only on the
+schematic, stands on the pending list under the key given, where a key ending
+in an asterisk covers every row whose name begins with it. Finding 8 of the
+first review is covered by the CI step-time record, doc/ci-times.md, and has no
+key.
 
 First review
 ------------
@@ -41,10 +70,13 @@ First review
        high-impedance node then carries about 80 fF.
      - The pm, vout_low and vout_high rows at every corner, the mc_vout rows
        at ss, 125 C, and the predicted against measured f_u and phase margin
-       in the sizing report. The sizing report's comparison is built (doc/sizing/vreg.md);
-       the rows are not built yet (``vreg:spec:pm*``,
-       ``vreg:spec:vout_low*``, ``vreg:spec:vout_high*``,
-       ``vreg:spec:mc_vout_low*``, ``vreg:spec:mc_vout_high*``).
+       in the sizing report. The sizing report's comparison is built
+       (doc/sizing/vreg.md, Predicted and measured). The rows run on the
+       schematic at every locked corner, the mc_vout rows with 40 samples at
+       tt and ss, 125 C, and stand on the pending list for the layout
+       (``vreg:spec:pm``, ``vreg:spec:vout_low``,
+       ``vreg:spec:vout_high``, ``vreg:spec:mc_vout_low``,
+       ``vreg:spec:mc_vout_high``).
    * - 2
      - A narrow res_xhigh_po R3 cannot meet the short bound and the restore
        together.
@@ -68,11 +100,18 @@ First review
      - serious
      - Resistor mismatch is fitted in the tables, and every divider segment
        has at least 20 um2, which keeps the divider's share to 13 mV at
-       3 sigma.
+       3 sigma. As built, the six res_xhigh_po segments have 35.8 um2 each,
+       and the divider's share is 12.1 mV (doc/sizing/vreg.md, Equation
+       log, divider).
      - The mc_vout_low and mc_vout_high rows, and a pomgen test that checks
-       the fitted mismatch against a second Monte Carlo run. Not built yet
-       (``vreg:spec:mc_vout_low*``, ``vreg:spec:mc_vout_high*``,
-       ``pomgen:tables:mismatch``).
+       the fitted mismatch against a second Monte Carlo run. The check is
+       built: every build of the tables holds the res_xhigh_po fit against
+       a Monte Carlo run of a 2.85 by 7 um area left out of it
+       (doc/device-tables.md, Checks, run mismatch_held_out). pomgen's tests
+       fail a segment just under its area and a divider share just over its
+       budget (tests/size.rs). The rows run on the schematic with 40 samples
+       at tt and ss, 125 C, and stand on the pending list for the layout
+       (``vreg:spec:mc_vout_low``, ``vreg:spec:mc_vout_high``).
    * - 4
      - The device tables see every resistor and capacitor at nominal.
      - The kit's tt, ss, ff, sf and fs sections all load nominal passives,
@@ -82,8 +121,11 @@ First review
      - Passives are measured in the hh, ll and tt sections, and every part is
        sized at the pairing that signoff runs.
      - A pomgen test that the ll sheet resistance lies below tt and the hh
-       one above it, and the short_current row. Not built yet
-       (``pomgen:tables:passives``, ``vreg:spec:short_current*``).
+       one above it, and the short_current row. The test is built: every
+       build of the tables checks ll < tt < hh for each width of res_high_po
+       and res_xhigh_po at -40, 27 and 125 C (doc/device-tables.md, Checks).
+       The short_current row is not built yet
+       (``vreg:spec:short_current*``).
    * - 5
      - The trip testbench cannot see swapped comparator inputs.
      - With the inputs swapped the pass device is off at 1.5 V and turns on
@@ -106,11 +148,15 @@ First review
      - serious
      - DC benches load the output with resistors and set
        .nodeset v(vout)=1.8 and v(vsense)=1.8, or they reach full load by a
-       short transient from the reset load.
-     - The tests of the regulation and dropout benches, which check that the
-       nodeset is present and that a quarter-width pass device still fails.
-       Not built yet (``vreg:spec:vout_low*``, ``vreg:spec:vout_high*``,
-       ``vreg:spec:dropout*``, ``pomgen:fault:pass_quarter_width``).
+       short transient from the reset load. As built, the resistive load is
+       attached only to a regulating output, and the loop-gain, PSRR and
+       load-step benches compare their operating point with the VOUT of a
+       settled transient and print a failing figure where the two differ by
+       more than 2 mV.
+     - The stand-in tests of the benches (tests/benches.rs), which run the
+       regulation and loop-gain decks on stand-ins of ideal elements, and
+       the pass_quarter_width fault, which fails the dropout row. Both are
+       built.
    * - 7
      - The window faults would stop in pomgen's own check.
      - A patch that moves VBH through the sizing fails the window check in
@@ -134,7 +180,7 @@ First review
      - Faults rebuild only the views, trip and mc_trip are separate rows, and
        CI is timed on two cores with the time of every step recorded.
      - The step times of a two-core run of the CI script, kept in the CI
-       step-time record.
+       step-time record doc/ci-times.md.
    * - 9
      - The hand-over from the start-up path to the loop overshoots.
      - M3 opens at 1.22 V while FB is at 0.81 V, and the OTA turns the pass
@@ -155,8 +201,13 @@ First review
      - minor
      - The pass device is sized at sf, 125 C, and corners are picked from
        measured thresholds. The dropout row runs at 2.7 V at every corner.
-     - The dropout row and the threshold columns of the device tables. Not
-       built yet (``vreg:spec:dropout*``, ``pomgen:tables:devices``).
+     - The dropout row and the threshold columns of the device tables. The
+       thresholds are built (doc/device-tables.md, Thresholds), and every
+       build of the tables checks that fs has the highest NMOS threshold at
+       -40 C (Checks). The pass device is sized at sf_hot
+       (doc/sizing/vreg.md, Design). The dropout row runs on the schematic
+       at 2.7 V at every locked corner and stands on the pending list for
+       the layout (``vreg:spec:dropout``).
    * - 11
      - The pass gate bottoms near 0.5 V at ss, 125 C, not near 0.35 V.
      - The pass device has less gate drive at dropout than the first
@@ -165,8 +216,10 @@ First review
      - The factor of two in width absorbs the loss. A pass device at a
        quarter of the width still delivers only 9 to 12 mA, so that fault
        still fails dropout.
-     - The dropout row and the pass_quarter_width fault. Not built yet
-       (``vreg:spec:dropout*``, ``pomgen:fault:pass_quarter_width``).
+     - The dropout row and the pass_quarter_width fault. The fault is built
+       (tests/faults/pass_quarter_width.patch) and fails the dropout row.
+       The dropout row runs on the schematic and stands on the pending list
+       for the layout (``vreg:spec:dropout``).
    * - 12
      - MR at 1 uA needs a W/L far below that of M2.
      - The threshold changes with width, so a table with one finger width
@@ -174,9 +227,10 @@ First review
      - minor
      - The device tables hold finger widths of 1, 4 and 20 um.
      - The window rows and the check of the window against the replica's
-       threshold. Not built yet (``pomgen:tables:devices``,
-       ``pomgen:check:window``,
-       ``vreg:spec:window_low*``, ``vreg:spec:window_high*``).
+       threshold. The device tables that both read hold the three finger
+       widths (doc/device-tables.md). The check and the rows are not built
+       yet (``pomgen:check:window``, ``vreg:spec:window_low*``,
+       ``vreg:spec:window_high*``).
    * - 13
      - ngspice applies no temperature coefficient to the res_xhigh_po body.
      - A flat curve over temperature in the tables or the datasheet would be
@@ -184,7 +238,11 @@ First review
      - minor
      - The tables and the datasheet show the body flat over temperature and
        state the reason.
-     - The passive tables. Not built yet (``pomgen:tables:passives``).
+     - The passive tables and the datasheet. The passive tables are built
+       and show the res_xhigh_po sheet resistance flat from -40 to 125 C in
+       each section (doc/device-tables.md, Passives), but they do not state
+       the reason yet. The datasheet is not written yet
+       (``pomgen:view:datasheet``).
    * - 14
      - A testbench's own default for a parameter overrides the value from
        signoff.
@@ -193,7 +251,11 @@ First review
      - minor
      - Decks set no default for a row's parameter.
      - Every testbench row, each of which runs at conditions that signoff
-       supplies. Not built yet (every ``vreg:spec`` row on the pending list).
+       supplies. The five benches of the loop (regulation, dropout, loopgain,
+       psrr, loadstep) set no default for a row's parameter, and their rows
+       run on the schematic. The benches of the other rows are not built
+       yet (every ``vreg:spec`` key on the pending list whose reason names a
+       missing testbench).
 
 Second review
 -------------
@@ -228,9 +290,10 @@ for the first design.
        OTA's output rests in the middle of the gate swing of M5. The supply
        term enters the error budget, and the sizing checks A1 and the poles
        of the added mirror nodes again, which the study did not simulate.
-       The vout_low and vout_high rows sweep VIN from 2.7 to 5.5 V and catch
-       the case. Not built yet (``vreg:spec:vout_low*``,
-       ``vreg:spec:vout_high*``).
+       The vout_low and vout_high rows cover VIN from 2.7 to 5.5 V and catch
+       the case. They run on the schematic at every locked corner and stand
+       on the pending list for the layout (``vreg:spec:vout_low``,
+       ``vreg:spec:vout_high``).
    * - 2
      - A comparator at its allowed offset releases at 1.28 V, which the
        start-up path reaches late or never, and no row runs the start-up
@@ -361,9 +424,10 @@ corners, a spread of 1.47, while res_high_po alone spreads by 1.45 between ll,
 calculation against the requirements, the limits and the architecture, and ran
 no simulation.
 
-The pole check of finding 2 is built with the sizing. Every other covering test
-below, and the pm row of finding 2, is not built yet and stands on the pending
-list under the key given.
+The pole check of finding 2 is built with the sizing, and the pm row of
+finding 2 runs on the schematic at every locked corner. Every other covering
+test below is not built yet. Each stands on the pending list under the key
+given.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +470,8 @@ list under the key given.
        on the sized schematic at the typical corner and at ff, -40 C, 5.5 V,
        at 0 and 20 mA and 0.68 and 2.2 uF. ``make`` fails when a pair
        differs by more than the report's tolerance for its kind. The pm row
-       at every corner is not built yet (``vreg:spec:pm*``).
+       runs on the schematic at every locked corner and stands on the
+       pending list for the layout (``vreg:spec:pm``).
    * - 3
      - A DC short testbench cannot judge a removed M3, and no testbench
        exercises the pull-up.
@@ -452,3 +517,87 @@ The review also filed these minor findings:
   stage.
 - The start-up path must deliver about 1.5 mA at 1.28 V, because 1.0 mA takes
   4.9 ms to get there and leaves no time for the soft start.
+
+Review of the settling benches and the protection's work
+--------------------------------------------------------
+
+The regulation and dropout benches changed from DC sweeps to settling in a
+transient, for the reason given in the architecture (pomgen and the protected
+1.8 V regulator, Verification, Testbenches), and the protection's work was
+split into its sizing and its wiring. The fourth review worked through these
+parts by hand calculation against the requirements, the architecture, the work
+items and the project as it stood, and ran no simulation.
+
+The full-load points of the sizing, reached with VIN first, are built in
+``pomgen size``. The CI step-time record of finding 3 exists and has no key.
+Every other covering test below is not built yet and stands on the pending
+list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pomgen's own full-load points settle in the protected state once the
+       protection is wired in.
+     - With the 90 Ohm load fixed before VIN is swept from 0 V, as the
+       sizing's DC runs first had it, VSENSE sits near 0.14 V at 20 mA,
+       where 1.5 mA of start-up current flows into 90 Ohm. The comparator
+       then keeps the pass device off, and the dropout and 20 mA
+       static-error pairs fail. Source stepping raises VREF with VIN and
+       reaches the same state.
+     - serious
+     - pomgen reaches every full-load point as the benches do, with VIN
+       raised at no load first and the load attached after it. A test holds
+       a 20 mA point of the protected netlist inside the band.
+     - That test and the sizing's dropout pair. ``pomgen size`` reaches its
+       full-load points VIN first, in one sweep per corner, and the dropout
+       pair stands in doc/sizing/vreg.md (Predicted and measured, VOUT at
+       dropout, run dc_sf_hot). The test on the protected netlist is not
+       built yet (``pomgen:sizing:report``).
+   * - 2
+     - Fixed holds are too short once start-up comes first.
+     - A start-up path that just meets the start-up reach row, at about
+       1.0 mA, releases about 1.5 ms after power-up into 1 uF with no load.
+       A 2 ms hold at 2.7 V then reads VOUT while it still rises by about
+       13 mV/ms under the soft start and the no-load loop, whose time
+       constant is 0.37 ms at ss, 125 C.
+     - serious
+     - Each settling bench finds the release in its own run and fails where
+       none occurs. It reads only after five soft-start and five no-load
+       loop time constants beyond the release.
+     - The loop rows on the protected schematic at every corner. The rows
+       run now on the schematic without the protection. Their runs with it
+       are not built yet (``vreg:spec:vout_low``,
+       ``vreg:spec:vout_high``, ``vreg:spec:mc_vout_low``,
+       ``vreg:spec:mc_vout_high``, ``vreg:spec:dropout``,
+       ``vreg:spec:pm``, ``vreg:spec:iq``).
+   * - 3
+     - The CI budget counted 35 transients.
+     - With the protection the benches run about 350 times, 240 of them
+       mismatch samples, for about 1,750 CPU seconds on the schematic, and
+       the fault check has seven entries. CI then stays under 60 minutes
+       only if an extracted transient costs at most about 1.7 times its
+       schematic run.
+     - serious
+     - The CI budget is recomputed, each transient stops once its figure is
+       read, the time of each bench is recorded, and the ratio of an
+       extracted run's time to its schematic run's is measured at the first
+       whole layout.
+     - doc/ci-times.md. It holds the step times of a two-core run of commit
+       4266119, whose regulation and dropout benches still swept DC, with
+       the benches timed together. The time of each bench and the ratio of
+       extracted to schematic runs are not recorded yet. The ratio waits for
+       the whole layout (``pomgen:cell:vreg``).
+
+The review also filed this minor finding:
+
+- The input current read along a 1 ms ramp includes C dVOUT/dt, about 2.9 uA
+  at tt, against the 1 uA tolerance of the cross-check, so the bench leaves
+  out the output capacitor's current.

@@ -36,6 +36,9 @@ iprobe 0 vout dc 0 ac 0
 * FB at VREF as well: from VOUT and VSENSE alone, op at tt and 20 mA overflowed in the res_xhigh_po
 * body's equation on its way to the right point, and any ngspice error voids a run
 .nodeset v(vout)=1.8 v(vsense)=1.8 v(xdut.fb)=1.2
+* up to 5000 Newton steps before op turns to gmin stepping: with the default of 100, op at ff_cold with no load
+* stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V
+.option itl1=5000
 * at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
 * run then shows an overshoot that finer steps do not; at a hold's long steps the trapezoidal rule rings
 * on the loaded output's fast pole, which the settling check would read as a span

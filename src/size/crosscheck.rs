@@ -190,7 +190,7 @@ pub fn compare(swept: &Swept, values: &[Value]) -> Result<Vec<String>, String> {
             ));
         }
         let line = format!(
-            "{} ({}) at {}: signoff {} {}, sweep {} {} ({}), {:+.4} {} against {} {}",
+            "{} ({}) at {}: signoff {} {}, sweep {} {} ({}), {:+.3e} {} against {:.3e} {}",
             f.figure,
             f.row,
             swept.corner,
