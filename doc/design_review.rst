@@ -590,11 +590,10 @@ list under the key given.
        read, the time of each bench is recorded, and the ratio of an
        extracted run's time to its schematic run's is measured at the first
        whole layout.
-     - doc/ci-times.md. It holds the step times of a two-core run of commit
-       4266119, whose regulation and dropout benches still swept DC, with
-       the benches timed together. The time of each bench and the ratio of
-       extracted to schematic runs are not recorded yet. The ratio waits for
-       the whole layout (``pomgen:cell:vreg``).
+     - doc/ci-times.md, which holds the step times of a two-core run of the
+       CI script with the settling benches and the time of one run of each
+       bench at each corner. The ratio of extracted to schematic runs waits
+       for the whole layout (``pomgen:cell:vreg``).
 
 The review also filed this minor finding:
 

@@ -2,8 +2,10 @@
 * through a capacitor, for the comparison with Tian's probe in the loop-gain bench
 * pomgen size runs this deck beside benches/vreg/loopgain.spice at the typical corner, full load and the
 * nominal capacitor, and reports both (doc/sizing/vreg.md, "Loop gain by a second method"). No row reads it.
-* Its parameters vdd, iload and cload come from the run, and its load and operating point are those of
-* the loop-gain bench.
+* Its parameters vdd, iload and cload come from the run, and its load is that of the loop-gain bench. Its
+* operating point is checked against a DC sweep rather than a settled transient, because 1 GH against the
+* divider closes the loop for DC only over hours; pomgen runs the deck outside signoff's ngbehavior=hsa,
+* where such a sweep is sound.
 * lbreak, 1 GH, closes the loop for DC and opens it for AC: at 0.1 Hz it is 630 MOhm against the divider's
 * few hundred kOhm. cinject, 1 F, carries the AC source onto VSENSE. VOUT then sees its own load, not the
 * divider's, which at the output's few ohms changes nothing that shows. The loop gain is

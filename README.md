@@ -129,6 +129,20 @@ The load is resistive: a behavioural source that draws v(vout) times iload / 1.8
 
 A hold that is read has settled when VOUT spans less than 0.05 mV over its last 200 us. Where one has not, the bench prints failing figures and says why: vout_min_v = 0, vout_max_v = 10 and iq_ua = 1e4, or vout_v = 0, a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV. The first hold at no load lasts 1 ms plus 3 ms per uF of cload, since the no-load loop slows with the capacitor: its time constant is near 0.4 ms at ss_hot and 2.7 V with 1 uF, and near 1 ms at sf_hot and 5.5 V with 2.2 uF. The hold at vin_hi lasts 2 ms, because the no-load ramp's lag decays in it, and each hold at full load 0.5 ms. At no load only the divider, about 8 uA, pulls an overshoot back down, about 8 mV/ms into 1 uF; with the time steps resolved, no corner overshoots at power-up, and VOUT approaches from below. The benches set trtol=1: at ngspice's default of 7, the step that brings VOUT into regulation at power-up can be too long, and the run then shows an overshoot that finer steps do not, 48 mV at tt with the time step limited to 50 us. The benches that read a hold at full load integrate by Gear's method, since the trapezoidal rule rings on the loaded output's fast pole at a hold's long steps, which the settling check reads as a span.
 
+In the run of the figures below, the largest span of a read hold at each corner, over every bench and mismatch sample, was:
+
+| corner | largest span (mV) | bench |
+|---|---|---|
+| tt | 1.2e-6 | regulation |
+| ss_cold | 1.6e-5 | loadstep |
+| ss_hot | 0.0016 | regulation |
+| ff_cold | 3.8e-7 | loadstep |
+| ff_hot | 0.0022 | regulation |
+| fs_cold | 2.8e-5 | loadstep |
+| sf_hot | 0.0037 | regulation |
+
+The tightest, at sf_hot, lies 13 times under the limit.
+
 Along the 20 ms no-load ramp at tt, VOUT lagged its value at the end of a 3 ms hold at the same input by 0.02 to 0.05 mV, most at 5.5 V, and the input current by at most 0.001 uA; along the 5 ms ramp at full load, VOUT lagged by at most 0.002 mV. At sf_hot the no-load lag reaches 0.37 mV at 5.5 V, where the hold at vin_hi reads the settled value. At every corner the regulation bench's figures agree within the last of their six printed digits with the same transient at time steps of at most 5 us, and at tt they are 1.78862 to 1.80689 V and 47.03 uA. A run of any bench takes 0.35 to 0.9 s on the schematic, of which about 0.16 s loads the models.
 
 The AC benches take their operating point from .nodeset and op: v(vout)=1.8 in the supply-rejection bench, and v(vout)=1.8, v(vsense)=1.8 and v(xdut.fb)=1.2 in the loop-gain bench. From VOUT and VSENSE alone, that op at tt and 20 mA overflowed in the res_xhigh_po body's equation on its way to the right point. The three benches allow op 5000 Newton steps before it turns to gmin stepping (itl1=5000). At ngspice's default of 100, op of the loop-gain bench at ff_cold with no load stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V, and the load-step bench's op at ff_cold did the same, so that their guards failed pm and droop there (`make test` at 878a079). With 5000 steps, 3 of the 136 runs of `signoff run signoff/vreg.toml --only spec` still stepped, at tt and 20 mA, and each op lay within 0.02 mV of its settled transient. Each compares the op's VOUT with the end of a settled transient (VIN from 0 V to vdd and a hold at no load, then, where iload > 0, the load's ramp and a hold), and the load-step bench compares VOUT just before the step, where its transient from the op starts, with the end of a settled transient at no load. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a design that fails, as long as ngspice converges.
