@@ -420,32 +420,30 @@ fn size_and_measure(
     );
     let sweep_folders = simulator.run_all(runs, &sweep_runs)?;
     let mut cap_cases = Vec::new();
-    for load in [Some(r_load), None] {
-        for corner in &spec.corners {
-            cap_cases.push((corner.clone(), load));
-        }
-    }
     let mut cap_runs = Vec::new();
-    for (corner, load) in &cap_cases {
+    for corner in &spec.corners {
         let folder = spice::folder(&sweep_folders, &format!("sweep_{}", corner.name))?;
         let plot = measure::read_sweep(folder, &sweep)?;
-        let condition = Condition {
-            vin: corner.vdd,
-            load_ohm: *load,
-            cload: c_nominal,
-        };
-        let (_, nodes, _) = measure::read_dc(&plot, folder, &sweep, &condition)?;
         let models = measure::models(&config.library_path, corner, false)?;
-        cap_runs.push(measure::capacitance_run(
-            &cap_name(corner, *load),
-            &models,
-            &first_netlists,
-            &top,
-            corner,
-            choices.vref_v,
-            &nodes,
-            &condition,
-        ));
+        for load in [Some(r_load), None] {
+            let condition = Condition {
+                vin: corner.vdd,
+                load_ohm: load,
+                cload: c_nominal,
+            };
+            let (_, nodes, _) = measure::read_dc(&plot, folder, &sweep, &condition)?;
+            cap_runs.push(measure::capacitance_run(
+                &cap_name(corner, load),
+                &models,
+                &first_netlists,
+                &top,
+                corner,
+                choices.vref_v,
+                &nodes,
+                &condition,
+            ));
+            cap_cases.push((corner.clone(), load));
+        }
     }
 
     // output conductances at the drain voltages that the tables do not hold, one run a corner
