@@ -125,9 +125,9 @@ The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/
 
 No bench walks a DC sweep. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a DC sweep of this loop falls back to gmin stepping. With the divider in res_xhigh_po, whose body is a behavioural resistor, that stepping lands on points that are no solution (VOUT of 6 to 8 V and mA of input current) or overflows in the body's equation, and any ngspice error voids a run. Transients under the same mode are correct, so each bench reaches its operating point by settling the loop in one.
 
-The load is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that is 0 until the load's ramp, so that the full load meets only a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The regulation bench reads VOUT at the end of each hold and along both ramps, and the input current along the no-load ramp and at the end of the hold at vin_hi. The input current leaves out the output capacitor's, which a 0 V source in series with it carries: C dVOUT/dt on the no-load ramp reaches 0.6 uA.
+The load is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that is 0 until the load's ramp, so that the full load meets only a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The regulation bench reads VOUT at the end of each hold and along both ramps, and the input current along the no-load ramp and at the end of the hold at vin_hi. The input current leaves out the output capacitor's, which a 0 V source in series with it carries: C dVOUT/dt on the no-load ramp reached 0.6 uA in the runs made while the benches were written.
 
-A hold that is read has settled when VOUT spans less than 0.05 mV over its last 200 us. Where one has not, the bench prints failing figures and says why: vout_min_v = 0, vout_max_v = 10 and iq_ua = 1e4, or vout_v = 0, a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV. The first hold at no load lasts 1 ms plus 3 ms per uF of cload, since the no-load loop slows with the capacitor: its time constant is near 0.4 ms at ss_hot and 2.7 V with 1 uF, and near 1 ms at sf_hot and 5.5 V with 2.2 uF. The hold at vin_hi lasts 2 ms, because the no-load ramp's lag decays in it, and each hold at full load 0.5 ms. At no load only the divider, about 8 uA, pulls an overshoot back down, about 8 mV/ms into 1 uF; with the time steps resolved, no corner overshoots at power-up, and VOUT approaches from below. The benches set trtol=1: at ngspice's default of 7, the step that brings VOUT into regulation at power-up can be too long, and the run then shows an overshoot that finer steps do not, 48 mV at tt with the time step limited to 50 us. The benches that read a hold at full load integrate by Gear's method, since the trapezoidal rule rings on the loaded output's fast pole at a hold's long steps, which the settling check reads as a span.
+A hold that is read has settled when VOUT spans less than 0.05 mV over its last 200 us. Where one has not, the bench prints failing figures and says why: vout_min_v = 0, vout_max_v = 10 and iq_ua = 1e4, or vout_v = 0, a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV. The time constants and the overshoot below were measured while the benches were written, on divider segments of 1.41 by 26.4 um before the sizing set their length. The first hold at no load lasts 1 ms plus 3 ms per uF of cload, since the no-load loop slows with the capacitor: its time constant is near 0.4 ms at ss_hot and 2.7 V with 1 uF, and near 1 ms at sf_hot and 5.5 V with 2.2 uF. The hold at vin_hi lasts 2 ms, because the no-load ramp's lag decays in it, and each hold at full load 0.5 ms. At no load only the divider, about 8 uA, pulls an overshoot back down, about 8 mV/ms into 1 uF; with the time steps resolved, no corner overshoots at power-up, and VOUT approaches from below. The benches set trtol=1: at ngspice's default of 7, the step that brings VOUT into regulation at power-up can be too long, and the run then shows an overshoot that finer steps do not, 48 mV at tt with the time step limited to 50 us. The benches that read a hold at full load integrate by Gear's method, since the trapezoidal rule rings on the loaded output's fast pole at a hold's long steps, which the settling check reads as a span.
 
 In the run of the figures below, the largest span of a read hold at each corner, over every bench and mismatch sample, was:
 
@@ -143,7 +143,7 @@ In the run of the figures below, the largest span of a read hold at each corner,
 
 The tightest, at sf_hot, lies 13 times under the limit.
 
-Along the 20 ms no-load ramp at tt, VOUT lagged its value at the end of a 3 ms hold at the same input by 0.02 to 0.05 mV, most at 5.5 V, and the input current by at most 0.001 uA; along the 5 ms ramp at full load, VOUT lagged by at most 0.002 mV. At sf_hot the no-load lag reaches 0.37 mV at 5.5 V, where the hold at vin_hi reads the settled value. At every corner the regulation bench's figures agree within the last of their six printed digits with the same transient at time steps of at most 5 us, and at tt they are 1.78862 to 1.80689 V and 47.03 uA. A run of any bench takes 0.35 to 0.9 s on the schematic, of which about 0.16 s loads the models.
+The lag of a reading along a ramp was measured while the benches were written, on a divider of 1.41 by 26.4 um segments before the sizing set their length: along the 20 ms no-load ramp at tt, VOUT lagged its value at the end of a 3 ms hold at the same input by 0.02 to 0.05 mV, most at 5.5 V, and the input current by at most 0.001 uA, and along the 5 ms ramp at full load by at most 0.002 mV. At sf_hot the no-load lag reached 0.37 mV at 5.5 V, where the hold at vin_hi reads the settled value. At every corner the regulation bench's figures agreed within the last of their six printed digits with the same transient at time steps of at most 5 us. On the sized divider, the bench's figures at tt lie within 0.005 mV and 0.0002 uA of pomgen's own DC sweep (see the cross-check below). A run of any bench takes 0.35 to 0.8 s on the schematic (doc/ci-times.md).
 
 The AC benches take their operating point from .nodeset and op: v(vout)=1.8 in the supply-rejection bench, and v(vout)=1.8, v(vsense)=1.8 and v(xdut.fb)=1.2 in the loop-gain bench. From VOUT and VSENSE alone, that op at tt and 20 mA overflowed in the res_xhigh_po body's equation on its way to the right point. The three benches allow op 5000 Newton steps before it turns to gmin stepping (itl1=5000). At ngspice's default of 100, op of the loop-gain bench at ff_cold with no load stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V, and the load-step bench's op at ff_cold did the same, so that their guards failed pm and droop there (`make test` at 878a079). With 5000 steps, 3 of the 136 runs of `signoff run signoff/vreg.toml --only spec` still stepped, at tt and 20 mA, and each op lay within 0.02 mV of its settled transient. Each compares the op's VOUT with the end of a settled transient (VIN from 0 V to vdd and a hold at no load, then, where iload > 0, the load's ramp and a hold), and the load-step bench compares VOUT just before the step, where its transient from the op starts, with the end of a settled transient at no load. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a design that fails, as long as ngspice converges.
 
