@@ -94,7 +94,7 @@ fn rows_fingers(design: &Design, device: &str) -> Result<u32, SizeError> {
 }
 
 fn load_ohm(spec: &Spec) -> Result<f64, SizeError> {
-    let vout = 0.5 * (spec.limit("vout_low", "min")? + spec.limit("vout_high", "max")?);
+    let vout = spec.band_centre()?;
     Ok(vout / spec.at_one("dropout", "iload")?)
 }
 
@@ -309,11 +309,7 @@ pub fn swept(ctx: &Context, outcome: &Outcome) -> Result<crosscheck::Swept, Size
         for (key, swept) in [
             ("vin_lo", sweep.vin_lo),
             ("vin_hi", sweep.vin_hi),
-            (
-                "iload",
-                0.5 * (ctx.spec.limit("vout_low", "min")? + ctx.spec.limit("vout_high", "max")?)
-                    / sweep.load_ohm,
-            ),
+            ("iload", ctx.spec.band_centre()? / sweep.load_ohm),
         ] {
             let given = ctx.spec.at_one(&row.name, key)?;
             if (given - swept).abs() > 1e-9 * given.abs().max(1.0) {

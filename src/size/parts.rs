@@ -71,7 +71,7 @@ pub fn pass(ctx: &Context, log: &mut Log) -> Result<(Geometry, String), SizeErro
     let spec = ctx.spec;
     let vdd = spec.at_one("dropout", "vdd")?;
     let iload = spec.at_one("dropout", "iload")?;
-    let vout = 0.5 * (spec.limit("vout_low", "min")? + spec.limit("vout_high", "max")?);
+    let vout = spec.band_centre()?;
     let vsg = log.add(
         part,
         "VSG = VIN - V_gate,low",
@@ -204,7 +204,7 @@ pub fn second_stage(
     // M5 at its gm/ID target at full load at the typical corner
     let typical = ctx.typical()?;
     let iload = spec.at_one("dropout", "iload")?;
-    let vout = 0.5 * (spec.limit("vout_low", "min")? + spec.limit("vout_high", "max")?);
+    let vout = spec.band_centre()?;
     let i_div = ctx.choices.divider.current_a;
     let p = ctx.carrying(PMOS, typical, pass, 0.0, iload + i_div, typical.vdd - vout)?;
     let p_md = ctx.at(PMOS, typical, &md, 0.0, p.vgs, p.vgs)?;
@@ -854,7 +854,7 @@ pub fn divider(ctx: &Context, log: &mut Log) -> Result<Divider, SizeError> {
     let choice = &ctx.choices.divider;
     let spec = ctx.spec;
     let typical = ctx.typical()?;
-    let vout = 0.5 * (spec.limit("vout_low", "min")? + spec.limit("vout_high", "max")?);
+    let vout = spec.band_centre()?;
     let count = choice.upper_segments + choice.lower_segments;
     let beta = choice.lower_segments as f64 / count as f64;
     let ratio = ctx.choices.vref_v / beta;

@@ -74,6 +74,11 @@ impl Spec {
         })
     }
 
+    /// the centre of the output band, between vout_low's least and vout_high's greatest output
+    pub fn band_centre(&self) -> Result<f64, SizeError> {
+        Ok(0.5 * (self.limit("vout_low", "min")? + self.limit("vout_high", "max")?))
+    }
+
     /// a row's bound, named like `vout_low.min`
     pub fn limit(&self, row: &str, bound: &str) -> Result<f64, SizeError> {
         let found = self.row(row)?;
