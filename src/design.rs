@@ -257,7 +257,7 @@ fn row_spec(row: &RowFile) -> Result<RowSpec, DesignError> {
 
 impl RowSpec {
     /// takes finger width and length from the sizing; every device of a row must agree, and fingers follow the pattern
-    pub fn apply(&mut self, sizes: &crate::size::sizes::Sizes) -> Result<(), DesignError> {
+    pub fn apply(&mut self, sizes: &crate::device::Sizes) -> Result<(), DesignError> {
         let mut common: Option<(i64, i64)> = None;
         for (_, device) in &mut self.devices {
             let sized = sizes
@@ -303,7 +303,7 @@ impl RowSpec {
 }
 
 impl Design {
-    pub fn apply(&mut self, sizes: &crate::size::sizes::Sizes) -> Result<(), DesignError> {
+    pub fn apply(&mut self, sizes: &crate::device::Sizes) -> Result<(), DesignError> {
         for row in &mut self.rows {
             row.apply(sizes)?;
         }

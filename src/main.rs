@@ -1,7 +1,8 @@
 use clap::{Parser, Subcommand};
 use pomgen::blocks;
 use pomgen::design::Design;
-use pomgen::size::{self, sizes::Sizes};
+use pomgen::size;
+use pomgen::device::Sizes;
 use pomgen::tables::{self, spice::Simulator};
 use std::path::PathBuf;
 use std::process::ExitCode;

@@ -2,7 +2,7 @@ use pomgen::blocks::{self, Views, vreg};
 use pomgen::design::Design;
 use pomgen::layout::geometry::{Cell, Layer, Rect};
 use pomgen::layout::{pass, row};
-use pomgen::size::sizes::Sizes;
+use pomgen::device::Sizes;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 

@@ -5,7 +5,7 @@ use crate::design::Design;
 use crate::layout::geometry::Layer;
 use crate::layout::{checks, pass};
 use crate::layout::row::{self, Row};
-use crate::size::sizes::Sizes;
+use crate::device::Sizes;
 use crate::views::{gds, lef, spice};
 use std::path::Path;
 

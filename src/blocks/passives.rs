@@ -2,7 +2,7 @@ use super::Views;
 use crate::layout::capacitor::{self, CapacitorSpec};
 use crate::layout::pattern::Pattern;
 use crate::layout::resistor::{self, ArraySpec, Segment};
-use crate::size::sizes::Sizes;
+use crate::device::Sizes;
 use crate::views::{lef, spice};
 
 /// order of the divider's segments: U above FB, L below, D a dummy on GND

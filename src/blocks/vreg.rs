@@ -7,7 +7,7 @@ use crate::layout::ring;
 use crate::layout::row::{self, Group, Row};
 use crate::layout::rules::{MET1_VIA_ENCLOSURE_END, MET2_SPACE};
 use crate::layout::stack::{self, Meeting};
-use crate::size::sizes::Sizes;
+use crate::device::Sizes;
 
 /// a schematic-only cell: its ports and its device lines
 #[derive(Clone, Debug)]

@@ -458,6 +458,29 @@ pub fn mismatch_run(
     }
 }
 
+/// a device of the loop whose output conductance the tables cannot give at its own drain voltage
+#[derive(Clone, Debug, PartialEq)]
+pub struct BiasPoint {
+    pub corner: String,
+    pub vin: f64,
+    pub loaded: bool,
+    /// mpass, moref or msinko
+    pub device: String,
+    pub kind: &'static str,
+    pub geometry: super::context::Geometry,
+    /// gate-source and drain-source voltages, as magnitudes
+    pub vgs: f64,
+    pub vds: f64,
+}
+
+/// the current and output conductance that a run measured at a bias point
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PointValues {
+    pub id: f64,
+    pub gds: f64,
+    pub gm: f64,
+}
+
 /// the step of the gate and drain voltages around a bias point
 pub const STEP_V: f64 = 0.01;
 
@@ -467,7 +490,7 @@ pub fn points_run(
     name: &str,
     models: &str,
     corner: &Corner,
-    points: &[crate::size::model::BiasPoint],
+    points: &[BiasPoint],
 ) -> Run {
     let mut deck = head(&format!("pomgen sizing: {name}"), models, corner, 1);
     let mut saves = Vec::new();
@@ -510,7 +533,7 @@ pub fn points_run(
 pub fn read_points(
     folder: &Path,
     count: usize,
-) -> Result<Vec<crate::size::model::PointValues>, SizeError> {
+) -> Result<Vec<PointValues>, SizeError> {
     let plot = read(folder, "points.raw")?;
     let mut out = Vec::new();
     for k in 0..count {
@@ -518,7 +541,7 @@ pub fn read_points(
         let base = one(&plot, &format!("i(vd{k}_0)"), folder)?.abs();
         let drain = one(&plot, &format!("i(vd{k}_1)"), folder)?.abs();
         let gate = one(&plot, &format!("i(vd{k}_2)"), folder)?.abs();
-        out.push(crate::size::model::PointValues {
+        out.push(PointValues {
             id: base,
             gds: (drain - base) / STEP_V,
             gm: (gate - base) / STEP_V,

@@ -8,7 +8,6 @@ pub mod model;
 pub mod parts;
 pub mod report;
 pub mod second;
-pub mod sizes;
 pub mod spec;
 
 use crate::blocks;
@@ -61,7 +60,7 @@ const FIRST_CFF_UM: f64 = 5.0;
 /// everything the report shows
 pub struct Outcome {
     pub sized: Sized,
-    pub sizes: sizes::Sizes,
+    pub sizes: crate::device::Sizes,
     pub log: Log,
     pub figures: Vec<Figure>,
     /// corner, input voltage, load in mA, predicted and measured VOUT, run

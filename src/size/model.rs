@@ -1,5 +1,6 @@
 use super::SizeError;
 use super::context::{Context, NMOS, PMOS};
+use super::measure::{BiasPoint, Capacitance, PointValues};
 use super::parts::{Sized, bias_current};
 use crate::tables::corners::Corner;
 use std::f64::consts::PI;
@@ -42,29 +43,6 @@ pub struct Op {
     pub vsg_mirror: f64,
     pub v_nb: f64,
     pub vsg_pb: f64,
-}
-
-/// a device of the loop whose output conductance the tables cannot give at its own drain voltage
-#[derive(Clone, Debug, PartialEq)]
-pub struct BiasPoint {
-    pub corner: String,
-    pub vin: f64,
-    pub loaded: bool,
-    /// mpass, moref or msinko
-    pub device: String,
-    pub kind: &'static str,
-    pub geometry: crate::size::context::Geometry,
-    /// gate-source and drain-source voltages, as magnitudes
-    pub vgs: f64,
-    pub vds: f64,
-}
-
-/// the current and output conductance that a run measured at a bias point
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct PointValues {
-    pub id: f64,
-    pub gds: f64,
-    pub gm: f64,
 }
 
 /// bias points with their measured values
@@ -414,7 +392,7 @@ impl Loop {
     pub fn from(
         op: &Op,
         beta: f64,
-        caps: &[crate::size::measure::Capacitance],
+        caps: &[Capacitance],
         c_ff_run: f64,
         c_out: f64,
         esr: f64,
@@ -423,7 +401,7 @@ impl Loop {
         let c1 = caps[0].at_pole(op.gds_out);
         let c_gate = caps[1].at_pole(op.g_pg);
         let mut l = Loop::new(op, beta, c1, c_gate, c_out, esr);
-        let pole = |g: f64, c: &crate::size::measure::Capacitance| g / (2.0 * PI * c.at_pole(g));
+        let pole = |g: f64, c: &Capacitance| g / (2.0 * PI * c.at_pole(g));
         l.mirrors = Some((
             pole(op.gm_mirror, &caps[2]),
             pole(op.gm_mirror, &caps[3]),

@@ -1,7 +1,7 @@
 use super::SizeError;
 use super::context::{Context, Geometry, NMOS, PMOS, grid, grid_up, label};
 use super::log::{Log, input};
-use super::sizes::{SizedCapacitor, SizedMos, SizedResistor, Sizes};
+use crate::device::{SizedCapacitor, SizedMos, SizedResistor, Sizes};
 use crate::tables::corners::{Corner, Worst, pick};
 
 /// a resistor of identical straight segments

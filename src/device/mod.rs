@@ -1,3 +1,6 @@
+mod sizes;
+
+pub use sizes::{SizedCapacitor, SizedMos, SizedResistor, Sizes};
 use serde::Deserialize;
 use std::fmt;
 
