@@ -1,4 +1,4 @@
-use super::SizeError;
+use super::{SizeError, limits};
 use super::context::{Context, Geometry, NMOS, PMOS, grid, grid_up, label};
 use super::log::{Log, input};
 use crate::device::{SizedCapacitor, SizedMos, SizedResistor, Sizes};
@@ -290,22 +290,7 @@ pub fn second_stage(
         ));
         margins.push((c.clone(), margin));
     }
-    let (worst, least) = pick(&margins, Worst::Least)?.clone();
-    log.add(
-        part,
-        "saturation margin of M5 at dropout, least",
-        inputs,
-        "M5 margin,dropout",
-        least,
-        "V",
-    );
-    log.note(format!("{} leaves M5 the least", label(&worst)));
-    if least < 0.0 {
-        return Err(SizeError::new(format!(
-            "second stage: M5 leaves saturation at dropout at corner {} by {:.3} V",
-            worst.name, -least
-        )));
-    }
+    limits::m5_saturation(log, inputs, &margins)?;
     Ok((md, m5))
 }
 

@@ -527,14 +527,18 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     text.push_str("## Predicted and measured\n\n");
     text.push_str(&figures(ctx, outcome)?);
     text.push_str("\nEach figure predicted at the typical corner was also held against the same figure measured at ff_cold, with the tolerance of its kind. Where the two corners lie further apart than the tolerance, the pair fails, as a prediction taken at the wrong corner must, and the build fails when no pair does. These pairs fail:\n\n");
-    for line in &outcome.wrong_corner.0 {
+    for line in &outcome.wrong_corner.caught {
         writeln!(text, "- {line}").unwrap();
     }
-    if !outcome.wrong_corner.1.is_empty() {
+    if !outcome.wrong_corner.missed.is_empty() {
         text.push_str("\nThese pairs pass, because the two corners lie closer than the tolerance for them:\n\n");
-        for line in &outcome.wrong_corner.1 {
+        for line in &outcome.wrong_corner.missed {
             writeln!(text, "- {line}").unwrap();
         }
+    }
+    text.push_str("\nWhich figures can catch a corner mix-up, each on its own:\n\n");
+    for line in &outcome.wrong_corner.by_figure {
+        writeln!(text, "- {line}").unwrap();
     }
     text.push_str("\n## Hand check of f_u\n\n");
     for line in &outcome.hand_check {
