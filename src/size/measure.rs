@@ -739,9 +739,11 @@ pub struct MeasuredOp {
     pub devices: Vec<[f64; 4]>,
 }
 
-/// every node voltage of an operating point within the rails; the kit's res_xhigh_po has solutions far outside them
+/// every node voltage of an operating point within the rails; the kit's res_xhigh_po has solutions far outside them,
+/// and a file without node voltages fails
 pub fn check_rails(folder: &Path, file: &str, vin: f64) -> Result<(), SizeError> {
     let plot = read(folder, file)?;
+    let mut checked = 0;
     for (name, values) in plot.variables.iter().zip(&plot.values) {
         let node = name.starts_with("v(") && !name.contains('@');
         if let Some(v) = values.first().filter(|_| node) {
@@ -751,7 +753,14 @@ pub fn check_rails(folder: &Path, file: &str, vin: f64) -> Result<(), SizeError>
                     folder.display()
                 )));
             }
+            checked += 1;
         }
+    }
+    if checked == 0 {
+        return Err(SizeError::new(format!(
+            "{}: {file} holds no node voltage",
+            folder.display()
+        )));
     }
     Ok(())
 }
@@ -812,6 +821,9 @@ pub fn read_tian(folder: &Path, k: usize) -> Result<Tian, SizeError> {
         .vector("frequency")
         .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?
         .to_vec();
+    let other = i
+        .vector("frequency")
+        .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?;
     let vout = complex(&v, "v(vout)", folder)?;
     let vsense = complex(&v, "v(vsense)", folder)?;
     let current = complex(&i, "i(vprobe)", folder)?;
@@ -820,6 +832,11 @@ pub fn read_tian(folder: &Path, k: usize) -> Result<Tian, SizeError> {
     let pg = complex(&v, "v(xdut.pg)", folder)?;
     let n = frequency.len();
     if n == 0
+        || other.len() != n
+        || frequency
+            .iter()
+            .zip(other)
+            .any(|(a, b)| (a - b).abs() > 1e-9 * a.abs())
         || [&vout, &vsense, &current, &out, &fb, &pg]
             .iter()
             .any(|v| v.len() != n)
@@ -989,6 +1006,8 @@ pub fn read_mismatch(folder: &Path, copies: usize, vin: f64) -> Result<Vec<f64>,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeMap;
+    use std::path::PathBuf;
 
     #[test]
     fn tian_combines_the_two_injections() {
@@ -1224,5 +1243,508 @@ mod tests {
             ..tian
         };
         assert!(flat.crossing().is_err());
+    }
+
+    /// a value as ngspice writes it, such as 1.000000000000000e+03
+    fn number(v: f64) -> String {
+        let text = format!("{v:.15e}");
+        let (mantissa, exponent) = text.split_once('e').unwrap();
+        let exponent: i32 = exponent.parse().unwrap();
+        let sign = if exponent < 0 { '-' } else { '+' };
+        format!("{mantissa}e{sign}{:02}", exponent.abs())
+    }
+
+    /// the text of an ASCII raw file as ngspice 45 writes it
+    fn raw_text(plot: &RawPlot) -> String {
+        let flags = if plot.imaginary.is_some() {
+            "complex"
+        } else {
+            "real"
+        };
+        let points = plot.values[0].len();
+        let mut text = format!(
+            "Title: pomgen sizing: readers\nDate: Wed Dec 23 09:28:54  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: {}\nFlags: {flags}\nNo. Variables: {}\nNo. Points: {points}\nVariables:\n",
+            plot.name,
+            plot.variables.len()
+        );
+        for (k, name) in plot.variables.iter().enumerate() {
+            let kind = match name.as_str() {
+                "time" | "frequency" => name.as_str(),
+                n if n.starts_with("i(") => "current",
+                _ => "voltage",
+            };
+            writeln!(text, "\t{k}\t{name}\t{kind}").unwrap();
+        }
+        text.push_str("Values:\n");
+        for point in 0..points {
+            for (k, column) in plot.values.iter().enumerate() {
+                let value = match &plot.imaginary {
+                    Some(parts) => format!("{},{}", number(column[point]), number(parts[k][point])),
+                    None => number(column[point]),
+                };
+                if k == 0 {
+                    writeln!(text, " {point}\t{value}").unwrap();
+                } else {
+                    writeln!(text, "\t{value}").unwrap();
+                }
+            }
+            text.push('\n');
+        }
+        text
+    }
+
+    fn real_text(name: &str, columns: Vec<(String, Vec<f64>)>) -> String {
+        let (variables, values) = columns.into_iter().unzip();
+        raw_text(&RawPlot {
+            name: name.into(),
+            variables,
+            values,
+            imaginary: None,
+        })
+    }
+
+    fn ac_text(columns: Vec<(String, Vec<(f64, f64)>)>) -> String {
+        let mut plot = RawPlot {
+            name: "AC Analysis".into(),
+            variables: Vec::new(),
+            values: Vec::new(),
+            imaginary: Some(Vec::new()),
+        };
+        for (name, column) in columns {
+            plot.variables.push(name);
+            plot.values.push(column.iter().map(|c| c.0).collect());
+            if let Some(parts) = &mut plot.imaginary {
+                parts.push(column.iter().map(|c| c.1).collect());
+            }
+        }
+        raw_text(&plot)
+    }
+
+    /// a folder of its own under the temporary folder, holding `files`
+    fn run_folder(name: &str, files: &[(&str, String)]) -> PathBuf {
+        let folder =
+            std::env::temp_dir().join(format!("pomgen-readers-{}-{name}", std::process::id()));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).unwrap();
+        }
+        std::fs::create_dir_all(&folder).unwrap();
+        for (file, text) in files {
+            std::fs::write(folder.join(file), text).unwrap();
+        }
+        folder
+    }
+
+    /// every file of a folder with its bytes
+    fn listing(folder: &Path) -> BTreeMap<String, Vec<u8>> {
+        std::fs::read_dir(folder)
+            .unwrap()
+            .map(|entry| {
+                let entry = entry.unwrap();
+                let name = entry.file_name().to_string_lossy().into_owned();
+                (name, std::fs::read(entry.path()).unwrap())
+            })
+            .collect()
+    }
+
+    /// a reader's values, which must be those of the intact outputs; other values fail without naming a folder
+    fn same<T: PartialEq + std::fmt::Debug>(read: T, intact: T) -> Result<(), SizeError> {
+        if read != intact {
+            return Err(SizeError::new(format!("read {read:?}, not {intact:?}")));
+        }
+        Ok(())
+    }
+
+    type Reader<'a> = &'a dyn Fn(&Path) -> Result<(), SizeError>;
+
+    /// the error of a reader that must fail on the folder as it stands, naming the folder and leaving every
+    /// file as it was
+    fn fails_untouched(folder: &Path, reader: Reader, case: &str) -> String {
+        let before = listing(folder);
+        let error = match std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| reader(folder)))
+        {
+            Err(_) => panic!("{case}: the reader panicked"),
+            Ok(Ok(())) => panic!("{case}: the reader accepted it"),
+            Ok(Err(e)) => e.to_string(),
+        };
+        assert!(
+            error.contains(&folder.display().to_string()),
+            "{case}: {error}"
+        );
+        assert!(listing(folder) == before, "{case}: the reader wrote");
+        error
+    }
+
+    /// copies of a raw file cut short and garbled in its values and its header, each with its name; every
+    /// variable of `needed` is renamed in a copy of its own
+    fn damaged(text: &str, needed: &[&str]) -> Vec<(String, Vec<u8>)> {
+        let values = text.find("Values:\n").unwrap();
+        let list = text.find("\nVariables:\n").unwrap();
+        let flags = text.find("Flags: ").unwrap();
+        let mut cases: Vec<(String, Vec<u8>)> = vec![
+            (
+                "cut at half its length".into(),
+                text[..text.len() / 2].into(),
+            ),
+            ("cut inside its flags".into(), text[..flags + 9].into()),
+            (
+                "cut inside its variables".into(),
+                text[..(list + values) / 2].into(),
+            ),
+        ];
+
+        // a digit of the values overwritten by a letter and by a byte that is not text
+        let from = values + (text.len() - values) * 2 / 3;
+        let digit = from + text[from..].find(|c: char| c.is_ascii_digit()).unwrap();
+        for byte in [b'x', 0xff] {
+            let mut bytes = text.as_bytes().to_vec();
+            bytes[digit] = byte;
+            cases.push((format!("with byte {byte:#x} in its values"), bytes));
+        }
+
+        // counts one off either way, flags swapped, needed variables renamed
+        let (header, body) = text.split_at(values);
+        let count = |key: &str| -> usize {
+            let line = header.lines().find_map(|l| l.strip_prefix(key)).unwrap();
+            line.parse().unwrap()
+        };
+        let mut edits = Vec::new();
+        for key in ["No. Variables: ", "No. Points: "] {
+            let n = count(key);
+            for wrong in [n + 1, n - 1] {
+                edits.push((format!("{key}{n}\n"), format!("{key}{wrong}\n")));
+            }
+        }
+        edits.push(("Flags: real\n".into(), "Flags: complex\n".into()));
+        edits.push(("Flags: complex\n".into(), "Flags: real\n".into()));
+        for name in needed {
+            edits.push((format!("\t{name}\t"), "\tv(garbled)\t".into()));
+        }
+        for (old, new) in edits {
+            if header.contains(&old) {
+                let bytes = format!("{}{body}", header.replacen(&old, &new, 1));
+                cases.push((
+                    format!("with '{}' for '{}'", new.trim(), old.trim()),
+                    bytes.into(),
+                ));
+            }
+        }
+        cases
+    }
+
+    /// a reader that passes on `files` and fails on each of them missing, cut or garbled, naming the folder
+    /// and writing nothing
+    fn check_reader(name: &str, files: &[(&str, String, &[&str])], reader: Reader) {
+        let intact: Vec<(&str, String)> = files.iter().map(|f| (f.0, f.1.clone())).collect();
+        let folder = run_folder(name, &intact);
+        let before = listing(&folder);
+        if let Err(e) = reader(&folder) {
+            panic!("{name}: the intact outputs fail: {e}");
+        }
+        assert!(listing(&folder) == before, "{name}: the reader wrote");
+        for (file, text, needed) in files {
+            let path = folder.join(file);
+            std::fs::remove_file(&path).unwrap();
+            let error = fails_untouched(&folder, reader, &format!("{name}: {file} missing"));
+            assert!(error.contains(file), "{error}");
+            for (case, bytes) in damaged(text, needed) {
+                std::fs::write(&path, &bytes).unwrap();
+                fails_untouched(&folder, reader, &format!("{name}: {file} {case}"));
+            }
+            std::fs::write(&path, text).unwrap();
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// an operating point of the loop with every node inside the rails
+    fn op_text(nodes: &[&str]) -> String {
+        let columns = nodes
+            .iter()
+            .enumerate()
+            .map(|(k, n)| (n.to_string(), vec![0.5 + 0.2 * k as f64]))
+            .collect();
+        real_text("Operating Point", columns)
+    }
+
+    fn tian_text() -> String {
+        let frequency = [0.1, 1.0, 10.0, 1e2, 1e3, 1e4];
+        let column = |name: &str, value: (f64, f64)| {
+            let values = frequency
+                .iter()
+                .map(|f| (value.0 / (1.0 + f / 1e3), value.1))
+                .collect();
+            (name.to_string(), values)
+        };
+        ac_text(vec![
+            (
+                "frequency".into(),
+                frequency.iter().map(|f| (*f, 0.0)).collect(),
+            ),
+            column("v(vout)", (-10.0, -0.1)),
+            column("v(vsense)", (0.1, 0.0)),
+            column("i(vprobe)", (-1e-3, 1e-5)),
+            column("v(xdut.out)", (2.0, -0.2)),
+            column("v(xdut.pg)", (-4.0, 0.3)),
+            column("v(xdut.fb)", (0.05, 0.0)),
+        ])
+    }
+
+    #[test]
+    fn a_missing_cut_or_garbled_dc_run_fails_naming_its_folder() {
+        let mut dc = plot(|_| 1.8, |_| 40e-6);
+        let points = dc.values[0].len();
+        for (name, v) in [
+            ("v(xdut.out)", 1.0),
+            ("v(xdut.pg)", 2.0),
+            ("v(xdut.fb)", 1.2),
+        ] {
+            dc.variables.push(name.into());
+            dc.values.push(vec![v; points]);
+        }
+        for (instance, device, kind) in DEVICES {
+            for p in ["gm", "id", "vgs", "gds"] {
+                dc.variables.push(parameter(instance, device, kind, p));
+                dc.values.push(vec![1e-4; points]);
+            }
+        }
+        let gm = parameter("xpass", "mpass", "pfet_g5v0d10v5", "gm");
+        let needed = ["v(vin)", "v(vout)", "i(vin)", "v(xdut.pg)", gm.as_str()];
+        let s = sweep();
+        let c = Condition {
+            vin: 3.3,
+            load_ohm: None,
+            cload: 1e-6,
+        };
+        let reader = |folder: &Path| {
+            let plot = read_sweep(folder, &s)?;
+            read_dc(&plot, folder, &s, &c)?;
+            read_regulation(&plot, folder, &s)?;
+            Ok(())
+        };
+        check_reader("dc", &[("dc.raw", raw_text(&dc), &needed)], &reader);
+    }
+
+    #[test]
+    fn a_missing_cut_or_garbled_tian_run_fails_naming_its_folder() {
+        let op = op_text(&[
+            "v(vout)",
+            "v(vsense)",
+            "v(xdut.out)",
+            "v(xdut.pg)",
+            "v(xdut.fb)",
+        ]);
+        let reader = |folder: &Path| {
+            check_rails(folder, "acop0.raw", 3.3)?;
+            read_tian(folder, 0).map(|_| ())
+        };
+        let voltages = [
+            "frequency",
+            "v(vout)",
+            "v(vsense)",
+            "v(xdut.out)",
+            "v(xdut.pg)",
+            "v(xdut.fb)",
+        ];
+        check_reader(
+            "tian",
+            &[
+                ("acop0.raw", op, &[]),
+                ("tian0v.raw", tian_text(), &voltages),
+                ("tian0i.raw", tian_text(), &["frequency", "i(vprobe)"]),
+            ],
+            &reader,
+        );
+    }
+
+    #[test]
+    fn tian_runs_over_other_frequencies_fail() {
+        let shifted = tian_text().replace("\t1.000000000000000e+04,", "\t1.100000000000000e+04,");
+        assert_ne!(shifted, tian_text());
+        let folder = run_folder(
+            "tian-frequencies",
+            &[("tian0v.raw", tian_text()), ("tian0i.raw", shifted)],
+        );
+        let error = fails_untouched(&folder, &|f| read_tian(f, 0).map(|_| ()), "frequencies");
+        assert!(error.contains("same 6 frequencies"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn rails_hold_just_inside_and_fail_just_past_or_without_nodes() {
+        let text = |v: f64| real_text("Operating Point", vec![("v(vout)".into(), vec![v])]);
+        let folder = run_folder("rails", &[]);
+        for (v, holds) in [(3.39, true), (-0.09, true), (3.41, false), (-0.11, false)] {
+            std::fs::write(folder.join("op.raw"), text(v)).unwrap();
+            let reader = |f: &Path| check_rails(f, "op.raw", 3.3);
+            if holds {
+                assert!(reader(&folder).is_ok(), "{v}");
+            } else {
+                let error = fails_untouched(&folder, &reader, &format!("{v} V"));
+                assert!(error.contains("v(vout)"), "{error}");
+            }
+        }
+        let currents = real_text("Operating Point", vec![("i(vin)".into(), vec![1e-3])]);
+        std::fs::write(folder.join("op.raw"), currents).unwrap();
+        let error = fails_untouched(&folder, &|f| check_rails(f, "op.raw", 3.3), "no node");
+        assert!(error.contains("no node voltage"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_missing_cut_or_garbled_startup_run_fails_naming_its_folder() {
+        let time: Vec<f64> = (0..=200).map(|k| k as f64 * 1e-6).collect();
+        let rb = time.iter().map(|t| 1.2 * (t / 1e-4).min(1.0)).collect();
+        let text = real_text(
+            "Transient Analysis",
+            vec![
+                ("time".into(), time.clone()),
+                ("v(nb)".into(), vec![0.6; time.len()]),
+                ("v(xbias.rb)".into(), rb),
+            ],
+        );
+        let reader = |folder: &Path| read_startup(folder, 1.2, 1e-4, 0.01).map(|_| ());
+        check_reader(
+            "startup",
+            &[("startup.raw", text, &["time", "v(xbias.rb)"])],
+            &reader,
+        );
+    }
+
+    #[test]
+    fn a_missing_cut_or_garbled_capacitance_run_fails_naming_its_folder() {
+        let frequency: Vec<f64> = (3..=9).map(|e| 10f64.powi(e)).collect();
+        let nodes: Vec<String> = NODES
+            .iter()
+            .map(|n| format!("v({})", n.to_lowercase()))
+            .collect();
+        let mut all = vec!["v(vout)"];
+        all.extend(nodes.iter().map(|n| n.as_str()));
+        let mut files = vec![("op.raw".to_string(), op_text(&all))];
+        for node in NODES {
+            let own = format!("v({})", node.to_lowercase());
+            let mut columns = vec![(
+                "frequency".to_string(),
+                frequency.iter().map(|f| (*f, 0.0)).collect(),
+            )];
+            for name in &all {
+                // 1 pF at the driven node, whose impedance is 1 / (j 2 pi f C)
+                let z = |f: &f64| {
+                    if *name == own {
+                        (0.0, -1.0 / (2.0 * std::f64::consts::PI * f * 1e-12))
+                    } else {
+                        (1e-3, 0.0)
+                    }
+                };
+                columns.push((name.to_string(), frequency.iter().map(z).collect()));
+            }
+            files.push((format!("{}.raw", node.to_lowercase()), ac_text(columns)));
+        }
+        let needed: Vec<[&str; 2]> = nodes.iter().map(|n| ["frequency", n.as_str()]).collect();
+        let mut cases: Vec<(&str, String, &[&str])> =
+            vec![(files[0].0.as_str(), files[0].1.clone(), &[])];
+        for (k, (file, text)) in files.iter().enumerate().skip(1) {
+            cases.push((file.as_str(), text.clone(), &needed[k - 1]));
+        }
+        let reader = |folder: &Path| {
+            check_rails(folder, "op.raw", 3.3)?;
+            let c = read_capacitance(folder)?;
+            let at = c
+                .iter()
+                .map(|c| (c.at(1e6) * 1e15).round())
+                .collect::<Vec<_>>();
+            same(at, vec![1000.0; NODES.len()])
+        };
+        check_reader("capacitance", &cases, &reader);
+    }
+
+    #[test]
+    fn a_missing_cut_or_garbled_mismatch_run_fails_naming_its_folder() {
+        let sweep: Vec<f64> = (0..=330).map(|k| k as f64 * SWEEP_STEP_V).collect();
+        let mut columns = vec![("v(v-sweep)".to_string(), sweep.clone())];
+        for k in 0..3 {
+            let vout = sweep
+                .iter()
+                .map(|v| v.min(1.79 + 0.01 * k as f64))
+                .collect();
+            columns.push((format!("v(vout{k})"), vout));
+        }
+        let text = real_text("DC transfer characteristic", columns);
+        let reader = |folder: &Path| same(read_mismatch(folder, 3, 3.3)?, vec![1.79, 1.80, 1.81]);
+        check_reader(
+            "mismatch",
+            &[("mismatch.raw", text, &["v(vout0)", "v(vout2)"])],
+            &reader,
+        );
+    }
+
+    fn points_text() -> String {
+        let mut columns = Vec::new();
+        for (k, sign) in [(0, -1.0), (1, 1.0)] {
+            for (j, id) in [100e-6, 101e-6, 110e-6].iter().enumerate() {
+                columns.push((format!("i(vd{k}_{j})"), vec![sign * id]));
+            }
+        }
+        real_text("Operating Point", columns)
+    }
+
+    #[test]
+    fn a_missing_cut_or_garbled_points_run_fails_naming_its_folder() {
+        let reader = |folder: &Path| {
+            let points = read_points(folder, 2)?;
+            same(points.iter().map(|p| p.id).collect(), vec![100e-6; 2])
+        };
+        check_reader(
+            "points",
+            &[("points.raw", points_text(), &["i(vd0_0)", "i(vd1_2)"])],
+            &reader,
+        );
+    }
+
+    #[test]
+    #[ignore = "known miss: raw::parse reserves room for the header's point count before it reads a value, so a count past memory aborts the process"]
+    fn a_point_count_past_memory_fails() {
+        let text = points_text().replace("No. Points: 1\n", "No. Points: 1000000000000\n");
+        let folder = run_folder("count", &[("points.raw", text)]);
+        let reader = |f: &Path| read_points(f, 2).map(|_| ());
+        fails_untouched(&folder, &reader, "point count past memory");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// the log of the sizing's run second_inductor, as ngspice 45 printed it
+    const LOOP_LOG: &str = "\nNote: No compatibility mode selected!\n\n\nCircuit: * vreg loop gain by a second method: the loop broken between vout and vsense by an inductor and driven\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n Reference value :  0.00000e+00 Reference value :  1.01786e+00\nNo. of Data Rows : 113\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n Reference value :  0.00000e+00\nNo. of Data Rows : 1\nvout_op_v = 1.78898\nop_shift_mv = 0.000778378\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n Reference value :  1.00000e-01\nNo. of Data Rows : 401\nphase_low_deg = -0.00250373\nugf_hz = 644191\npm_deg = 94.8817\nngspice-45 done\n";
+
+    #[test]
+    fn a_missing_cut_or_garbled_loop_log_fails_naming_its_folder() {
+        use crate::size::second;
+        let folder = run_folder("second", &[("ngspice.log", LOOP_LOG.into())]);
+        let reader = |f: &Path| {
+            same(second::loop_figures(f)?, (644191.0, 94.8817))?;
+            second::read(f, "vout_op_v").map(|_| ())
+        };
+        reader(&folder).unwrap();
+        let log = folder.join("ngspice.log");
+        let figure = LOOP_LOG.find("pm_deg").unwrap();
+        let digit = LOOP_LOG.find("644191").unwrap() + 2;
+        let mut cases: Vec<(&str, Vec<u8>)> = vec![
+            ("cut at half", LOOP_LOG[..LOOP_LOG.len() / 2].into()),
+            ("cut inside pm_deg", LOOP_LOG[..figure + 12].into()),
+            ("empty", Vec::new()),
+            (
+                "pm_deg renamed",
+                LOOP_LOG.replace("pm_deg", "pm_dgr").into(),
+            ),
+        ];
+        for byte in [b'x', 0xff] {
+            let mut bytes = LOOP_LOG.as_bytes().to_vec();
+            bytes[digit] = byte;
+            cases.push(("a digit of ugf_hz overwritten", bytes));
+        }
+        for (case, bytes) in cases {
+            std::fs::write(&log, &bytes).unwrap();
+            fails_untouched(&folder, &reader, case);
+        }
+        std::fs::remove_file(&log).unwrap();
+        let error = fails_untouched(&folder, &reader, "missing");
+        assert!(error.contains("ngspice.log"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

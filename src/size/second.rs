@@ -87,6 +87,13 @@ fn read_all(folder: &Path) -> Result<BTreeMap<String, f64>, SizeError> {
             folder.display()
         ))
     })?;
+    // ngspice ends every line that it prints, so a log whose last line is open was cut, perhaps inside a figure
+    if !log.ends_with('\n') {
+        return Err(SizeError::new(format!(
+            "{}: ngspice.log is empty or cut inside its last line",
+            folder.display()
+        )));
+    }
     printed(&log).map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))
 }
 
