@@ -438,7 +438,7 @@ pub fn mismatch_run(
     let mut saves = Vec::new();
     for k in 0..copies {
         writeln!(deck, "xdut{k} vin 0 vref vout{k} vout{k} vreg").unwrap();
-        saves.push(format!("v(vout{k})"));
+        saves.push(format!("v(vout{k}) v(xdut{k}.fb)"));
     }
     deck.push_str(".control\n");
     deck.push_str(control_head());
@@ -985,20 +985,28 @@ pub fn read_capacitance(folder: &Path) -> Result<Vec<Capacitance>, SizeError> {
     Ok(result)
 }
 
-/// VOUT of every copy at the end of the sweep, which must reach `vin`; a copy outside the rails fails
-pub fn read_mismatch(folder: &Path, copies: usize, vin: f64) -> Result<Vec<f64>, SizeError> {
+/// VOUT and the divider tap FB of every copy at the end of the sweep, which must reach `vin`; a copy outside the
+/// rails fails
+pub fn read_mismatch(
+    folder: &Path,
+    copies: usize,
+    vin: f64,
+) -> Result<Vec<(f64, f64)>, SizeError> {
     let plot = read(folder, "mismatch.raw")?;
     let fail = |m: String| SizeError::new(format!("{}: mismatch.raw: {m}", folder.display()));
     sweep_end(&plot, vin).map_err(fail)?;
     let mut values = Vec::new();
     for k in 0..copies {
-        let v = last(&plot, &format!("v(vout{k})"), folder)?;
-        if !(0.0..=vin).contains(&v) {
-            return Err(fail(format!(
-                "copy {k} settled with VOUT at {v:.3} V, outside 0 to {vin} V"
-            )));
+        let vout = last(&plot, &format!("v(vout{k})"), folder)?;
+        let fb = last(&plot, &format!("v(xdut{k}.fb)"), folder)?;
+        for (node, v) in [("VOUT", vout), ("FB", fb)] {
+            if !(0.0..=vin).contains(&v) {
+                return Err(fail(format!(
+                    "copy {k} settled with {node} at {v:.3} V, outside 0 to {vin} V"
+                )));
+            }
         }
-        values.push(v);
+        values.push((vout, fb));
     }
     Ok(values)
 }
@@ -1661,17 +1669,24 @@ mod tests {
         let sweep: Vec<f64> = (0..=330).map(|k| k as f64 * SWEEP_STEP_V).collect();
         let mut columns = vec![("v(v-sweep)".to_string(), sweep.clone())];
         for k in 0..3 {
-            let vout = sweep
+            let vout: Vec<f64> = sweep
                 .iter()
                 .map(|v| v.min(1.79 + 0.01 * k as f64))
                 .collect();
+            let fb = vout.iter().map(|v: &f64| v * 0.5).collect();
             columns.push((format!("v(vout{k})"), vout));
+            columns.push((format!("v(xdut{k}.fb)"), fb));
         }
         let text = real_text("DC transfer characteristic", columns);
-        let reader = |folder: &Path| same(read_mismatch(folder, 3, 3.3)?, vec![1.79, 1.80, 1.81]);
+        let intact = vec![(1.79, 0.895), (1.80, 0.90), (1.81, 0.905)];
+        let reader = |folder: &Path| same(read_mismatch(folder, 3, 3.3)?, intact.clone());
         check_reader(
             "mismatch",
-            &[("mismatch.raw", text, &["v(vout0)", "v(vout2)"])],
+            &[(
+                "mismatch.raw",
+                text,
+                &["v(vout0)", "v(vout2)", "v(xdut1.fb)"],
+            )],
             &reader,
         );
     }
@@ -1700,7 +1715,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "known miss: raw::parse reserves room for the header's point count before it reads a value, so a count past memory aborts the process"]
     fn a_point_count_past_memory_fails() {
         let text = points_text().replace("No. Points: 1\n", "No. Points: 1000000000000\n");
         let folder = run_folder("count", &[("points.raw", text)]);

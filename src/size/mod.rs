@@ -10,6 +10,7 @@ pub mod parts;
 pub mod report;
 pub mod second;
 pub mod spec;
+pub mod spread;
 pub mod steps;
 
 use crate::design::Design;
@@ -78,6 +79,8 @@ pub struct Outcome {
     pub second_method: Vec<Figure>,
     /// the regulation bench's figures from the typical corner's own DC sweep, with the run and the sweep
     pub regulation: (measure::Regulation, String, measure::Sweep),
+    /// the mismatch run's output error split at the divider tap of each copy
+    pub spread: spread::Spread,
 }
 
 fn rows_fingers(design: &Design, device: &str) -> Result<u32, SizeError> {

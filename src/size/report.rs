@@ -526,6 +526,7 @@ pub fn write(ctx: &Context, outcome: &Outcome, out: &Path) -> Result<(), SizeErr
     text.push_str(&log_text(&outcome.log));
     text.push_str("## Predicted and measured\n\n");
     text.push_str(&figures(ctx, outcome)?);
+    text.push_str(&spread(ctx, outcome)?);
     text.push_str("\nEach figure predicted at the typical corner was also held against the same figure measured at ff_cold, with the tolerance of its kind. Where the two corners lie further apart than the tolerance, the pair fails, as a prediction taken at the wrong corner must, and the build fails when no pair does. These pairs fail:\n\n");
     for line in &outcome.wrong_corner.caught {
         writeln!(text, "- {line}").unwrap();
@@ -656,6 +657,35 @@ fn second_method(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> 
         .unwrap();
     }
     Ok(text)
+}
+
+/// the mismatch run's output error split into the offset's and the divider's part
+fn spread(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
+    let s = &outcome.spread;
+    let predicted = |name: &str| {
+        outcome
+            .log
+            .used(name)
+            .map(|i| i.value)
+            .ok_or_else(|| SizeError::new(format!("the log holds no {name}")))
+    };
+    let (ota, div) = (predicted("3sigma_VOUT,ota")?, predicted("3sigma_VOUT,divider")?);
+    let n = ctx.choices.mismatch.copies;
+    let apart = |m: f64, p: f64| format!("{:+.1} %", (m / p - 1.0) * 100.0);
+    Ok(format!(
+        "\nThe mismatch run's {n} copies are split at each copy's divider tap FB, with beta_k = FB / VOUT of the copy and beta their mean: VOUT = VREF / beta + (FB - VREF) / beta_k + VREF (1 / beta_k - 1 / beta). The second term is the offset's part and the third the divider's, and the two add exactly to the copy's error. At 3 sigma over the same copies the offset alone measures {} mV against {} mV predicted ({}), and the divider alone {} mV against {} mV ({}). Their correlation over the copies is {}, and with it the two add to the measured {} mV; without it they would add to {} mV. The prediction takes the two as independent. Over {n} copies, the sample correlation of two independent terms has a standard error of about 1 / sqrt({}) = {}.\n",
+        sig(s.offset),
+        sig(ota),
+        apart(s.offset, ota),
+        sig(s.divider),
+        sig(div),
+        apart(s.divider, div),
+        sig(s.correlation),
+        sig(s.total),
+        sig(s.offset.hypot(s.divider)),
+        n - 1,
+        sig(1.0 / ((n - 1) as f64).sqrt())
+    ))
 }
 
 #[cfg(test)]

@@ -6,6 +6,7 @@ use super::measure::{self, Capacitance, Condition, MeasuredOp, Sweep};
 use super::model::{self, Loop, Op, Points};
 use super::parts::{self, Sized};
 use super::spec::Spec;
+use super::spread::{self, Spread};
 use super::{Outcome, SizeError, limits, second};
 use crate::blocks;
 use crate::design::Design;
@@ -157,7 +158,8 @@ pub fn size_and_measure(s: &Setting, log: &mut Log) -> Result<Outcome, SizeError
     let (mut figures, previews, operating_points) = dc_figures(s, &sized, &predictor, &measured)?;
     let (loop_figures, worst) = loop_figures(s, &sized, &predictor, &ac_folders, &ac_plans)?;
     figures.extend(loop_figures);
-    figures.push(mismatch_figure(s, &dc_folders, log)?);
+    let (spread_figures, spread) = mismatch_figures(s, &dc_folders, log)?;
+    figures.extend(spread_figures);
     let wrong_corner = compare::wrong_corner(&figures, &s.typical.name, "ff_cold", choices)?;
     let hand_check = hand_check(s, &sized, &predictor, &op_tt, &figures)?;
     let sizes = sized.sizes(choices);
@@ -176,6 +178,7 @@ pub fn size_and_measure(s: &Setting, log: &mut Log) -> Result<Outcome, SizeError
         startups,
         second_method,
         regulation: (regulation.0, regulation.1, s.sweep.clone()),
+        spread,
     })
 }
 
@@ -826,15 +829,19 @@ fn loop_figures(
     Ok((figures, (worst.1, worst.2)))
 }
 
-/// 3 sigma of VOUT over mismatch, predicted from the offset and the divider
-fn mismatch_figure(s: &Setting, folders: &[PathBuf], log: &Log) -> Result<Figure, SizeError> {
+/// 3 sigma of VOUT over mismatch, predicted from the offset and the divider, and each of the two alone on the
+/// same copies, split at each copy's divider tap
+fn mismatch_figures(
+    s: &Setting,
+    folders: &[PathBuf],
+    log: &Log,
+) -> Result<(Vec<Figure>, Spread), SizeError> {
     let choices = s.choices();
     let mc_corner = s.spec().corner(&choices.mismatch.corner)?;
     let folder = spice::folder(folders, "mismatch")?;
-    let values = measure::read_mismatch(folder, choices.mismatch.copies, mc_corner.vdd)?;
-    let mean = values.iter().sum::<f64>() / values.len() as f64;
-    let sigma =
-        (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (values.len() - 1) as f64).sqrt();
+    let copies = measure::read_mismatch(folder, choices.mismatch.copies, mc_corner.vdd)?;
+    let spread = spread::spread(&copies, choices.vref_v)
+        .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?;
     let used = |name: &str| {
         log.used(name)
             .map(|i| i.value)
@@ -842,19 +849,30 @@ fn mismatch_figure(s: &Setting, folders: &[PathBuf], log: &Log) -> Result<Figure
     };
     let ota = used("3sigma_VOUT,ota")?;
     let div = used("3sigma_VOUT,divider")?;
-    Ok(Figure {
-        name: "3 sigma output error from offset and divider".into(),
+    let condition = format!(
+        "{} V, no load, {} samples",
+        mc_corner.vdd, choices.mismatch.copies
+    );
+    let figure = |name: &str, predicted: f64, measured: f64| Figure {
+        name: name.into(),
         corner: mc_corner.name.clone(),
-        condition: format!(
-            "{} V, no load, {} samples",
-            mc_corner.vdd, choices.mismatch.copies
-        ),
+        condition: condition.clone(),
         kind: "sigma".into(),
         unit: "mV".into(),
-        predicted: (ota * ota + div * div).sqrt(),
-        measured: 3.0 * sigma * 1e3,
+        predicted,
+        measured,
         run: "mismatch".into(),
-    })
+    };
+    let figures = vec![
+        figure(
+            "3 sigma output error from offset and divider",
+            (ota * ota + div * div).sqrt(),
+            spread.total,
+        ),
+        figure("3 sigma output error from the offset alone", ota, spread.offset),
+        figure("3 sigma output error from the divider alone", div, spread.divider),
+    ];
+    Ok((figures, spread))
 }
 
 /// f_u at full load and the nominal capacitor at the typical corner by hand, against the full model and ngspice

@@ -87,7 +87,7 @@ pub fn parse(text: &str) -> Result<Vec<RawPlot>, String> {
             .parse::<usize>()
             .map_err(|_| format!("line {n}: bad point count"))?;
         header(&mut lines, "Variables:")?;
-        let mut variables = Vec::with_capacity(count);
+        let mut variables = Vec::with_capacity(count.min(text.len()));
         for expected in 0..count {
             let (n, line) = lines
                 .next()
@@ -104,8 +104,10 @@ pub fn parse(text: &str) -> Result<Vec<RawPlot>, String> {
         if !kind.is_empty() {
             return Err(format!("line {n}: only ASCII values are read"));
         }
-        let mut values = vec![Vec::with_capacity(points); count];
-        let mut imaginary = vec![Vec::with_capacity(if complex { points } else { 0 }); count];
+        // a point takes a line of its own, so the text bounds a count that the header may give wrongly
+        let room = points.min(text.len());
+        let mut values = vec![Vec::with_capacity(room); count];
+        let mut imaginary = vec![Vec::with_capacity(if complex { room } else { 0 }); count];
         for point in 0..points {
             for (variable, column) in values.iter_mut().enumerate() {
                 while variable == 0 && lines.peek().is_some_and(|(_, l)| l.trim().is_empty()) {

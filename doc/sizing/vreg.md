@@ -563,6 +563,10 @@ A figure holds when the predicted and measured values differ by no more than the
 | gate pole | ff_cold | 5.5 V, 20 mA, 2.20 uF | 7.05e7 Hz | 7.01e7 Hz | 4.23e5 | 2.10e7 | holds | yes | ac_ff_cold_full, ac 1 |
 | A2, PG over OUT | ff_cold | 5.5 V, 20 mA, 2.20 uF | 1.03  | 0.998  | 0.0336 | 0.299 | holds | yes | ac_ff_cold_full, ac 1 |
 | 3 sigma output error from offset and divider | tt | 3.3 V, no load, 40 samples | 21.6 mV | 23.6 mV | -2.02 | 8.25 | holds | yes | mismatch |
+| 3 sigma output error from the offset alone | tt | 3.3 V, no load, 40 samples | 17.8 mV | 18.3 mV | -0.464 | 6.40 | holds | yes | mismatch |
+| 3 sigma output error from the divider alone | tt | 3.3 V, no load, 40 samples | 12.1 mV | 12.3 mV | -0.163 | 4.30 | holds | yes | mismatch |
+
+The mismatch run's 40 copies are split at each copy's divider tap FB, with beta_k = FB / VOUT of the copy and beta their mean: VOUT = VREF / beta + (FB - VREF) / beta_k + VREF (1 / beta_k - 1 / beta). The second term is the offset's part and the third the divider's, and the two add exactly to the copy's error. At 3 sigma over the same copies the offset alone measures 18.3 mV against 17.8 mV predicted (+2.6 %), and the divider alone 12.3 mV against 12.1 mV (+1.3 %). Their correlation over the copies is 0.157, and with it the two add to the measured 23.6 mV; without it they would add to 22.0 mV. The prediction takes the two as independent. Over 40 copies, the sample correlation of two independent terms has a standard error of about 1 / sqrt(39) = 0.160.
 
 Each figure predicted at the typical corner was also held against the same figure measured at ff_cold, with the tolerance of its kind. Where the two corners lie further apart than the tolerance, the pair fails, as a prediction taken at the wrong corner must, and the build fails when no pair does. These pairs fail:
 
@@ -593,6 +597,15 @@ These pairs pass, because the two corners lie closer than the tolerance for them
 - A1 (3.3 V, 20 mA, 2.20 uF): 105 predicted at tt against 95.7 measured at ff_cold
 - gate pole (3.3 V, 20 mA, 2.20 uF): 6.52e7 Hz predicted at tt against 7.01e7 Hz measured at ff_cold
 - A2, PG over OUT (3.3 V, 20 mA, 2.20 uF): 0.951 predicted at tt against 0.998 measured at ff_cold
+
+Which figures can catch a corner mix-up, each on its own:
+
+- f_u cannot alone: of its 4 pairs the nearest lies 28.2 % apart, against the 30.0 % that its tolerance allows there
+- phase margin cannot alone: of its 4 pairs the nearest lies 2.27 % apart, against the 6.66 % that its tolerance allows there
+- A1 cannot alone: of its 4 pairs the nearest lies 9.92 % apart, against the 30.0 % that its tolerance allows there
+- first-stage pole: 2 of 4 pairs tell tt from ff_cold
+- gate pole: 2 of 4 pairs tell tt from ff_cold
+- A2, PG over OUT cannot alone: of its 4 pairs the nearest lies 4.71 % apart, against the 30.0 % that its tolerance allows there
 
 ## Hand check of f_u
 
