@@ -232,7 +232,11 @@ mod tests {
 
     #[test]
     fn the_rest_just_outside_the_gate_range_fails_at_its_corner() {
-        least_at(rest_margin, 0.0, "first stage: the sink mirror rests outside");
+        least_at(
+            rest_margin,
+            0.0,
+            "first stage: the sink mirror rests outside",
+        );
     }
 
     #[test]
@@ -253,8 +257,14 @@ mod tests {
     fn a_static_error_just_over_its_budget_fails_at_its_corner_input_and_load() {
         let cases = |tt: f64, ss: f64| {
             [
-                vec![((corner("tt"), 2.7, 0.0), tt), ((corner("ss_hot"), 5.5, 20.0), ss)],
-                vec![((corner("ss_hot"), 5.5, 20.0), ss), ((corner("tt"), 2.7, 0.0), tt)],
+                vec![
+                    ((corner("tt"), 2.7, 0.0), tt),
+                    ((corner("ss_hot"), 5.5, 20.0), ss),
+                ],
+                vec![
+                    ((corner("ss_hot"), 5.5, 20.0), ss),
+                    ((corner("tt"), 2.7, 0.0), tt),
+                ],
             ]
         };
         for errors in cases(1.0, 8.999) {
@@ -281,9 +291,7 @@ mod tests {
             bias_startup(&settles, 50e-6, 0.01).unwrap();
         }
         for settles in both(10e-6, 50.1e-6) {
-            let error = bias_startup(&settles, 50e-6, 0.01)
-                .unwrap_err()
-                .to_string();
+            let error = bias_startup(&settles, 50e-6, 0.01).unwrap_err().to_string();
             assert!(
                 error.starts_with("bias cell: RB settles") && error.contains("corner ss_hot"),
                 "{error}"

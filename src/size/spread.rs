@@ -98,10 +98,9 @@ mod tests {
     fn the_terms_add_with_their_correlation_to_the_total() {
         let both = copies(&[-2e-3, 1e-3, 0.5e-3, 3e-3], &[0.665, 0.668, 0.667, 0.666]);
         let s = spread(&both, 1.2).unwrap();
-        let sum = (s.offset.powi(2)
-            + s.divider.powi(2)
-            + 2.0 * s.correlation * s.offset * s.divider)
-            .sqrt();
+        let sum =
+            (s.offset.powi(2) + s.divider.powi(2) + 2.0 * s.correlation * s.offset * s.divider)
+                .sqrt();
         assert!((sum - s.total).abs() < 1e-6 * s.total, "{s:?}");
         assert!(s.correlation < 0.0 && s.correlation > -1.0, "{s:?}");
         // the same copies in the opposite order give the same spread

@@ -84,7 +84,11 @@ impl<'a> Setting<'a> {
     }
 
     fn load_ma(&self, load: Option<f64>) -> f64 {
-        if load.is_some() { self.iload * 1e3 } else { 0.0 }
+        if load.is_some() {
+            self.iload * 1e3
+        } else {
+            0.0
+        }
     }
 
     fn run(&self, what: &str, runs: &[Run]) -> Result<Vec<PathBuf>, SizeError> {
@@ -104,7 +108,13 @@ pub struct Predictor<'a> {
 }
 
 impl Predictor<'_> {
-    pub fn op(&self, corner: &Corner, vin: f64, load: Option<f64>, sized: &Sized) -> Result<Op, SizeError> {
+    pub fn op(
+        &self,
+        corner: &Corner,
+        vin: f64,
+        load: Option<f64>,
+        sized: &Sized,
+    ) -> Result<Op, SizeError> {
         Ok(model::op_with(self.ctx, sized, corner, vin, load, Some(&self.points))?.0)
     }
 
@@ -280,7 +290,12 @@ fn point_runs(
             }
         }
         let name = format!("points_{}", corner.name);
-        runs.push(measure::points_run(&name, &s.models(corner)?, corner, &list));
+        runs.push(measure::points_run(
+            &name,
+            &s.models(corner)?,
+            corner,
+            &list,
+        ));
         plans.push((name, list));
     }
     Ok((runs, plans))
@@ -396,7 +411,12 @@ fn rest_margin(
 }
 
 /// the gate pole and the first-stage pole against f_u at full load and the least capacitor at every corner
-fn poles(s: &Setting, sized: &Sized, predictor: &Predictor, log: &mut Log) -> Result<(), SizeError> {
+fn poles(
+    s: &Setting,
+    sized: &Sized,
+    predictor: &Predictor,
+    log: &mut Log,
+) -> Result<(), SizeError> {
     let c_min = s.cloads.iter().cloned().fold(f64::INFINITY, f64::min);
     let beta = sized.divider.beta();
     let c_ff_run = predictor.c_ff_run;
@@ -417,7 +437,10 @@ fn poles(s: &Setting, sized: &Sized, predictor: &Predictor, log: &mut Log) -> Re
             &format!("p_gate / f_u at {}", corner.name),
             l.pg / fu,
             "",
-            format!("p_gate {:.3e} Hz, f_u {fu:.3e} Hz, C_gate from run {run}", l.pg),
+            format!(
+                "p_gate {:.3e} Hz, f_u {fu:.3e} Hz, C_gate from run {run}",
+                l.pg
+            ),
         ));
         poles.push((corner.clone(), l.p1 / fu));
         gates.push((corner.clone(), l.pg / fu));
@@ -534,11 +557,14 @@ fn operating_points(
             ));
         }
         if corner.name == s.typical.name {
-            regulation = Some((measure::read_regulation(&plot, folder, &s.sweep)?, name.clone()));
+            regulation = Some((
+                measure::read_regulation(&plot, folder, &s.sweep)?,
+                name.clone(),
+            ));
         }
     }
-    let regulation = regulation
-        .ok_or_else(|| SizeError::new(format!("no sweep ran at {}", s.typical.name)))?;
+    let regulation =
+        regulation.ok_or_else(|| SizeError::new(format!("no sweep ran at {}", s.typical.name)))?;
     Ok((measured, regulation))
 }
 
@@ -609,13 +635,22 @@ const SECOND_NAMES: (&str, &str) = ("second_tian", "second_inductor");
 fn second_method_runs(s: &Setting, netlists: &str) -> Result<Vec<Run>, SizeError> {
     let typical = &s.typical;
     let models = s.models(typical)?;
-    let params = [("vdd", typical.vdd), ("iload", s.iload), ("cload", s.c_nominal)];
+    let params = [
+        ("vdd", typical.vdd),
+        ("iload", s.iload),
+        ("cload", s.c_nominal),
+    ];
     let m = &s.choices().second_method;
     let mut runs = Vec::new();
-    for (name, path) in [(SECOND_NAMES.0, &m.tian_deck), (SECOND_NAMES.1, &m.break_deck)] {
+    for (name, path) in [
+        (SECOND_NAMES.0, &m.tian_deck),
+        (SECOND_NAMES.1, &m.break_deck),
+    ] {
         let deck = std::fs::read_to_string(path)
             .map_err(|e| SizeError::new(format!("cannot read {path}: {e}")))?;
-        runs.push(second::bench_run(name, &deck, &models, typical, &params, netlists)?);
+        runs.push(second::bench_run(
+            name, &deck, &models, typical, &params, netlists,
+        )?);
     }
     Ok(runs)
 }
@@ -869,8 +904,16 @@ fn mismatch_figures(
             (ota * ota + div * div).sqrt(),
             spread.total,
         ),
-        figure("3 sigma output error from the offset alone", ota, spread.offset),
-        figure("3 sigma output error from the divider alone", div, spread.divider),
+        figure(
+            "3 sigma output error from the offset alone",
+            ota,
+            spread.offset,
+        ),
+        figure(
+            "3 sigma output error from the divider alone",
+            div,
+            spread.divider,
+        ),
     ];
     Ok((figures, spread))
 }
