@@ -9,16 +9,8 @@ use std::collections::BTreeMap;
 use std::f64::consts::PI;
 use std::path::PathBuf;
 
-fn corner() -> Corner {
-    Corner {
-        name: "tt".into(),
-        process: "tt".into(),
-        vdd: 3.3,
-        temp: 27.0,
-        res: None,
-        cap: None,
-    }
-}
+mod common;
+use common::corner;
 
 /// runs a committed bench deck on a stand-in with the given parameters and returns what it printed
 fn run(deck: &str, standin: &str, params: &[(&str, f64)], tag: &str) -> BTreeMap<String, f64> {

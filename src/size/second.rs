@@ -151,16 +151,11 @@ mod tests {
     use super::*;
     use crate::size::choices::Tolerance;
 
-    fn corner() -> Corner {
-        Corner {
-            name: "tt".into(),
-            process: "tt".into(),
-            vdd: 3.3,
-            temp: 27.0,
-            res: None,
-            cap: None,
-        }
+    // included, since a path attribute inside this inline module is read under src/size/second/tests/
+    mod common {
+        include!("../../tests/common/mod.rs");
     }
+    use common::corner;
 
     #[test]
     fn a_deck_keeps_its_title_first_and_gets_the_run_parameters() {
