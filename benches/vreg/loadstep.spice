@@ -1,38 +1,26 @@
 * vreg load step: the output's drop when the load steps from 0 to iload in 1 us
-* signoff supplies vdd (the corner's input), iload and cload as parameters, and the models, temperature
-* and cells. The output capacitor has an ESR of 10 mOhm, and VSENSE is tied to VOUT.
-* A first transient settles the loop at no load as the regulation bench does: VIN rises from 0 V to vdd in
-* 100 us and holds. The step's transient then starts from the operating point at no load, which
-* .nodeset v(vout)=1.8 seeds, with VIN at vdd and a current load that rises from 0 to iload in 1 us at
-* 20 us. Where the first transient has not settled (VOUT spans 0.05 mV or more over the last 200 us of
-* its hold), or VOUT just before the step lies more than 2 mV from its end, the bench prints a droop of
-* 1000 mV, so that the row fails rather than reads a wrong start.
-* droop_mv is VOUT just before the step less the least VOUT in the 300 us after it. It holds the static
-* load regulation as well as the transient dip.
-
 .param t_rise = 100u
-* the no-load loop slows with cload, to a time constant near 1 ms at 2.2 uF
 .param t_none = {t_rise + 1m + 3e3 * cload}
 
 * the last corner puts a time point where the settling check starts
 vin vin 0 dc {vdd} pwl(0 0 {t_rise} {vdd} {t_none - 200u} {vdd})
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vout vreg
+* the step, set in the control block
 istep vout 0 dc 0 pwl(0 0 1 0)
 cout vout esr {cload}
 resr esr 0 0.01
 .nodeset v(vout)=1.8
-* up to 5000 Newton steps before op turns to gmin stepping: with the default of 100, op at ff_cold with no load
-* stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V
+* with the default itl1 of 100, op at ff_cold with no load turned to gmin stepping and landed on FB at
+* -188 V and VOUT at 5.47 V
 .option itl1=5000
-* at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
-* run then shows an overshoot that finer steps do not
+* at the default trtol of 7 a run at tt overshot by 48 mV at power-up where finer steps do not
 .option trtol=1
 .csparam vdd={vdd} iload={iload} t_none={t_none}
 
 .control
 set noaskquit
-* the settled transient at no load
+* settled transient at no load
 tran 100u $&t_none
 let t_before = t_none - 200u
 meas tran span_none pp v(vout) from=$&t_before to=$&t_none
@@ -57,6 +45,8 @@ if $span_mv >= 0.05
   echo "loadstep: VOUT spans $span_mv mV over the last 200 us of the hold, so it has not settled and no droop is read"
   let droop_mv = 1000
 end
+* the step's transient starts from op, which can step to another solution of the res_xhigh_po body, so VOUT
+* before the step must lie within 2 mV of the settled transient's
 if start_shift_mv > 2
   echo "loadstep: VOUT before the step lies $&start_shift_mv mV from the settled transient's, so no droop is read"
   let droop_mv = 1000

@@ -1,16 +1,4 @@
-* vreg loop gain by a second method: the loop broken between VOUT and VSENSE by an inductor and driven
-* through a capacitor, for the comparison with Tian's probe in the loop-gain bench
-* pomgen size runs this deck beside benches/vreg/loopgain.spice at the typical corner, full load and the
-* nominal capacitor, and reports both (doc/sizing/vreg.md, "Loop gain by a second method"). No row reads it.
-* Its parameters vdd, iload and cload come from the run, and its load is that of the loop-gain bench. Its
-* operating point is checked against a DC sweep rather than a settled transient, because 1 GH against the
-* divider closes the loop for DC only over hours; pomgen runs the deck outside signoff's ngbehavior=hsa,
-* where such a sweep is sound.
-* lbreak, 1 GH, closes the loop for DC and opens it for AC: at 0.1 Hz it is 630 MOhm against the divider's
-* few hundred kOhm. cinject, 1 F, carries the AC source onto VSENSE. VOUT then sees its own load, not the
-* divider's, which at the output's few ohms changes nothing that shows. The loop gain is
-* T = -v(vout) / v(vsense), read as in the loop-gain bench.
-
+* vreg loop gain by a second method: the loop broken between VOUT and VSENSE by an inductor
 vstep step 0 dc 2
 vin vin vinner dc 0
 bvin vinner 0 v = v(step) < 1 ? {vdd} * v(step) : {vdd}
@@ -19,6 +7,7 @@ xdut vin 0 vref vout vsense vreg
 bload vout 0 i = v(vout) * {iload} / 1.8 * min(max(v(step) - 1, 0), 1)
 cout vout esr {cload}
 resr esr 0 0.01
+* the break
 lbreak vout vsense 1e9
 cinject vsense inject 1
 vinject inject 0 dc 0 ac 1
@@ -26,6 +15,8 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set noaskquit
+* the operating point is checked against a DC sweep, not a settled transient, because 1 GH closes the loop
+* for DC only over hours; pomgen runs this deck outside signoff's ngbehavior=hsa, where the sweep is sound
 dc vstep 0 2 0.0178571428571
 let vout_sweep = v(vout)[length(v(vout)) - 1]
 set vout_sweep = "$&vout_sweep"
@@ -43,7 +34,7 @@ let tph = 180 / pi * cph(t)
 let f = real(frequency)
 let n = length(tdb)
 
-* every crossing of |T| through 1, interpolated on the logarithm of frequency
+* every crossing of |T| through 1
 let ugf_hz = 0
 let pm_deg = 1e3
 let first = 0
@@ -73,6 +64,7 @@ if abs(phase_low_deg) > 90
   let pm_deg = 0
 end
 
+* op can step to another solution of the res_xhigh_po body, so its VOUT must lie within 2 mV of the sweep's
 if $op_shift_mv > 2
   echo "loopgain_lc: the operating point lies $op_shift_mv mV from the sweep's, so no margin is read"
   let pm_deg = 0

@@ -1,40 +1,30 @@
 * vreg supply rejection: the ratio of VIN to VOUT at 10 kHz, with the loop closed
-* signoff supplies vdd (the corner's input), iload and cload as parameters, and the models, temperature
-* and cells. The output capacitor has an ESR of 10 mOhm, and the load is resistive, a current of v(vout)
-* times iload / 1.8 V. VSENSE is tied to VOUT.
-* The operating point under the AC analysis comes from .nodeset v(vout)=1.8 and op, and is checked against
-* a settled transient as in the loop-gain bench: where that transient has not settled, or the operating
-* point's VOUT lies more than 2 mV from it, the bench prints a rejection of 0 dB, so that the row fails
-* rather than reads a wrong point.
-
 .param t_rise = 100u
-* the no-load loop slows with cload, to a time constant near 1 ms at 2.2 uF
 .param t_none = {t_rise + 1m + 3e3 * cload}
 .param t_full = {t_none + 100u + 500u}
 
-* op takes each source's dc value, VIN at vdd and the full load, and the transient starts from each pwl's
-* first value, VIN at 0 V and no load
+* op takes the dc values, VIN at vdd and the full load, and the transient the pwl's, VIN at 0 V and no load
 vin vin 0 dc {vdd} ac 1 pwl(0 0 {t_rise} {vdd})
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vout vreg
-* the corners 200 us before each hold's end put a time point where the settling check starts
+* the load rises only after the no-load hold; the flat corners put a time point where each settling check
+* starts
 vctl ctl 0 dc 1 pwl(0 0 {t_none - 200u} 0 {t_none} 0 {t_none + 100u} 1 {t_full - 200u} 1)
 bload vout 0 i = v(vout) * {iload} / 1.8 * v(ctl)
 cout vout esr {cload}
 resr esr 0 0.01
 .nodeset v(vout)=1.8
-* up to 5000 Newton steps before op turns to gmin stepping: with the default of 100, op at ff_cold with no load
-* stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V
+* with the default itl1 of 100, op at ff_cold with no load turned to gmin stepping and landed on FB at
+* -188 V and VOUT at 5.47 V
 .option itl1=5000
-* at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
-* run then shows an overshoot that finer steps do not; at a hold's long steps the trapezoidal rule rings
-* on the loaded output's fast pole, which the settling check would read as a span
+* at the default trtol of 7 a run at tt overshot by 48 mV at power-up where finer steps do not, and the
+* trapezoidal rule rings on the loaded output's fast pole at a hold's long steps
 .option trtol=1 method=gear
 .csparam iload={iload} t_none={t_none} t_full={t_full}
 
 .control
 set noaskquit
-* the settled transient, which ends with the last hold
+* settled transient
 let t_end = t_none
 if iload > 0
   let t_end = t_full
@@ -56,7 +46,7 @@ echo "vout_op_v = $&vout_op"
 echo "op_shift_mv = $&op_shift_mv"
 set op_shift_mv = "$&op_shift_mv"
 
-* three points a decade apart, with 10 kHz in the middle
+* 1 kHz, 10 kHz and 100 kHz
 ac dec 1 1e3 1e5
 let psrr_all = -db(v(vout) / v(vin))
 let psrr_1khz_db = psrr_all[0]
@@ -68,6 +58,8 @@ if $span_mv >= 0.05
   echo "psrr: VOUT spans $span_mv mV over the last 200 us of the hold, so it has not settled and no rejection is read"
   let psrr_db = 0
 end
+* op can step to another solution of the res_xhigh_po body, so its VOUT must lie within 2 mV of the settled
+* transient's
 if $op_shift_mv > 2
   echo "psrr: the operating point lies $op_shift_mv mV from the settled transient's, so no rejection is read"
   let psrr_db = 0

@@ -1,14 +1,5 @@
 * vreg regulation: output over input vin_lo to vin_hi at no load and full load, and the input current at no load
-* signoff supplies vin_lo, vin_hi, iload, cload and the corner's vdd as parameters. One transient settles the
-* loop, with no DC sweep (README, Testbenches): VIN rises from 0 V to vin_lo in 100 us and holds at no load,
-* ramps to vin_hi in 20 ms (read along it) and holds (read); the load rises to full in 100 us and holds
-* (read); VIN ramps back to vin_lo in 5 ms (read along it) and holds (read). A read hold has settled when VOUT
-* spans less than 0.05 mV over its last 200 us; where one has not, the bench prints vout_min_v = 0,
-* vout_max_v = 10 and iq_ua = 1e4. The load is resistive, v(vout) times iload / 1.8 V scaled by v(ctl), so
-* the full load meets only a regulating output.
-
 .param t_rise = 100u
-* the no-load loop slows with cload, to a time constant near 1 ms at 2.2 uF
 .param t_none_lo = {t_rise + 1m + 3e3 * cload}
 .param t_none_up = {t_none_lo + 20m}
 .param t_none_hi = {t_none_up + 2m}
@@ -19,15 +10,16 @@
 vin vin 0 dc 0 pwl(0 0 {t_rise} {vin_lo} {t_none_lo} {vin_lo} {t_none_up} {vin_hi} {t_full_hi} {vin_hi} {t_full_down} {vin_lo})
 vref vref 0 dc 1.2
 xdut vin 0 vref vout vout vreg
-* the corners 200 us before each read hold's end put a time point where its settling check starts
+* the load rises only after the no-load holds, so that it meets a regulating output; the flat corners put
+* a time point where each settling check starts
 vctl ctl 0 dc 0 pwl(0 0 {t_none_lo - 200u} 0 {t_none_hi - 200u} 0 {t_none_hi} 0 {t_none_hi + 100u} 1 {t_full_hi - 200u} 1 {t_full_lo - 200u} 1)
 bload vout 0 i = v(vout) * {iload} / 1.8 * v(ctl)
+* ammeter for the capacitor's current
 vcap vout top dc 0
 cout top esr {cload}
 resr esr 0 0.01
-* at the default trtol of 7 the step that brings VOUT into regulation at power-up can be too long, and the
-* run then shows an overshoot that finer steps do not; at a hold's long steps the trapezoidal rule rings
-* on the loaded output's fast pole, which the settling check would read as a span
+* at the default trtol of 7 a run at tt overshot by 48 mV at power-up where finer steps do not, and the
+* trapezoidal rule rings on the loaded output's fast pole at a hold's long steps
 .option trtol=1 method=gear
 .csparam vin_lo={vin_lo} vin_hi={vin_hi} vdd={vdd}
 .csparam t_none_lo={t_none_lo} t_none_up={t_none_up} t_none_hi={t_none_hi}
@@ -37,10 +29,10 @@ resr esr 0 0.01
 set noaskquit
 save v(vout) i(vin) i(vcap)
 tran 100u $&t_full_lo
-* input current less the output capacitor's, whose C dVOUT/dt on the no-load ramp reaches 0.6 uA
+* input current less the capacitor's
 let iin = -i(vin) - i(vcap)
 
-* the span of VOUT over the last 200 us of each read hold, for the settling check
+* settling spans
 let t_before = t_none_lo - 200u
 meas tran span_none_lo pp v(vout) from=$&t_before to=$&t_none_lo
 let t_before = t_none_hi - 200u
@@ -69,7 +61,7 @@ if iin_none_hi > iin_up
   let iq_ua = 1e6 * iin_none_hi
 end
 
-* VOUT at the corner's own vdd on each ramp, for the datasheet
+* VOUT at vdd on each ramp
 let share = 0
 if vin_hi > vin_lo
   let share = (vdd - vin_lo) / (vin_hi - vin_lo)

@@ -161,21 +161,23 @@ The divider is drawn in res_xhigh_po, as the statement of work names it, and RB 
 
 ## Testbenches
 
-The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/vreg.toml, [[bench]]). Each instantiates vreg as xdut with the ideal 1.2 V VREF, takes every condition that a row sets as a parameter that signoff supplies, with no default of its own, and prints its figures as "name = number". Until vreg is laid out, signoff holds its schematic (build/spice/*.spice) to each row through the item ROW/schematic.
+The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/vreg.toml, [[bench]]). Each instantiates vreg as xdut with the ideal 1.2 V VREF, takes every condition that a row sets as a parameter that signoff supplies, with no default of its own, and prints its figures as "name = number". VOUT carries cload behind an ESR of 10 mOhm, and VSENSE is tied to VOUT in every bench but the loop-gain bench, which opens the loop there. Until vreg is laid out, signoff holds its schematic (build/spice/*.spice) to each row through the item ROW/schematic.
 
 | bench | analysis | figures | rows |
 |---|---|---|---|
 | regulation | one transient: VIN from 0 V to vin_lo in 100 us and held at no load, a 20 ms ramp to vin_hi (read) and a hold (read), the load raised to full in 100 us and held (read), a 5 ms ramp back to vin_lo (read) and a hold (read) | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
 | dropout | one transient: VIN from 0 V to the row's 2.7 V in 100 us and held at no load, the load raised to full in 100 us and held (read) | vout_v | dropout |
-| loopgain | AC from 0.1 Hz to 1 GHz with Tian's probe between VOUT and VSENSE, ESR 10 mOhm | pm_deg, ugf_hz, gm_db | pm |
+| loopgain | AC from 0.1 Hz to 1 GHz with Tian's probe between VOUT and VSENSE | pm_deg, ugf_hz, gm_db | pm |
 | psrr | AC on VIN, read at 10 kHz | psrr_db | psrr (stretch) |
 | loadstep | transient, a current load from 0 to iload in 1 us | droop_mv | droop (stretch) |
+
+The benches print more than the rows read. The regulation bench prints VOUT at the corner's vdd along both ramps (vout_vdd_none_v, vout_vdd_full_v) for the datasheet, the dropout bench prints VIN and the load current at its reading (vin_v, iload_ma), and the supply-rejection bench prints the rejection at 1 kHz and 100 kHz as well (psrr_1khz_db, psrr_100khz_db). Each bench also prints the spans of its settling check, and the AC and load-step benches print the distance that their guard on the operating point compares with 2 mV.
 
 No bench walks a DC sweep. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a DC sweep of this loop falls back to gmin stepping. With the divider in res_xhigh_po, whose body is a behavioural resistor, that stepping lands on points that are no solution (VOUT of 6 to 8 V and mA of input current) or overflows in the body's equation, and any ngspice error voids a run. Transients under the same mode are correct, so each bench reaches its operating point by settling the loop in one.
 
 The load is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that is 0 until the load's ramp, so that the full load meets only a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The regulation bench reads VOUT at the end of each hold and along both ramps, and the input current along the no-load ramp and at the end of the hold at vin_hi. The input current leaves out the output capacitor's, which a 0 V source in series with it carries: C dVOUT/dt on the no-load ramp reached 0.6 uA in the runs made while the benches were written.
 
-A hold that is read has settled when VOUT spans less than 0.05 mV over its last 200 us. Where one has not, the bench prints failing figures and says why: vout_min_v = 0, vout_max_v = 10 and iq_ua = 1e4, or vout_v = 0, a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV. The time constants and the overshoot below were measured while the benches were written, on divider segments of 1.41 by 26.4 um before the sizing set their length. The first hold at no load lasts 1 ms plus 3 ms per uF of cload, since the no-load loop slows with the capacitor: its time constant is near 0.4 ms at ss_hot and 2.7 V with 1 uF, and near 1 ms at sf_hot and 5.5 V with 2.2 uF. The hold at vin_hi lasts 2 ms, because the no-load ramp's lag decays in it, and each hold at full load 0.5 ms. At no load only the divider, about 8 uA, pulls an overshoot back down, about 8 mV/ms into 1 uF; with the time steps resolved, no corner overshoots at power-up, and VOUT approaches from below. The benches set trtol=1: at ngspice's default of 7, the step that brings VOUT into regulation at power-up can be too long, and the run then shows an overshoot that finer steps do not, 48 mV at tt with the time step limited to 50 us. The benches that read a hold at full load integrate by Gear's method, since the trapezoidal rule rings on the loaded output's fast pole at a hold's long steps, which the settling check reads as a span.
+A hold that is read has settled when VOUT spans less than 0.05 mV over its last 200 us. Where one has not, the bench prints failing figures and says why: vout_min_v = 0, vout_max_v = 10 and iq_ua = 1e4, or vout_v = 0, a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV. Each source that changes where a read hold ends has a corner 200 us before that end, which puts a time point where the check starts. The time constants and the overshoot below were measured while the benches were written, on divider segments of 1.41 by 26.4 um before the sizing set their length. The first hold at no load lasts 1 ms plus 3 ms per uF of cload, since the no-load loop slows with the capacitor: its time constant is near 0.4 ms at ss_hot and 2.7 V with 1 uF, and near 1 ms at sf_hot and 5.5 V with 2.2 uF. The hold at vin_hi lasts 2 ms, because the no-load ramp's lag decays in it, and each hold at full load 0.5 ms. At no load only the divider, about 8 uA, pulls an overshoot back down, about 8 mV/ms into 1 uF; with the time steps resolved, no corner overshoots at power-up, and VOUT approaches from below. The benches set trtol=1: at ngspice's default of 7, the step that brings VOUT into regulation at power-up can be too long, and the run then shows an overshoot that finer steps do not, 48 mV at tt with the time step limited to 50 us. The benches that read a hold at full load integrate by Gear's method, since the trapezoidal rule rings on the loaded output's fast pole at a hold's long steps, which the settling check reads as a span.
 
 In the run of the figures below, the largest span of a read hold at each corner, over every bench and mismatch sample, was:
 
@@ -193,9 +195,11 @@ The tightest, at sf_hot, lies 13 times under the limit.
 
 The lag of a reading along a ramp was measured while the benches were written, on a divider of 1.41 by 26.4 um segments before the sizing set their length: along the 20 ms no-load ramp at tt, VOUT lagged its value at the end of a 3 ms hold at the same input by 0.02 to 0.05 mV, most at 5.5 V, and the input current by at most 0.001 uA, and along the 5 ms ramp at full load by at most 0.002 mV. At sf_hot the no-load lag reached 0.37 mV at 5.5 V, where the hold at vin_hi reads the settled value. At every corner the regulation bench's figures agreed within the last of their six printed digits with the same transient at time steps of at most 5 us. On the sized divider, the bench's figures at tt lie within 0.006 mV and 0.0002 uA of pomgen's own DC sweep (see the cross-check below). A run of any bench takes 0.35 to 0.8 s on the schematic (doc/ci-times.md).
 
-The AC benches take their operating point from .nodeset and op: v(vout)=1.8 in the supply-rejection bench, and v(vout)=1.8, v(vsense)=1.8 and v(xdut.fb)=1.2 in the loop-gain bench. From VOUT and VSENSE alone, that op at tt and 20 mA overflowed in the res_xhigh_po body's equation on its way to the right point. The three benches allow op 5000 Newton steps before it turns to gmin stepping (itl1=5000). At ngspice's default of 100, op of the loop-gain bench at ff_cold with no load stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V, and the load-step bench's op at ff_cold did the same, so that their guards failed pm and droop there (`make test` at 878a079). With 5000 steps, 3 of the 136 runs of `signoff run signoff/vreg.toml --only spec` still stepped, at tt and 20 mA, and each op lay within 0.02 mV of its settled transient. Each compares the op's VOUT with the end of a settled transient (VIN from 0 V to vdd and a hold at no load, then, where iload > 0, the load's ramp and a hold), and the load-step bench compares VOUT just before the step, where its transient from the op starts, with the end of a settled transient at no load. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a design that fails, as long as ngspice converges.
+The AC benches take their operating point from .nodeset and op: v(vout)=1.8 in the supply-rejection bench, and v(vout)=1.8, v(vsense)=1.8 and v(xdut.fb)=1.2 in the loop-gain bench. Their sources have a dc value for op (VIN at vdd and the full load) that differs from the first value of their pwl, where the settling transient starts (VIN at 0 V and no load). From VOUT and VSENSE alone, that op at tt and 20 mA overflowed in the res_xhigh_po body's equation on its way to the right point. The three benches allow op 5000 Newton steps before it turns to gmin stepping (itl1=5000). At ngspice's default of 100, op of the loop-gain bench at ff_cold with no load stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V, and the load-step bench's op at ff_cold did the same, so that their guards failed pm and droop there (`make test` at 878a079). With 5000 steps, 3 of the 136 runs of `signoff run signoff/vreg.toml --only spec` still stepped, at tt and 20 mA, and each op lay within 0.02 mV of its settled transient. Each compares the op's VOUT with the end of a settled transient (VIN from 0 V to vdd and a hold at no load, then, where iload > 0, the load's ramp and a hold), and the load-step bench compares VOUT just before the step, where its transient from the op starts, with the end of a settled transient at no load. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a design that fails, as long as ngspice converges.
 
-The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least as margin_deg, so a resonance that lifts the gain above 1 again counts. pm_deg is that margin, and 0 where |T| never crosses 1, where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback, or where a check of the operating point fails. In the run below, that phase lay between -11.2 and 0 degrees.
+The load-step bench settles the loop at no load in a first transient. Its second transient starts from the operating point at no load, which .nodeset v(vout)=1.8 seeds, with VIN at vdd, and a current source draws a load that rises from 0 to iload in 1 us at 20 us. droop_mv is VOUT just before the step less the least VOUT in the 300 us after it, so it holds the static load regulation as well as the transient dip.
+
+Tian's probe is a 0 V source (vprobe) in series from VOUT to VSENSE and a current source (iprobe) into VOUT. With Tv = -v(vout)/v(vsense) under the voltage injection and Ti = (1 + i(vprobe))/(-i(vprobe)) under the current injection, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian and others, Striving for small-signal stability). The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least as margin_deg, so a resonance that lifts the gain above 1 again counts. pm_deg is that margin, and 0 where |T| never crosses 1, where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback, or where a check of the operating point fails. In the run below, that phase lay between -11.2 and 0 degrees. ugf_hz is the first crossing, and gm_db the gain margin where the phase first falls through -180 degrees above it. Where the phase never does so below 1 GHz, gm_db is -|T| at 1 GHz, which the true margin exceeds.
 
 Figures on the schematic, from `signoff run signoff/vreg.toml` in `make test` on 2026-12-23 at fb5237a, with every cell of the loop drawn and each transistor line giving mult (build/signoff/vreg/report.json), seven corners and 40 mismatch samples where the row asks:
 
@@ -213,7 +217,7 @@ Figures on the schematic, from `signoff run signoff/vreg.toml` in `make test` on
 
 At tt the same run gave 1.78768 V, 1.80727 V and 47.660 uA for vout_min_v, vout_max_v and iq_ua. pomgen's own DC sweep of the loop at tt, outside signoff's mode (run dc_tt, doc/sizing/vreg.md, Regulation at the typical corner), gave 1.787686 V, 1.807268 V and 47.660 uA. `make test` runs `pomgen crosscheck` after signoff, which reads these three figures of signoff's at tt from build/signoff/vreg/spec/values.csv and fails when one lies more than 0.5 mV or 1 uA from the sweep's (tolerances signoff_voltage and signoff_current of design/vreg.toml), when a figure is missing or printed twice, or when signoff ran the row at other conditions than the sweep. report.json holds only each row's worst figure, so the values that signoff writes for the datasheet are read instead.
 
-The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 644 kHz and 94.9 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file.
+The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 644 kHz and 94.9 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file. In the inductor-break deck, lbreak (1 GH) closes the loop for DC and opens it for AC, since at 0.1 Hz it is 630 MOhm against the divider's few hundred kOhm. cinject (1 F) carries the AC source onto VSENSE, and T = -v(vout)/v(vsense) is read as in the loop-gain bench. VOUT then sees its own load and not the divider's, which at the output's few ohms changes nothing that shows. The deck's operating point is checked against a DC sweep rather than a settled transient, because 1 GH against the divider closes the loop for DC only over hours. The sweep raises VIN from 0 V at no load and then the load, and it is sound because pomgen runs the deck outside signoff's ngbehavior=hsa. Where op lies more than 2 mV from the sweep's end, the deck prints a phase margin of 0.
 
 tests/benches.rs runs the five decks and the inductor-break deck on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values. The regulation stand-in is a source that follows VIN behind rout, with an input current of its own plus the output current: the regulation bench must read the lowest and highest output with the full load giving either, the outputs at vdd on both ramps, and an input current of 51 uA also where VOUT rises with VIN steeply enough that the capacitor's current on the ramp would add 28 uA; the dropout, supply-rejection and load-step benches must read the output at 2.7 V and full load, the rejection at 10 kHz, and a droop of rout times iload. A slow low pass on the output must make each of these benches print its failing figures, a slow sense of the load current each one that reads a hold at full load, and a drift of the source by 0.26 V/s, which moves VOUT by 0.051 to 0.052 mV in 200 us, each one, where 0.24 V/s passes. A transient that settles 2.1 mV away from the operating point must fail the AC and load-step benches, and one 1.9 mV away pass.
 
