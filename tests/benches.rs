@@ -91,6 +91,15 @@ impl Source {
         let ratio = div(zload, (zload.0 + self.rout, zload.1));
         -20.0 * (self.slope * ratio.0.hypot(ratio.1)).log10()
     }
+
+    /// the droop in mV when a current load rises from 0 to `iload` in `ramp` seconds, with the output's own
+    /// pole out of the way and 0 <= kload <= rout: the source takes kload of rout back through the single pole
+    /// of tsense, so the output falls along the ramp, recovers after it, and is least at the ramp's end
+    fn droop_mv(&self, iload: f64, ramp: f64) -> f64 {
+        let tau = self.tsense;
+        let taken = self.kload * (1.0 - tau / ramp * (1.0 - (-ramp / tau).exp()));
+        1e3 * iload * (self.rout - taken)
+    }
 }
 
 const REGULATION: &str = "benches/vreg/regulation.spice";
@@ -226,6 +235,34 @@ fn dropout_reads_the_output_at_the_rows_input_and_the_full_load() {
 }
 
 #[test]
+fn dropout_reads_a_stand_in_that_has_dropped_out() {
+    // slope 1: the source is VIN less 1.2 V, so the output follows the input down behind rout and the load
+    let source = Source {
+        slope: 1.0,
+        rout: 10.0,
+        ..Source::base()
+    };
+    for vdd in [2.7, 2.9] {
+        let params = source.params(&[("vdd", vdd), ("iload", 0.02), ("cload", 1e-6)]);
+        let f = run(DROPOUT, SOURCE, &params, &format!("dropped{vdd}"));
+        let expected = (vdd - 1.2) * 90.0 / (90.0 + 10.0);
+        assert!((source.vout(vdd, Some(90.0)) - expected).abs() < 1e-12);
+        assert!(
+            (f["vout_v"] - expected).abs() < 1e-4,
+            "{vdd}: {} against {expected}",
+            f["vout_v"]
+        );
+        assert!((f["vin_v"] - vdd).abs() < 1e-6, "{vdd}: {}", f["vin_v"]);
+        let current = 1e3 * expected / 90.0;
+        assert!(
+            (f["iload_ma"] - current).abs() < 1e-3,
+            "{vdd}: {} against {current}",
+            f["iload_ma"]
+        );
+    }
+}
+
+#[test]
 fn the_supply_rejection_and_the_load_step_read_the_stand_in() {
     let source = Source::base();
     let f = run_source(PSRR, &source, "");
@@ -237,7 +274,67 @@ fn the_supply_rejection_and_the_load_step_read_the_stand_in() {
     );
     // a current step of 20 mA behind 2 Ohm, which the output settles to within 320 us
     let f = run_source(LOADSTEP, &source, "");
-    assert!((f["droop_mv"] - 40.0).abs() < 0.01, "{}", f["droop_mv"]);
+    let expected = 1e3 * source.rout * 0.02;
+    assert!(
+        (f["droop_mv"] - expected).abs() < 0.01,
+        "{} against {expected}",
+        f["droop_mv"]
+    );
+}
+
+#[test]
+fn the_supply_rejection_reads_a_known_divider_at_each_frequency() {
+    // slope of VIN passes into the source and divides behind rout against the load and the capacitor
+    let wide = Source {
+        slope: 0.05,
+        rout: 20.0,
+        ..Source::base()
+    };
+    for (source, tag) in [(Source::base(), "base"), (wide, "wide")] {
+        let f = run_source(PSRR, &source, tag);
+        assert!((f["f_read_hz"] - 1e4).abs() < 1e-6, "{tag}: {f:?}");
+        for (name, frequency) in [
+            ("psrr_1khz_db", 1e3),
+            ("psrr_db", 1e4),
+            ("psrr_100khz_db", 1e5),
+        ] {
+            let expected = source.rejection_db(frequency, 90.0, 1e-6);
+            assert!(
+                (f[name] - expected).abs() < 0.01,
+                "{tag}: {name} {} against {expected}",
+                f[name]
+            );
+        }
+    }
+}
+
+#[test]
+fn the_load_step_reads_the_dip_of_a_first_order_loop() {
+    // the source takes back all or three quarters of rout through a pole of 2 us, so the dip at the ramp's end
+    // lies well above the static drop that the output returns to; 0.1 nF and a tslow of 1 ps put the output's
+    // own poles out of the way
+    for (kload, tag) in [(2.0, "firstorder"), (1.5, "firstorderpart")] {
+        let source = Source {
+            kload,
+            tsense: 2e-6,
+            tslow: 1e-12,
+            ..Source::base()
+        };
+        let params = source.params(&[("vdd", 3.3), ("iload", 0.02), ("cload", 1e-10)]);
+        let f = run(LOADSTEP, SOURCE, &params, tag);
+        let expected = source.droop_mv(0.02, 1e-6);
+        assert!(
+            (f["droop_mv"] - expected).abs() < 0.05,
+            "{tag}: {} against {expected}",
+            f["droop_mv"]
+        );
+        let drop = 1e3 * (f["vout_before"] - f["vout_end"]);
+        let settled = 1e3 * 0.02 * (source.rout - kload);
+        assert!(
+            (drop - settled).abs() < 0.01,
+            "{tag}: {drop} against {settled}"
+        );
+    }
 }
 
 /// whether each deck printed its failing figures
@@ -309,6 +406,32 @@ fn an_operating_point_away_from_the_settled_transient_prints_the_failing_figures
     }
 }
 
+#[test]
+fn the_guard_of_2_mv_holds_with_the_operating_point_above_or_below_the_settled_transient() {
+    // the operating point lies `away` above the settled transient, whose source is shifted by -away over VOUT's
+    // share of it; in the load-step deck the source has moved by 19.9 us of the shift's millisecond when VOUT
+    // is read before the step
+    let base = Source::base();
+    for (deck, share, name) in [
+        (PSRR, 90.0 / 92.0, "op_shift_mv"),
+        (LOADSTEP, 1.0 - 19.9e-6 / 1e-3, "start_shift_mv"),
+    ] {
+        for away in [2.02e-3, 1.98e-3, -2.02e-3, -1.98e-3] {
+            let source = Source {
+                shift: -away / share,
+                ..base
+            };
+            let f = run_source(deck, &source, "guard");
+            assert!(
+                (f[name] - 1e3 * away.abs()).abs() < 0.01,
+                "{deck} {away}: {name} {}",
+                f[name]
+            );
+            assert_eq!(failed(deck, &f), away.abs() > 2e-3, "{deck} {away}: {f:?}");
+        }
+    }
+}
+
 #[derive(Clone, Copy)]
 struct Loop {
     gm1: f64,
@@ -328,6 +451,8 @@ struct Loop {
     drift: f64,
     /// V that a transient adds to the reference over its first millisecond
     shift: f64,
+    /// V that the latch adds to the reference, times (1 + h) / 2 of its state h
+    latch: f64,
 }
 
 type Complex = (f64, f64);
@@ -357,6 +482,7 @@ impl Loop {
             sense_on_output: true,
             drift: 0.0,
             shift: 0.0,
+            latch: 0.0,
         }
     }
 
@@ -375,6 +501,7 @@ impl Loop {
             ("rsense", self.rsense),
             ("drift", self.drift),
             ("shift", self.shift),
+            ("latch", self.latch),
         ]
     }
 
@@ -595,6 +722,57 @@ fn a_loop_that_has_not_settled_or_settles_away_from_the_operating_point_prints_n
         assert_eq!(f["pm_deg"] == 0.0, fails, "{away}: {f:?}");
         if !fails {
             assert!((f["pm_deg"] - pm).abs() < 0.5, "{f:?}");
+        }
+    }
+}
+
+/// the set state of the stand-in's latch where it holds, the root near 1 of h = tanh(3 h); cleared, it is the
+/// negative of this
+fn latch_state() -> f64 {
+    let mut h: f64 = 1.0;
+    for _ in 0..100 {
+        h = (3.0 * h).tanh();
+    }
+    h
+}
+
+#[test]
+fn both_loop_gain_decks_guard_2_mv_with_the_operating_point_above_or_below() {
+    // the operating point lies `away` above its reference. Tian's deck: the transient settles with the
+    // reference shifted by -away over T / (1 + T). The inductor break: op from the nodeset sets the latch and
+    // the sweep from 0 V leaves it clear, so op lies latch h T / (1 + T) above the sweep's end
+    let cases = [
+        ("benches/vreg/loopgain.spice", true),
+        ("benches/vreg/loopgain_lc.spice", false),
+    ];
+    for (deck, sense_on_output) in cases {
+        let base = Loop {
+            sense_on_output,
+            ..Loop::base()
+        };
+        let (_, pm) = base.crossings()[0];
+        for away in [2.02e-3, 1.98e-3, -2.02e-3, -1.98e-3] {
+            let l = if sense_on_output {
+                Loop {
+                    shift: -away / base.follows(),
+                    ..base
+                }
+            } else {
+                Loop {
+                    latch: away / (latch_state() * base.follows()),
+                    ..base
+                }
+            };
+            let f = run_loop(deck, &l, "loopguard");
+            assert!(
+                (f["op_shift_mv"] - 1e3 * away.abs()).abs() < 0.01,
+                "{deck} {away}: {f:?}"
+            );
+            let fails = away.abs() > 2e-3;
+            assert_eq!(f["pm_deg"] == 0.0, fails, "{deck} {away}: {f:?}");
+            if !fails {
+                assert!((f["pm_deg"] - pm).abs() < 0.5, "{deck} {away}: {f:?}");
+            }
         }
     }
 }

@@ -4,11 +4,17 @@
 * VOUT, and rsense from VSENSE to GND for the divider, tapped at FB for the loop-gain deck's nodeset. VIN feeds
 * nothing but a 1 MOhm resistor. In a transient the offset grows by drift per second and by shift over the
 * first millisecond, which the operating point does not hold, so that VOUT moves at the end of a hold or
-* settles away from the operating point.
+* settles away from the operating point. The offset also holds latch times (1 + h) / 2 of a latch
+* h = tanh(3 h + u) with u = 20 max(VOUT - 1.4 V, 0) - 8 max(1 V - VIN, 0): VOUT held at 1.8 V by a nodeset
+* sets it, VIN under 0.8 V clears it, and with VOUT under 1.4 V and VIN over 1 V it keeps its state. An
+* operating point found from the nodeset at full VIN is then set, and a sweep or transient that raises VIN
+* from 0 V clear.
 .subckt vreg VIN GND VREF VOUT VSENSE
 gfirst GND n1 VREF VSENSE {gm1}
 goffset GND n1 offset GND {gm1}
-boffset offset GND v = {drift} * time + {shift} * min(time / 1e-3, 1)
+boffset offset GND v = {drift} * time + {shift} * min(time / 1e-3, 1) + {latch} * (v(h, GND) + 1) / 2
+blatch GND h i = tanh(3 * v(h, GND) + 20 * max(v(VOUT, GND) - 1.4, 0) - 8 * max(1 - v(VIN, GND), 0))
+rlatch h GND 1
 rfirst n1 GND {r1}
 cfirst n1 GND {c1}
 efollow m GND n1 GND 1

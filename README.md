@@ -219,9 +219,9 @@ At tt the same run gave 1.78768 V, 1.80727 V and 47.660 uA for vout_min_v, vout_
 
 The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 644 kHz and 94.9 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file. In the inductor-break deck, lbreak (1 GH) closes the loop for DC and opens it for AC, since at 0.1 Hz it is 630 MOhm against the divider's few hundred kOhm. cinject (1 F) carries the AC source onto VSENSE, and T = -v(vout)/v(vsense) is read as in the loop-gain bench. VOUT then sees its own load and not the divider's, which at the output's few ohms changes nothing that shows. The deck's operating point is checked against a DC sweep rather than a settled transient, because 1 GH against the divider closes the loop for DC only over hours. The sweep raises VIN from 0 V at no load and then the load, and it is sound because pomgen runs the deck outside signoff's ngbehavior=hsa. Where op lies more than 2 mV from the sweep's end, the deck prints a phase margin of 0.
 
-tests/benches.rs runs the five decks and the inductor-break deck on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values. The regulation stand-in is a source that follows VIN behind rout, with an input current of its own plus the output current: the regulation bench must read the lowest and highest output with the full load giving either, the outputs at vdd on both ramps, and an input current of 51 uA also where VOUT rises with VIN steeply enough that the capacitor's current on the ramp would add 28 uA; the dropout, supply-rejection and load-step benches must read the output at 2.7 V and full load, the rejection at 10 kHz, and a droop of rout times iload. A slow low pass on the output must make each of these benches print its failing figures, a slow sense of the load current each one that reads a hold at full load, and a drift of the source by 0.26 V/s, which moves VOUT by 0.051 to 0.052 mV in 200 us, each one, where 0.24 V/s passes. A transient that settles 2.1 mV away from the operating point must fail the AC and load-step benches, and one 1.9 mV away pass.
+tests/benches.rs runs the five decks and the inductor-break deck on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values. The regulation stand-in is a source that follows VIN behind rout, with an input current of its own plus the output current: the regulation bench must read the lowest and highest output with the full load giving either, the outputs at vdd on both ramps, and an input current of 51 uA also where VOUT rises with VIN steeply enough that the capacitor's current on the ramp would add 28 uA; the dropout, supply-rejection and load-step benches must read the output at 2.7 V and full load, the rejection at 10 kHz, and a droop of rout times iload. The dropout bench must also read a stand-in that has dropped out, whose source is VIN less 1.2 V behind 10 Ohm, at 2.7 V and 2.9 V, with the VIN and load current that it prints. The supply-rejection bench must read the divider of slope, rout, the load and the capacitor at 1 kHz, 10 kHz and 100 kHz within 0.01 dB, for rout of 2 Ohm and 20 Ohm. The load-step bench must read the dip of a first-order loop, in which the source takes kload of rout back through the pole of tsense (2 us): at the end of the 1 us ramp the output has fallen by iload (rout - kload (1 - tsense / 1 us (1 - exp(-1 us / tsense)))), 31.48 mV with kload = rout = 2 Ohm and 33.61 mV with kload = 1.5 Ohm, within 0.05 mV, before it returns to the static drop of iload (rout - kload). A slow low pass on the output must make each of these benches print its failing figures, a slow sense of the load current each one that reads a hold at full load, and a drift of the source by 0.26 V/s, which moves VOUT by 0.051 to 0.052 mV in 200 us, each one, where 0.24 V/s passes. A transient that settles 2.1 mV away from the operating point must fail the AC and load-step benches, and one 1.9 mV away pass. With the operating point 2.02 mV above or below the settled transient, the supply-rejection and load-step benches must fail, and at 1.98 mV pass, printing a distance within 0.01 mV of the one computed. The decks pass the settled VOUT to the guard as a string of six significant digits, and the printed distances lay up to 5.5 uV from the computed ones in these runs.
 
-The loop stand-in has a two-pole loop (12.42 kHz, 60.2 degrees), which both loop-gain decks read within 1 % and 0.5 degrees. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must read a negative margin. The positive-feedback and resonant loops run away in Tian's settling transient, so that bench prints a margin of 0 for both, and the resonant loop's negative margin as margin_deg. A drift of VOUT by 0.06 mV in 200 us, or a settled transient 2.1 mV from the operating point, must print a margin of 0, where 0.04 mV and 1.9 mV read the loop's margin. Each of these planted errors failed one of the tests: the capacitor's current left in the input current, the holds at full load left out of the settling check, the settling limit raised to 0.06 mV in the regulation bench and to 0.5 mV in each of the others, the full load left out of the regulation bench's extremes, the dropout read before the load, the guard of the operating point raised to 3 mV in the AC benches and to 20 mV in the load-step bench, the sign of Ti, and only the first crossing read. A missing check of the feedback's sign in Tian's deck failed none, since the positive-feedback loop also fails the settling check there; the inductor-break deck's test still holds that check. The planted decks were not kept.
+The loop stand-in has a two-pole loop (12.42 kHz, 60.2 degrees), which both loop-gain decks read within 1 % and 0.5 degrees. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must read a negative margin. The positive-feedback and resonant loops run away in Tian's settling transient, so that bench prints a margin of 0 for both, and the resonant loop's negative margin as margin_deg. A drift of VOUT by 0.06 mV in 200 us, or a settled transient 2.1 mV from the operating point, must print a margin of 0, where 0.04 mV and 1.9 mV read the loop's margin. Both loop-gain decks must print a margin of 0 with the operating point 2.02 mV above or below their reference and read the margin at 1.98 mV. The inductor-break deck's reference is a DC sweep, which a shift in a transient does not reach, so the loop stand-in holds a latch that op from the nodeset sets and the sweep from 0 V leaves clear, and that adds latch to the offset when set. Each of these planted errors failed one of the tests: the capacitor's current left in the input current, the holds at full load left out of the settling check, the settling limit raised to 0.06 mV in the regulation bench and to 0.5 mV in each of the others, the full load left out of the regulation bench's extremes, the dropout read before the load, the guard of the operating point raised to 3 mV in the AC benches and to 20 mV in the load-step bench, the sign of Ti, and only the first crossing read. A missing check of the feedback's sign in Tian's deck failed none, since the positive-feedback loop also fails the settling check there; the inductor-break deck's test still holds that check. The planted decks were not kept. The cases of both directions and the first-order loop were checked the same way, and each of these failed one of them: the droop read at the end in place of the least VOUT, the guard raised to 2.05 mV in the supply-rejection and inductor-break decks, the absolute value left out of the distance in the load-step and loop-gain decks, and the rejection read at 1 kHz.
 
 ## Faults
 
