@@ -183,16 +183,10 @@ pub fn bias_startup(settles: &[(Corner, f64)], limit_s: f64, band: f64) -> Resul
 mod tests {
     use super::*;
 
-    fn corner(name: &str) -> Corner {
-        Corner {
-            name: name.into(),
-            process: name.split('_').next().unwrap().into(),
-            vdd: 3.3,
-            temp: 27.0,
-            res: None,
-            cap: None,
-        }
+    mod common {
+        include!("../../tests/common/mod.rs");
     }
+    use common::named as corner;
 
     /// the value at tt and ss_hot in both orders
     fn both(tt: f64, ss: f64) -> [Vec<(Corner, f64)>; 2] {

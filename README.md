@@ -155,7 +155,7 @@ Each corner that decides a size is picked from the values of every locked corner
 
 The prediction of an operating point walks the loop through the tables. The tables hold two drain voltages, so the output conductances, the transconductances of M5, MD and the pass device, and the current ratios of the mirrors and of MD against the pass device come from bias-point runs, in which pomgen simulates each such device alone at the gate and drain voltages that the tables predict. The static error follows from the balance of currents at the first stage's output. The node capacitances of OUT, PG, FB and the mirror diodes come from AC runs of the sized loop, read at each node's own pole. The tables sweep a source voltage of 0.3 V as well, because the input pair's tail node sits near it and interpolation between 0 and 1.2 V put the pair's gm/ID 25 % low.
 
-The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at the corner's own input, at 0 and 20 mA with resistive loads, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one circuit at the tt section with mismatch, swept like the others, give the spread of VOUT. The bias cell alone is started by a ramp of VIN at every corner, and RB must settle near VREF within the design's time. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also holds each figure predicted at the typical corner against the same figure measured at ff, -40 C, and fails when no such pair lies outside its tolerance, and it works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
+The sized loop is then simulated at every locked corner, at 2.7 and 5.5 V and at the corner's own input, at 0 and 20 mA with resistive loads, and with Tian's probe between VOUT and VSENSE at 0 and 20 mA and 0.68 and 2.2 uF. Forty copies of the loop in one circuit at the tt section with mismatch, swept like the others, give the spread of VOUT. Each copy's error is split at its divider tap into the offset's part and the divider's part, and each part is held against its own prediction over the same copies. In `make sizing` at 7f28776 the offset alone measured 18.3 mV at 3 sigma against 17.8 mV predicted, and the divider alone 12.3 mV against 12.1 mV. Over the copies the two correlated by 0.157, which brings them to the measured 23.6 mV, against 22.0 mV if they were independent. Neither term is low. The gap to the 21.6 mV predicted comes from that sample correlation, which lies within one standard error (0.16 at 40 copies) of the zero that independent devices give, so the prediction was not changed. The bias cell alone is started by a ramp of VIN at every corner, and RB must settle near VREF within the design's time. Every predicted figure stands beside its measurement in doc/sizing/vreg.md with the run that made it, and `make` fails when a pair differs by more than the tolerance of its kind, naming the figure. The report also holds each figure predicted at the typical corner against the same figure measured at ff, -40 C, and fails when no such pair lies outside its tolerance. It lists, figure by figure, which can tell the two corners apart on its own: the two poles can, and f_u cannot, for its nearest pair lies 28.2 % apart against the 30 % its tolerance allows (`make sizing` at 7f28776). The report also works out f_u at the typical corner from its equation with the values shown. The sizing is built through build/sizing.partial like the tables, so a failed build leaves no sizing.
 
 The divider is drawn in res_xhigh_po, as the statement of work names it, and RB in res_high_po, the kind of the start-up current source's R3 (doc/sizing/vreg.md, Design). The body of the kit's res_xhigh_po is a behavioural resistor, but the divider alone behaves as a plain one: benches/vreg/studies/divider_alone.spice, run by run.sh once as it is and once with STUDY_NGBEHAVIOR=hsa, gave 224.7 to 225.0 kOhm from 0.05 to 6 V and FB at 1.20019 V with VSENSE at 1.8 V both times. The points far outside the rails that the loop reached with it were artefacts of the analysis. An `op` of the capacitance run at ff_cold, 5.5 V and 20 mA from a nodeset of predicted voltages settled with FB at -188.7 V (`pomgen size` at 8460ba1 with only the divider's device changed). Under signoff's `set ngbehavior=hsa` every point of a DC sweep of the loop falls back to gmin stepping, which overflowed in the body equation ("out of range for ^") and voided every run of the former DC regulation bench at tt and ff_hot (`signoff sim signoff/vreg.toml regulation --schematic` at ea7288d). pomgen therefore reaches every operating point of the loop along one DC sweep a corner, outside that mode, each point starting from the last: VIN rises from 0 to 5.5 V in 10 mV steps with no load, the resistive load rises to full in 100 steps at 5.5 V, and VIN falls to 2.7 V at full load. The capacitance runs and the AC runs of Tian's probe start from a nodeset of every node of such a swept point, never from predicted voltages. Source stepping is not used, because it raises VREF together with VIN and, once the protection exists, settles a loaded output in the protected state. Every node of the points read, the nodes of the operating points under the capacitance and AC runs and VOUT of every mismatch copy must lie within the rails, or the build fails.
 
