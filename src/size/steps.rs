@@ -165,7 +165,8 @@ pub fn size_and_measure(s: &Setting, log: &mut Log) -> Result<Outcome, SizeError
     let ac_folders = s.run("loop-gain runs", &ac_runs)?;
     let second_method = second_method(s, &ac_folders)?;
 
-    let (mut figures, previews, operating_points) = dc_figures(s, &sized, &predictor, &measured)?;
+    let (mut figures, previews) = dc_figures(s, &sized, &predictor, &measured)?;
+    let operating_points = operating_points_at_typical(s, &sized, &measured)?;
     let (loop_figures, worst) = loop_figures(s, &sized, &predictor, &ac_folders, &ac_plans)?;
     figures.extend(loop_figures);
     let (spread_figures, spread) = mismatch_figures(s, &dc_folders, log)?;
@@ -679,20 +680,19 @@ type Preview = (String, f64, f64, f64, f64, String);
 type OperatingPoint = (String, String, Geometry, [f64; 4]);
 
 /// the DC figures predicted against measured: static error, VOUT at dropout, quiescent current and the bias
-/// currents, with the previews of VOUT and the typical corner's operating points
+/// currents, with the previews of VOUT
 fn dc_figures(
     s: &Setting,
     sized: &Sized,
     predictor: &Predictor,
     measured: &[Measured],
-) -> Result<(Vec<Figure>, Vec<Preview>, Vec<OperatingPoint>), SizeError> {
+) -> Result<(Vec<Figure>, Vec<Preview>), SizeError> {
     let spec = s.spec();
     let typical = &s.typical;
     let vout_target = s.choices().vref_v / sized.divider.beta();
     let dropout_vdd = spec.at_one("dropout", "vdd")?;
     let mut figures = Vec::new();
     let mut previews = Vec::new();
-    let mut operating_points = Vec::new();
     for (corner_name, c, measured, _, run) in measured {
         let corner = spec.corner(corner_name)?;
         let predicted = predictor.op(corner, c.vin, c.load_ohm, sized)?;
@@ -767,18 +767,38 @@ fn dc_figures(
                 );
             }
         }
-        if corner.name == typical.name && c.vin == corner.vdd && c.load_ohm.is_some() {
-            for (k, (instance, device, _)) in measure::DEVICES.iter().enumerate() {
-                operating_points.push((
-                    instance.to_string(),
-                    device.to_string(),
-                    geometry_of(sized, device),
-                    measured.devices[k],
-                ));
-            }
-        }
     }
-    Ok((figures, previews, operating_points))
+    Ok((figures, previews))
+}
+
+/// the measured operating points of the plotted devices at the typical corner and full load, with their geometry
+fn operating_points_at_typical(
+    s: &Setting,
+    sized: &Sized,
+    measured: &[Measured],
+) -> Result<Vec<OperatingPoint>, SizeError> {
+    let typical = &s.typical;
+    let (_, _, op, _, _) = measured
+        .iter()
+        .find(|m| m.0 == typical.name && m.1.vin == typical.vdd && m.1.load_ohm.is_some())
+        .ok_or_else(|| {
+            SizeError::new(format!(
+                "no operating point was measured at {}, {} V and full load",
+                typical.name, typical.vdd
+            ))
+        })?;
+    Ok(measure::DEVICES
+        .iter()
+        .enumerate()
+        .map(|(k, (instance, device, _))| {
+            (
+                instance.to_string(),
+                device.to_string(),
+                geometry_of(sized, device),
+                op.devices[k],
+            )
+        })
+        .collect())
 }
 
 /// the loop's figures predicted against Tian's probe, and the loop gain of least measured margin with its label
