@@ -1,20 +1,20 @@
 # CI step times
 
-CI must end within 60 minutes on two cores. The times below come from one run of `taskset -c 0,1 bash .ci/run` with CI=true in a fresh clone of commit 5f5b527, with a copy of the shared folder beside it, on this workplace's machine, while no other job of this project ran. Cargo's registry cache under CARGO_HOME was already filled, so no crate was downloaded. The step times inside `make` and `make test` are those that cargo and signoff printed in that run's log; the tables and the sizing were not timed apart in it.
+CI must end within 60 minutes on two cores. The times below come from one run of `taskset -c 0,1 bash .ci/run` with CI=true in a fresh clone of commit 773449b, with a copy of the shared folder beside it, on this workplace's machine, while no other job of this project ran. Cargo's registry cache under CARGO_HOME was already filled, so no crate was downloaded. The step times inside `make` and `make test` are those that cargo, the CI script and signoff printed in that run's log; the tables and the sizing were not timed apart in it.
 
 | step | time, two cores |
 |---|---|
-| `make`: cargo build of pomgen, release | 60 s |
-| `make`: device tables (26 ngspice runs, with the finger width of 0.5 um added) and the sizing, then the netlists, GDS and LEF of every cell | 168 s |
-| `make`, whole | 228 s |
-| `make test`: cargo build of the tests | 17 s |
-| `make test`: cargo test, the sizing's, the views' and the benches' tests included | about 9 s |
+| `make`: cargo build of pomgen, release | 66 s |
+| `make`: device tables (26 ngspice runs) and the sizing, whose mismatch run now also saves each copy's divider tap, then the netlists, GDS and LEF of every cell | 204 s |
+| `make`, whole | 270 s |
+| `make test`: cargo build of the tests | 21 s |
+| `make test`: cargo test, with the reader, limit and wrong-corner tests of the sizing and the new stand-in cases of the benches | about 10 s |
 | `make test`: the guard check's 30 tests and the check on every drawn cell | about 3 s |
 | `make test`: signoff's spec check, 5 benches on the schematic | 82 s |
-| `make test`: signoff's faults check, two copies with `make views`, one with the dropout row and one with the guard check | 41 s |
-| `make test`: signoff's drc, lvs, pex and lef of the nine drawn cells | 6 s, 8 s, 8 s and under 1 s |
-| `make test`, whole | 152 s |
-| whole CI | 6 min 20 s |
+| `make test`: signoff's faults check, two copies with `make views`, one with the dropout row and one with the guard check | 40 s |
+| `make test`: signoff's drc, lvs, pex and lef of the nine drawn cells | 7 s, 8 s, 8 s and under 1 s |
+| `make test`, whole | 156 s |
+| whole CI | 7 min 6 s |
 
 The longest single run of the sizing is the mismatch run, forty copies of the loop in one circuit swept from 0 V in 10 mV steps, so it is queued first.
 
