@@ -6,19 +6,27 @@ use crate::tables::corners::{Corner, Worst, pick};
 /// a corner, an input voltage and a load in mA
 pub type Case = (Corner, f64, f64);
 
-/// the worst of `values`, recorded with its inputs and a note that names its corner
-fn record(
+/// the log entry of a limit: part, equation, result and unit
+type Entry<'a> = (&'a str, &'a str, &'a str, &'a str);
+
+/// the least of `values`, recorded with its inputs and a note that names its corner, must reach `limit`; below
+/// it, `fail` words the error from the corner and the value
+fn at_least(
     log: &mut Log,
-    (part, equation, result, unit): (&str, &str, &str, &str),
+    (part, equation, result, unit): Entry,
     inputs: Vec<Input>,
     values: &[(Corner, f64)],
-    worst: Worst,
     note: &str,
-) -> Result<(Corner, f64), SizeError> {
-    let (corner, value) = pick(values, worst)?.clone();
+    limit: f64,
+    fail: impl FnOnce(&Corner, f64) -> String,
+) -> Result<(), SizeError> {
+    let (corner, value) = pick(values, Worst::Least)?.clone();
     log.add(part, equation, inputs, result, value, unit);
     log.note(format!("{} {note}", label(&corner)));
-    Ok((corner, value))
+    if value < limit {
+        return Err(SizeError::new(format!("{part}: {}", fail(&corner, value))));
+    }
+    Ok(())
 }
 
 /// M5 in saturation at dropout at every corner: VDS - (VGS - VT), least, at least zero
@@ -27,7 +35,7 @@ pub fn m5_saturation(
     inputs: Vec<Input>,
     margins: &[(Corner, f64)],
 ) -> Result<(), SizeError> {
-    let (worst, least) = record(
+    at_least(
         log,
         (
             "second stage",
@@ -37,16 +45,15 @@ pub fn m5_saturation(
         ),
         inputs,
         margins,
-        Worst::Least,
         "leaves M5 the least",
-    )?;
-    if least < 0.0 {
-        return Err(SizeError::new(format!(
-            "second stage: M5 leaves saturation at dropout at corner {} by {:.3} V",
-            worst.name, -least
-        )));
-    }
-    Ok(())
+        0.0,
+        |corner, least| {
+            format!(
+                "M5 leaves saturation at dropout at corner {} by {:.3} V",
+                corner.name, -least
+            )
+        },
+    )
 }
 
 /// |VOUT - VREF / beta| over corners, inputs and loads, largest, within the design's budget
@@ -84,7 +91,7 @@ pub fn rest_margin(
     inputs: Vec<Input>,
     margins: &[(Corner, f64)],
 ) -> Result<(), SizeError> {
-    let (least, margin) = record(
+    at_least(
         log,
         (
             "first stage",
@@ -94,16 +101,15 @@ pub fn rest_margin(
         ),
         inputs,
         margins,
-        Worst::Least,
         "puts the rest nearest an end",
-    )?;
-    if margin < 0.0 {
-        return Err(SizeError::new(format!(
-            "first stage: the sink mirror rests outside the gate range of M5 at corner {} by {:.3} V",
-            least.name, -margin
-        )));
-    }
-    Ok(())
+        0.0,
+        |corner, margin| {
+            format!(
+                "the sink mirror rests outside the gate range of M5 at corner {} by {:.3} V",
+                corner.name, -margin
+            )
+        },
+    )
 }
 
 /// the gate pole over f_u at full load and the least capacitor, least, at least the design's factor
@@ -113,7 +119,7 @@ pub fn gate_pole(
     ratios: &[(Corner, f64)],
     factor: f64,
 ) -> Result<(), SizeError> {
-    let (least, ratio) = record(
+    at_least(
         log,
         (
             "second stage",
@@ -123,16 +129,15 @@ pub fn gate_pole(
         ),
         inputs,
         ratios,
-        Worst::Least,
         "brings the gate pole closest to f_u",
-    )?;
-    if ratio < factor {
-        return Err(SizeError::new(format!(
-            "second stage: the gate pole lies at {ratio:.2} f_u at corner {}, under the design's {factor} f_u",
-            least.name
-        )));
-    }
-    Ok(())
+        factor,
+        |corner, ratio| {
+            format!(
+                "the gate pole lies at {ratio:.2} f_u at corner {}, under the design's {factor} f_u",
+                corner.name
+            )
+        },
+    )
 }
 
 /// the first-stage pole over f_u at full load and the least capacitor, least, at least the design's factor
@@ -142,7 +147,7 @@ pub fn first_pole(
     ratios: &[(Corner, f64)],
     factor: f64,
 ) -> Result<(), SizeError> {
-    let (least, ratio) = record(
+    at_least(
         log,
         (
             "first stage",
@@ -152,16 +157,15 @@ pub fn first_pole(
         ),
         inputs,
         ratios,
-        Worst::Least,
         "brings the first-stage pole closest to f_u",
-    )?;
-    if ratio < factor {
-        return Err(SizeError::new(format!(
-            "first stage: the pole lies at {ratio:.2} f_u at corner {}, under the design's {factor} f_u",
-            least.name
-        )));
-    }
-    Ok(())
+        factor,
+        |corner, ratio| {
+            format!(
+                "the pole lies at {ratio:.2} f_u at corner {}, under the design's {factor} f_u",
+                corner.name
+            )
+        },
+    )
 }
 
 /// the bias cell's settling time after its ramp, longest, within the design's limit

@@ -938,7 +938,8 @@ fn mismatch_figures(
     Ok((figures, spread))
 }
 
-/// f_u at full load and the nominal capacitor at the typical corner by hand, against the full model and ngspice
+/// f_u at full load and the nominal capacitor at the typical corner from its equation alone, against the full
+/// model and ngspice
 fn hand_check(
     s: &Setting,
     sized: &Sized,
