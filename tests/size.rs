@@ -73,6 +73,24 @@ fn divider_segment_just_under_its_area_fails() {
     assert!(parts::divider(&inputs.context(), &mut Log::default()).is_ok());
 }
 
+#[test]
+fn divider_ratio_just_off_the_band_centre_fails_in_either_direction() {
+    // VOUT = VREF / beta with beta = 2/3, so a VREF 0.7 mV off puts the ratio 1.05 mV from the centre
+    let mut inputs = inputs();
+    let vref = inputs.choices.vref_v;
+    for shift in [0.7e-3, -0.7e-3] {
+        inputs.choices.vref_v = vref + shift;
+        let error = parts::divider(&inputs.context(), &mut Log::default())
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("divider") && error.contains("band's centre"), "{error}");
+    }
+    for shift in [0.6e-3, -0.6e-3] {
+        inputs.choices.vref_v = vref + shift;
+        assert!(parts::divider(&inputs.context(), &mut Log::default()).is_ok());
+    }
+}
+
 /// the first stage's result at a headroom margin, with the tail node's least voltage from the log
 fn first_stage(inputs: &Inputs, margin: f64) -> (Result<(), String>, f64) {
     let (result, log) = first_stage_log(inputs, margin);

@@ -565,9 +565,9 @@ fn one(plot: &RawPlot, name: &str, folder: &Path) -> Result<f64, SizeError> {
 /// a DC sweep must end at `vin`
 fn sweep_end(plot: &RawPlot, vin: f64) -> Result<(), String> {
     let swept = plot
-        .values
-        .first()
-        .and_then(|v| v.last())
+        .vector("v(v-sweep)")
+        .map_err(|_| "holds no sweep v(v-sweep)".to_string())?
+        .last()
         .copied()
         .ok_or("holds no sweep")?;
     if (swept - vin).abs() > 1e-6 {
@@ -1515,7 +1515,7 @@ mod tests {
             }
         }
         let gm = parameter("xpass", "mpass", "pfet_g5v0d10v5", "gm");
-        let needed = ["v(vin)", "v(vout)", "i(vin)", "v(xdut.pg)", gm.as_str()];
+        let needed = ["v(v-sweep)", "v(vin)", "v(vout)", "i(vin)", "v(xdut.pg)", gm.as_str()];
         let s = sweep();
         let c = Condition {
             vin: 3.3,
@@ -1685,7 +1685,7 @@ mod tests {
             &[(
                 "mismatch.raw",
                 text,
-                &["v(vout0)", "v(vout2)", "v(xdut1.fb)"],
+                &["v(v-sweep)", "v(vout0)", "v(vout2)", "v(xdut1.fb)"],
             )],
             &reader,
         );
