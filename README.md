@@ -251,7 +251,7 @@ The draw of mla at 0.69 of its width met every row at 8460ba1, but one mismatch 
 
 | path | contents |
 |---|---|
-| src/ | pomgen: design file, devices, layout generators, views |
+| src/ | pomgen: design file, devices and their sizes (src/device/), device tables, sizing (src/size/: the parts, the model, the runs and their readers, the steps of the sizing in steps.rs, its limits in limits.rs), layout generators, views |
 | design/vreg.toml | orders and ports of the drawn cells, the choices of the sizing, and what the device tables sweep |
 | views/ | committed sizes, netlists and LEF, equal to the build (signoff's rebuilt check); `make refresh` copies the build over them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -261,3 +261,4 @@ The draw of mla at 0.69 of its width met every row at 8460ba1, but one mismatch 
 | tests/faults/ | fault patches for signoff's fault check |
 | doc/ | design review, device tables and sizing report (both generated, with their plots), CI step times |
 | tests/cases/ | design files with faults, a small table sweep, a stand-in for ngspice and stand-ins for vreg, for pomgen's tests |
+| tests/common/ | the typical corner that the benches' tests and the sizing's unit tests share |
