@@ -65,6 +65,13 @@ impl Log {
         }
     }
 
+    /// the value of an earlier result, which must be in the log
+    pub fn value(&self, result: &str) -> Result<f64, super::SizeError> {
+        self.used(result)
+            .map(|i| i.value)
+            .ok_or_else(|| super::SizeError::new(format!("the log holds no {result}")))
+    }
+
     /// an earlier result as an input of a later equation
     pub fn used(&self, result: &str) -> Option<Input> {
         self.entries
@@ -100,6 +107,8 @@ mod tests {
         log.note("sf_hot decided it");
         assert_eq!(log.used("W_pass").unwrap().value, 820.0);
         assert!(log.used("nokit").is_none());
+        assert_eq!(log.value("W_pass").unwrap(), 820.0);
+        assert!(log.value("nokit").is_err());
         assert_eq!(log.entries[1].note.as_deref(), Some("sf_hot decided it"));
     }
 }

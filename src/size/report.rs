@@ -662,14 +662,8 @@ fn second_method(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> 
 /// the mismatch run's output error split into the offset's and the divider's part
 fn spread(ctx: &Context, outcome: &Outcome) -> Result<String, SizeError> {
     let s = &outcome.spread;
-    let predicted = |name: &str| {
-        outcome
-            .log
-            .used(name)
-            .map(|i| i.value)
-            .ok_or_else(|| SizeError::new(format!("the log holds no {name}")))
-    };
-    let (ota, div) = (predicted("3sigma_VOUT,ota")?, predicted("3sigma_VOUT,divider")?);
+    let log = &outcome.log;
+    let (ota, div) = (log.value("3sigma_VOUT,ota")?, log.value("3sigma_VOUT,divider")?);
     let n = ctx.choices.mismatch.copies;
     let apart = |m: f64, p: f64| format!("{:+.1} %", (m / p - 1.0) * 100.0);
     Ok(format!(

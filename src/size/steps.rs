@@ -569,6 +569,29 @@ fn operating_points(
     Ok((measured, regulation))
 }
 
+/// the operating point measured at a corner, input and load
+fn measured_at<'a>(
+    measured: &'a [Measured],
+    corner: &Corner,
+    vin: f64,
+    load: Option<f64>,
+) -> Result<&'a Measured, SizeError> {
+    measured
+        .iter()
+        .find(|m| m.0 == corner.name && m.1.vin == vin && m.1.load_ohm == load)
+        .ok_or_else(|| {
+            SizeError::new(format!(
+                "no operating point was measured at {}, {vin} V, {}",
+                corner.name,
+                if load.is_some() {
+                    "full load"
+                } else {
+                    "no load"
+                }
+            ))
+        })
+}
+
 /// the conditions of each loop-gain run, by the run's name
 type AcPlans = Vec<(Corner, String, Vec<Condition>)>;
 
@@ -591,16 +614,7 @@ fn tian_runs(
                 load_ohm: load,
                 cload: s.c_nominal,
             };
-            let nodes = &measured
-                .iter()
-                .find(|m| m.0 == corner.name && m.1.vin == corner.vdd && m.1.load_ohm == load)
-                .ok_or_else(|| {
-                    SizeError::new(format!(
-                        "no operating point was measured at {}, {} V",
-                        corner.name, corner.vdd
-                    ))
-                })?
-                .3;
+            let nodes = &measured_at(measured, corner, corner.vdd, load)?.3;
             let name = format!(
                 "ac_{}_{}",
                 corner.name,
@@ -778,15 +792,7 @@ fn operating_points_at_typical(
     measured: &[Measured],
 ) -> Result<Vec<OperatingPoint>, SizeError> {
     let typical = &s.typical;
-    let (_, _, op, _, _) = measured
-        .iter()
-        .find(|m| m.0 == typical.name && m.1.vin == typical.vdd && m.1.load_ohm.is_some())
-        .ok_or_else(|| {
-            SizeError::new(format!(
-                "no operating point was measured at {}, {} V and full load",
-                typical.name, typical.vdd
-            ))
-        })?;
+    let (_, _, op, _, _) = measured_at(measured, typical, typical.vdd, Some(s.r_load))?;
     Ok(measure::DEVICES
         .iter()
         .enumerate()
@@ -897,13 +903,8 @@ fn mismatch_figures(
     let copies = measure::read_mismatch(folder, choices.mismatch.copies, mc_corner.vdd)?;
     let spread = spread::spread(&copies, choices.vref_v)
         .map_err(|e| SizeError::new(format!("{}: {e}", folder.display())))?;
-    let used = |name: &str| {
-        log.used(name)
-            .map(|i| i.value)
-            .ok_or_else(|| SizeError::new(format!("the log holds no {name}")))
-    };
-    let ota = used("3sigma_VOUT,ota")?;
-    let div = used("3sigma_VOUT,divider")?;
+    let ota = log.value("3sigma_VOUT,ota")?;
+    let div = log.value("3sigma_VOUT,divider")?;
     let condition = format!(
         "{} V, no load, {} samples",
         mc_corner.vdd, choices.mismatch.copies
