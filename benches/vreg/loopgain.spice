@@ -16,25 +16,29 @@ resr esr 0 0.01
 * Tian's probe
 vprobe vsense vout dc 0 ac 0
 iprobe 0 vout dc 0 ac 0
-* FB as well: from VOUT and VSENSE alone, op at tt and 20 mA overflowed in the res_xhigh_po body's equation
-.nodeset v(vout)=1.8 v(vsense)=1.8 v(xdut.fb)=1.2
-* with the default itl1 of 100, op at ff_cold with no load turned to gmin stepping and landed on FB at
-* -188 V and VOUT at 5.47 V
 .option itl1=5000
 * at the default trtol of 7 a run at tt overshot by 48 mV at power-up where finer steps do not, and the
 * trapezoidal rule rings on the loaded output's fast pole at a hold's long steps
 .option trtol=1 method=gear
+* each ac run keeps its operating point in a plot of its own, which the guard reads
+.option keepopinfo
 .csparam iload={iload} t_none={t_none} t_full={t_full}
 
 .control
 set noaskquit
-* settled transient
+* settled transient, saved over the read hold only; its time step is the one that the whole run would take
 let t_end = t_none
 if iload > 0
   let t_end = t_full
 end
-tran 100u $&t_end
 let t_before = t_end - 200u
+let t_max = t_end / 50
+if t_max > 100u
+  let t_max = 100u
+end
+tran 100u $&t_end $&t_before $&t_max
+set filetype=ascii
+write settled.raw
 meas tran span_end pp v(vout) from=$&t_before to=$&t_end
 meas tran vout_end find v(vout) at=$&t_end
 let span_mv = 1e3 * span_end
@@ -43,22 +47,48 @@ echo "span_mv = $&span_mv"
 set vout_settled = "$&vout_end"
 set span_mv = "$&span_mv"
 
-op
-let vout_op = v(vout)
-let op_shift_mv = 1000 * abs(vout_op - $vout_settled)
-echo "vout_op_v = $&vout_op"
-echo "op_shift_mv = $&op_shift_mv"
-set op_shift_mv = "$&op_shift_mv"
+* the circuit again, with a nodeset of every node at the transient's last point
+listing r > listing.cir
+shell sh $ROOT/benches/vreg/linearise.sh settled.raw listing.cir $temp linear.cir
+source linear.cir
 
+* voltage injection
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 0.1 1e9
 let tv = -v(vout) / v(vsense)
 set vplot = "$curplot"
+setplot previous
+let op_shift_mv = 1e3
+if length(v(vout)) = 1
+  let op_shift_mv = 1000 * abs(v(vout) - $vout_settled)
+end
+echo "vout_op_v = $&v(vout)"
+set op_shift_v = "$&op_shift_mv"
+setplot $vplot
+
+* current injection
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 0.1 1e9
 let ti = (1 + i(vprobe)) / (-i(vprobe))
+set iplot = "$curplot"
+setplot previous
+let op_shift_mv = 1e3
+if length(v(vout)) = 1
+  let op_shift_mv = 1000 * abs(v(vout) - $vout_settled)
+end
+set op_shift_i = "$&op_shift_mv"
+setplot $iplot
+
+* the larger distance of the two operating points
+let op_shift_mv = $op_shift_v
+if $op_shift_i > $op_shift_v
+  let op_shift_mv = $op_shift_i
+end
+echo "op_shift_mv = $&op_shift_mv"
+set op_shift_mv = "$&op_shift_mv"
+
 * Tian and others, Striving for small-signal stability
 let t = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
 let tdb = db(t)
@@ -119,10 +149,18 @@ if $span_mv >= 0.05
   echo "loopgain: VOUT spans $span_mv mV over the last 200 us of the hold, so it has not settled and no margin is read"
   let pm_deg = 0
 end
-* op can step to another solution of the res_xhigh_po body, so its VOUT must lie within 2 mV of the settled
-* transient's
+* each ac run is linearised from a nodeset of the settled transient, so its VOUT must lie within 2 mV of it
 if $op_shift_mv > 2
-  echo "loopgain: the operating point lies $op_shift_mv mV from the settled transient's, so no margin is read"
+  echo "loopgain: an operating point lies $op_shift_mv mV from the settled transient's, so no margin is read"
+  let pm_deg = 0
+end
+* a transient that ends in the protected state or away from regulation gives a margin of no working loop
+if $vout_settled < 1.746
+  echo "loopgain: VOUT settles at $vout_settled V, outside 1.746 to 1.854 V, so no margin is read"
+  let pm_deg = 0
+end
+if $vout_settled > 1.854
+  echo "loopgain: VOUT settles at $vout_settled V, outside 1.746 to 1.854 V, so no margin is read"
   let pm_deg = 0
 end
 echo "gain_low_db = $&gain_low_db"

@@ -12,7 +12,8 @@ use std::path::Path;
 /// a bench deck made runnable outside signoff: its title line, then the models, a seed, the solver's
 /// iteration limits of pomgen's other runs, the temperature, the run's parameters and the cells, then the
 /// rest of the deck with `quit` before its `.endc`. signoff's own header differs: it loads the kit's
-/// continuous model files and starts ngspice with `set ngbehavior=hsa`.
+/// continuous model files and starts ngspice with `set ngbehavior=hsa`. As signoff does, `$ROOT` and
+/// `${ROOT}` become the project's root, the working folder.
 pub fn bench_run(
     name: &str,
     deck: &str,
@@ -25,6 +26,15 @@ pub fn bench_run(
         .split_once('\n')
         .filter(|(title, _)| title.starts_with('*'))
         .ok_or_else(|| SizeError::new(format!("the deck of run {name} has no title line")))?;
+    let root = std::env::current_dir()
+        .map_err(|e| SizeError::new(format!("run {name}: cannot read the working folder: {e}")))?;
+    let root = root.to_str().ok_or_else(|| {
+        SizeError::new(format!(
+            "run {name}: the working folder {} is not UTF-8",
+            root.display()
+        ))
+    })?;
+    let body = body.replace("${ROOT}", root).replace("$ROOT", root);
     let mut text = format!(
         "{title}\n{models}.option seed=1 itl1=5000 itl2=500\n.temp {}\n",
         corner.temp
