@@ -34,6 +34,9 @@ impl Default for Simulator {
 /// the start-up file of every run, which ngspice reads from its working folder: one thread for each run
 pub const SPICEINIT: &str = "set num_threads=1\n";
 
+/// the start-up file of a run in signoff's compatibility mode, for decks that must behave as signoff runs them
+pub const SIGNOFF_SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\n";
+
 /// the lines of a log that report an error
 fn errors(log: &str) -> Vec<&str> {
     log.lines()
@@ -50,6 +53,11 @@ fn errors(log: &str) -> Vec<&str> {
 impl Simulator {
     /// runs one deck in `folder`, which it empties first
     pub fn run_one(&self, folder: &Path, run: &Run) -> Result<(), TableError> {
+        self.run_one_with(folder, run, SPICEINIT)
+    }
+
+    /// runs one deck in `folder` with `spiceinit` as its start-up file
+    pub fn run_one_with(&self, folder: &Path, run: &Run, spiceinit: &str) -> Result<(), TableError> {
         if folder.exists() {
             std::fs::remove_dir_all(folder)
                 .map_err(|e| TableError::run(folder, format!("cannot empty: {e}")))?;
@@ -60,7 +68,7 @@ impl Simulator {
             .map_err(|e| TableError::run(folder, format!("cannot write deck.sp: {e}")))?;
         // ngspice sets its OpenMP threads from its num_threads variable, 2 unless a start-up file says
         // otherwise, and not from OMP_NUM_THREADS; two runs of two threads on two cores took 25 times longer
-        std::fs::write(folder.join(".spiceinit"), SPICEINIT)
+        std::fs::write(folder.join(".spiceinit"), spiceinit)
             .map_err(|e| TableError::run(folder, format!("cannot write .spiceinit: {e}")))?;
 
         // standard output and standard error go to files of their own: ngspice buffers the first and not the
