@@ -21,10 +21,13 @@ resr esr 0 0.01
 set noaskquit
 save v(vout) v(vin)
 tran 100u $&t_full
+* the last time point can fall a rounding step short of the stop time, where a measure at that time
+* fails, so the values at the end are read at the last point
+let last = length(time) - 1
 let t_before = t_full - 200u
 meas tran span_full pp v(vout) from=$&t_before to=$&t_full
-meas tran at_full find v(vout) at=$&t_full
-meas tran vin_full find v(vin) at=$&t_full
+let at_full = v(vout)[last]
+let vin_full = v(vin)[last]
 let vout_v = at_full
 let iload_ma = 1e3 * vout_v * iload / 1.8
 let span_mv = 1e3 * span_full

@@ -1,10 +1,7 @@
 #!/bin/sh
 # usage: linearise.sh RAW LISTING TEMP DECK
-#
-# DECK is the circuit of LISTING (what ngspice's `listing r` writes) at TEMP with a nodeset of every node at
-# the last point of RAW (an ASCII raw file of a transient), so that an ac run of DECK is linearised where
-# the transient ended. ngspice's own parser of the control language takes `>` and `$` for itself, which is
-# why the decks call this script rather than a pipeline.
+# ngspice's control language takes `>` and `$` for itself, so the decks call this script rather than a
+# pipeline on a shell line.
 set -eu
 
 if [ $# -ne 4 ]; then
@@ -16,18 +13,24 @@ listing=$2
 temp=$3
 deck=$4
 
-case $temp in
-    '' | *[!0-9.eE+-]*)
-        echo "linearise.sh: the temperature '$temp' is not a number" >&2
-        exit 1
-        ;;
-esac
+rm -f "$deck" "$deck.nodeset" "$deck.part"
+trap 'rm -f "$deck.nodeset" "$deck.part"' EXIT
+
+if ! printf '%s\n' "$temp" | grep -Eq '^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$'; then
+    echo "linearise.sh: the temperature '$temp' is not a number" >&2
+    exit 1
+fi
 for file in "$raw" "$listing"; do
     if [ ! -s "$file" ]; then
         echo "linearise.sh: $file is missing or empty" >&2
         exit 1
     fi
 done
+# a file cut inside its last number still parses, so a whole file must end its last line
+if [ "$(tail -c 1 "$raw" | od -An -c | tr -d ' ')" != '\n' ]; then
+    echo "linearise.sh: $raw does not end its last line, so it may be cut" >&2
+    exit 1
+fi
 
 # nodeset of the last point
 awk -v file="$raw" '
@@ -81,5 +84,4 @@ fi
 awk '/^\.end *$/ { exit } { print }' "$listing" > "$deck.part"
 cat "$deck.nodeset" >> "$deck.part"
 printf '.temp %s\n.end\n' "$temp" >> "$deck.part"
-rm -f "$deck.nodeset"
 mv "$deck.part" "$deck"

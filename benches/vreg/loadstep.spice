@@ -20,6 +20,9 @@ set noaskquit
 * settled no-load hold, then the step; with longer steps the trapezoidal rule overshoots the stand-in's
 * settled drop after the step by 0.006 to 0.017 mV
 tran 100u $&t_end 0 2u
+* the last time point can fall a rounding step short of the stop time, where a measure at that time
+* fails, so the values at the end are read at the last point
+let last = length(time) - 1
 let t_before = t_none - 200u
 meas tran span_none pp v(vout) from=$&t_before to=$&t_none
 meas tran vout_none find v(vout) at=$&t_none
@@ -30,7 +33,8 @@ echo "span_mv = $&span_mv"
 let t_read = t_step - 100n
 meas tran vout_before find v(vout) at=$&t_read
 meas tran vout_least min v(vout) from=$&t_step to=$&t_end
-meas tran vout_end find v(vout) at=$&t_end
+let vout_end = v(vout)[last]
+echo "vout_end = $&vout_end"
 let start_shift_mv = 1000 * abs(vout_before - vout_none)
 echo "start_shift_mv = $&start_shift_mv"
 let droop_mv = 1000 * (vout_before - vout_least)

@@ -16,6 +16,8 @@ resr esr 0 0.01
 * Tian's probe
 vprobe vsense vout dc 0 ac 0
 iprobe 0 vout dc 0 ac 0
+* with the default itl1 of 100, op at ff_cold with no load turned to gmin stepping and landed on FB at
+* -188 V and VOUT at 5.47 V
 .option itl1=5000
 * at the default trtol of 7 a run at tt overshot by 48 mV at power-up where finer steps do not, and the
 * trapezoidal rule rings on the loaded output's fast pole at a hold's long steps
@@ -39,8 +41,11 @@ end
 tran 100u $&t_end $&t_before $&t_max
 set filetype=ascii
 write settled.raw
+* the last time point can fall a rounding step short of the stop time, where a measure at that time
+* fails, so the values at the end are read at the last point
+let last = length(time) - 1
 meas tran span_end pp v(vout) from=$&t_before to=$&t_end
-meas tran vout_end find v(vout) at=$&t_end
+let vout_end = v(vout)[last]
 let span_mv = 1e3 * span_end
 echo "vout_settled_v = $&vout_end"
 echo "span_mv = $&span_mv"

@@ -29,6 +29,9 @@ resr esr 0 0.01
 set noaskquit
 save v(vout) i(vin) i(vcap)
 tran 100u $&t_full_lo
+* the last time point can fall a rounding step short of the stop time, where a measure at that time
+* fails, so the values at the end are read at the last point
+let last = length(time) - 1
 * input current less the capacitor's
 let iin = -i(vin) - i(vcap)
 
@@ -50,7 +53,7 @@ meas tran at_none_hi find v(vout) at=$&t_none_hi
 meas tran at_full_hi find v(vout) at=$&t_full_hi
 meas tran down_least min v(vout) from=$&t_full_hi to=$&t_full_down
 meas tran down_most max v(vout) from=$&t_full_hi to=$&t_full_down
-meas tran at_full_lo find v(vout) at=$&t_full_lo
+let at_full_lo = v(vout)[last]
 meas tran iin_up max iin from=$&t_none_lo to=$&t_none_up
 meas tran iin_none_hi find iin at=$&t_none_hi
 compose read values $&at_none_lo $&up_least $&up_most $&at_none_hi $&at_full_hi $&down_least $&down_most $&at_full_lo
