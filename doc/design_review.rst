@@ -1,9 +1,11 @@
 Design review
 =============
 
-Four reviews of vreg filed the findings below. The first two read the first
-design, the third read the architecture as the second review changed it, and
-the fourth read the settling benches and the split of the protection's work.
+Five reviews of vreg filed the findings below. The first two read the first
+design, the third read the architecture as the second review changed it, the
+fourth read the settling benches and the split of the protection's work, and
+the fifth read the repair of the benches' operating point and the work items of
+the protection's cells and the whole layout.
 Each finding is listed with the case that fails without its fix and with the
 test that must catch it if it returns.
 
@@ -605,3 +607,92 @@ The review also filed this minor finding:
 - The input current read along a 1 ms ramp includes C dVOUT/dt, about 2.9 uA
   at tt, against the 1 uA tolerance of the cross-check, so the bench leaves
   out the output capacitor's current.
+
+Review of the operating-point repair and the next cells
+-------------------------------------------------------
+
+A random fault draw (seed 20261230) on copies of the built netlists of 46a4a50
+showed that the loop-gain, supply-rejection and load-step benches' fresh
+``op`` lands on points that are no solution the settled transient reaches on a
+nearby design. With one half of the input pair 10 % wider, a benign change,
+every settled transient stayed inside the band, while under signoff's
+``set ngbehavior=hsa`` the ``op`` of 6 of the 28 loop-gain runs, one
+supply-rejection run and one load-step run landed at VOUT 2.66 to 5.2 V or
+overflowed, and the 2 mV guard voided them. The fifth review read the repair
+and the work items of the protection's cells and the whole layout by hand
+calculation and signoff's help, and ran no simulation.
+
+The repair is built. Each ac run of the loop-gain and supply-rejection benches
+is linearised at the settled transient's last point from a nodeset of every
+node, which benches/vreg/linearise.sh writes into the circuit's own listing in
+the same run, and the load step runs on from the settled hold in one
+transient (README, Testbenches). Findings 1 and 2 belong to the window bench,
+which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 0
+     - A fresh ``op`` of the closed loop voids runs on a nearby design.
+     - One half of the input pair 10 % wider (mfb W = 10.291 um) settles
+       inside the band at every corner, but the ``op`` of the AC benches
+       under signoff's mode lands at VOUT 2.6555 V at ss_cold with no load,
+       5.019 V at ff_hot and 20 mA and 5.2005 V in the supply-rejection run
+       at ff_cold, and the load step at fs_cold overflows in the
+       res_xhigh_po body's equation. The guard voids 8 runs, and a fault can
+       no longer turn a passing row into a failing one there.
+     - serious
+     - Each ac run is linearised at the settled transient's state at every
+       node, and the load step runs on from the settled transient. The 2 mV
+       guard stays and reads the operating point of each ac run.
+     - tests/copies.rs, which runs the three decks in signoff's mode on
+       copies with mfb at 1.1 and 0.9 times its width and mref at 1.1 times
+       (tests/cases/vreg_pair_*.spice) at the corners and loads where the
+       draw voided runs, and requires every operating point within 2 mV of
+       its settled transient and every figure read. TESTS_GUARD.
+   * - 1
+     - The window bench still takes a fresh ``op`` of the closed loop.
+     - The window rows read VBH from an operating point of the whole
+       regulator, which under signoff's mode fails as the AC benches did. A
+       voided clean run fails the row on a sound design, and a fault can then
+       no longer turn a passing item into a failing one.
+     - serious
+     - The window bench is a transient from VIN = 0 with VSENSE held at
+       1.0 V and VOUT forced down from 2.6 to 0.9 V. It reads VOUT* where
+       M2's current rises through its threshold current, so VOUT* = VBH -
+       VTn.
+     - The window_low and window_high rows at every corner and both window
+       faults. Not built yet (``vreg:spec:window_low*``,
+       ``vreg:spec:window_high*``, ``pomgen:fault:vbh_below_window``,
+       ``pomgen:fault:vbh_above_window``).
+   * - 2
+     - After extraction the window faults cannot read VBH.
+     - Under a layout fault signoff's extracted copy keeps only the nets
+       labelled in the top cell, which labels only its five ports. A deck
+       that probes the gate of MR stops with an error in both fault copies,
+       so neither is caught while the clean run passes.
+     - serious
+     - No bench reads a net inside the regulator. The window bench of
+       finding 1 works through the ports. The loop-gain bench no longer sets
+       a nodeset on FB.
+     - vbh_below_window and vbh_above_window on the extracted copies once
+       vreg is laid out whole. Not built yet
+       (``pomgen:fault:vbh_below_window``, ``pomgen:fault:vbh_above_window``,
+       ``pomgen:cell:vreg``).
+   * - 3
+     - A nodeset from the transient also holds a protected point.
+     - A transient that ends in the protected state (pass device off, VOUT
+       near 0.135 V at 20 mA) gives an ``op`` within 2 mV of itself, so the
+       guard passes and a margin of no working loop is printed.
+     - minor
+     - The loop-gain, supply-rejection and load-step benches print their
+       failing figure unless the settled VOUT lies within 1.746 to 1.854 V.
+     - TESTS_BAND.
+

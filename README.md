@@ -167,13 +167,13 @@ The benches in benches/vreg/ are plain ngspice decks that signoff runs (signoff/
 |---|---|---|---|
 | regulation | one transient: VIN from 0 V to vin_lo in 100 us and held at no load, a 20 ms ramp to vin_hi (read) and a hold (read), the load raised to full in 100 us and held (read), a 5 ms ramp back to vin_lo (read) and a hold (read) | vout_min_v, vout_max_v, iq_ua | vout_low, vout_high, mc_vout_low, mc_vout_high, iq |
 | dropout | one transient: VIN from 0 V to the row's 2.7 V in 100 us and held at no load, the load raised to full in 100 us and held (read) | vout_v | dropout |
-| loopgain | AC from 0.1 Hz to 1 GHz with Tian's probe between VOUT and VSENSE | pm_deg, ugf_hz, gm_db | pm |
-| psrr | AC on VIN, read at 10 kHz | psrr_db | psrr (stretch) |
-| loadstep | transient, a current load from 0 to iload in 1 us | droop_mv | droop (stretch) |
+| loopgain | AC from 0.1 Hz to 1 GHz with Tian's probe between VOUT and VSENSE, at the settled transient's state | pm_deg, ugf_hz, gm_db | pm |
+| psrr | AC on VIN, read at 10 kHz, at the settled transient's state | psrr_db | psrr (stretch) |
+| loadstep | one transient: the no-load hold, then a current load from 0 to iload in 1 us | droop_mv | droop (stretch) |
 
 The benches print more than the rows read. The regulation bench prints VOUT at the corner's vdd along both ramps (vout_vdd_none_v, vout_vdd_full_v) for the datasheet, the dropout bench prints VIN and the load current at its reading (vin_v, iload_ma), and the supply-rejection bench prints the rejection at 1 kHz and 100 kHz as well (psrr_1khz_db, psrr_100khz_db). Each bench also prints the spans of its settling check, and the AC and load-step benches print the distance that their guard on the operating point compares with 2 mV.
 
-No bench walks a DC sweep. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a DC sweep of this loop falls back to gmin stepping. With the divider in res_xhigh_po, whose body is a behavioural resistor, that stepping lands on points that are no solution (VOUT of 6 to 8 V and mA of input current) or overflows in the body's equation, and any ngspice error voids a run. Transients under the same mode are correct, so each bench reaches its operating point by settling the loop in one.
+No bench walks a DC sweep. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode every point of a DC sweep of this loop falls back to gmin stepping. With the divider in res_xhigh_po, whose body is a behavioural resistor, that stepping lands on points that the settled transient never reaches (VOUT of 6 to 8 V and mA of input current) or overflows in the body's equation, and any ngspice error voids a run. Transients under the same mode are correct, so each bench reaches its operating point by settling the loop in one.
 
 The load is resistive: a behavioural source that draws v(vout) times iload / 1.8 V, scaled by a control source that is 0 until the load's ramp, so that the full load meets only a regulating output. A load attached from the start, or a current sink, would let the state with the pass device off carry it once the protection is built (Design review of the first plan, Serious, finding 6). The regulation bench reads VOUT at the end of each hold and along both ramps, and the input current along the no-load ramp and at the end of the hold at vin_hi. The input current leaves out the output capacitor's, which a 0 V source in series with it carries: C dVOUT/dt on the no-load ramp reached 0.6 uA in the runs made while the benches were written.
 
@@ -195,9 +195,13 @@ The tightest, at sf_hot, lies 13 times under the limit.
 
 The lag of a reading along a ramp was measured while the benches were written, on a divider of 1.41 by 26.4 um segments before the sizing set their length: along the 20 ms no-load ramp at tt, VOUT lagged its value at the end of a 3 ms hold at the same input by 0.02 to 0.05 mV, most at 5.5 V, and the input current by at most 0.001 uA, and along the 5 ms ramp at full load by at most 0.002 mV. At sf_hot the no-load lag reached 0.37 mV at 5.5 V, where the hold at vin_hi reads the settled value. At every corner the regulation bench's figures agreed within the last of their six printed digits with the same transient at time steps of at most 5 us. On the sized divider, the bench's figures at tt lie within 0.006 mV and 0.0002 uA of pomgen's own DC sweep (see the cross-check below). A run of any bench takes 0.35 to 0.8 s on the schematic (doc/ci-times.md).
 
-The AC benches take their operating point from .nodeset and op: v(vout)=1.8 in the supply-rejection bench, and v(vout)=1.8, v(vsense)=1.8 and v(xdut.fb)=1.2 in the loop-gain bench. Their sources have a dc value for op (VIN at vdd and the full load) that differs from the first value of their pwl, where the settling transient starts (VIN at 0 V and no load). From VOUT and VSENSE alone, that op at tt and 20 mA overflowed in the res_xhigh_po body's equation on its way to the right point. The three benches allow op 5000 Newton steps before it turns to gmin stepping (itl1=5000). At ngspice's default of 100, op of the loop-gain bench at ff_cold with no load stepped to a solution of the res_xhigh_po body with FB at -188 V and VOUT at 5.47 V, and the load-step bench's op at ff_cold did the same, so that their guards failed pm and droop there (`make test` at 878a079). With 5000 steps, 3 of the 136 runs of `signoff run signoff/vreg.toml --only spec` still stepped, at tt and 20 mA, and each op lay within 0.02 mV of its settled transient. Each compares the op's VOUT with the end of a settled transient (VIN from 0 V to vdd and a hold at no load, then, where iload > 0, the load's ramp and a hold), and the load-step bench compares VOUT just before the step, where its transient from the op starts, with the end of a settled transient at no load. Where the two differ by more than 2 mV, they print a phase margin of 0, a rejection of 0 dB or a droop of 1000 mV, so that the row fails rather than reads a wrong point. Every bench prints a number for a design that fails, as long as ngspice converges.
+The loop-gain and supply-rejection benches linearise each ac run at the settled transient's last point, at every node of the regulator. The transient saves its points over the read hold only. The deck writes them as an ASCII raw file (settled.raw) and the circuit as ngspice holds it (`listing r`, listing.cir), and benches/vreg/linearise.sh writes linear.cir from the two: the listing with a `.nodeset` of every node voltage at the raw file's last point, and the corner's `.temp`, which the listing leaves out. The deck loads linear.cir with `source` and runs its ac analyses on it. Body nodes inside a transistor model (names with `#`) take no nodeset. The nodes are written out of the same run under the names that ngspice gives them, so the method needs no list of nodes and serves an extracted netlist as well. ngspice's control language takes `>` and `$` for itself, so a script writes the deck rather than a pipeline on a `shell` line. The script exits with an error and writes no deck when the raw file is missing, empty, cut inside a point, garbled, complex or holds no node voltage, when the listing is missing or has no `.end` line, or when the temperature is not a number, and the `source` that follows then voids the run. The sources' dc values, which op takes, equal the state at the end of the transient (VIN at vdd and, where iload > 0, the full load), so Newton's iteration starts at a solution. `.option keepopinfo` keeps each ac run's operating point in a plot of its own, and the deck reads VOUT there. Where it lies more than 2 mV from the settled VOUT, the bench prints a phase margin of 0 or a rejection of 0 dB, and op_shift_mv gives the distance, the larger of its two ac runs in the loop-gain bench. Each of the three benches also prints its failing figure where the settled VOUT lies outside 1.746 to 1.854 V, because a transient that ends in the protected state would give an operating point within 2 mV of itself and a margin of no working loop. Every bench prints a number for a design that fails, as long as ngspice converges. No bench reads a net inside the regulator, since under a layout fault signoff's extracted copy keeps only the nets labelled in the top cell.
 
-The load-step bench settles the loop at no load in a first transient. Its second transient starts from the operating point at no load, which .nodeset v(vout)=1.8 seeds, with VIN at vdd, and a current source draws a load that rises from 0 to iload in 1 us at 20 us. droop_mv is VOUT just before the step less the least VOUT in the 300 us after it, so it holds the static load regulation as well as the transient dip.
+The load-step bench runs the step on from the settled no-load hold in the same transient, with no operating point of its own. VIN rises to vdd and holds at no load, and at 20 us after the hold's end a current source draws a load that rises from 0 to iload in 1 us. droop_mv is VOUT 100 ns before the step less the least VOUT in the 300 us after it, so it holds the static load regulation as well as the transient dip. start_shift_mv compares VOUT before the step with the end of the hold, and a distance over 2 mV prints a droop of 1000 mV. The time step is held to at most 2 us over the whole run. With longer steps the trapezoidal rule overshot the first-order stand-in's settled drop after the step by 0.006 mV at 5 us and 0.017 mV at 10 us, where its test allows 0.01 mV.
+
+A fresh op failed under signoff's mode because of the model bins, not the way a device is evaluated. With hs in ngbehavior, ngspice chooses each transistor's model bin as it reads the netlist and gives a size that lies exactly on a bin edge to the bin above, where ngspice without the mode gives it to the bin below. The regulator's lengths of 2 and 4 um and its 20 um fingers lie on edges, so 26 of its 32 transistors change bin (`showmod`). The bins differ by parts per million, but they decide where Newton's iteration goes from a nodeset of VOUT, VSENSE and FB, which breaks the loop while it holds. On the copy with mfb 10 % wider, at ss_cold with no load, that held phase settles with the bins of the mode. Once the nodeset is released, Newton throws VOUT to about 6.1 kV, past the 160 V or so across a res_xhigh_po segment at which the body's resistance falls to zero and turns negative, and converges on a point with FB at -191 V, 4.88 mA in the divider and VOUT at 2.65551 V. With the plain bins the held phase never settles, Newton fails, and gmin stepping finds 1.79520 V. The flattened netlist with the mode's bins landed at 2.65551 V with and without the mode, and with the plain bins at 1.79520 V with and without it. The wrong point is a solution of the circuit's equations: given as a nodeset of every node, it converged in 10 iterations with and without the mode. Under the mode, 10 uV more on VIN or 1e-6 um more on mfb's width moved that op to the right point, so an op from three nodes is no dependable check in either mode. A nodeset of every node at the settled point starts Newton at a solution, and it converged in 5 iterations on 1.7952026 V, the settled transient's VOUT. These runs were made on a copy of signoff's run folder of the loop-gain bench at ss_cold, 0.68 uF and no load, at 275d20a. benches/vreg/studies/op_nodeset.spice, run by run.sh as it is and with STUDY_NGBEHAVIOR=hsa, shows the two parts that a small circuit can show, with the same figures in both runs: the divider alone at 1.8 V settles at FB = 1.20019 V and 8.0 uA from rest and at FB = -191.9 V and 5767 uA from a nodeset far below ground, its bottom segment at -483.2 V and -83.8 kOhm, and a pfet_g5v0d10v5 of 4 um length takes the bin whose least length is 2 um without the mode and 4 um with it. The regulator itself lands on the right point at tt in both modes (1.79541 V), so the whole failure needs the ss_cold corner and the widened pair and has no study deck.
+
+On the nominal netlists the linearisation moved the figures of `signoff run signoff/vreg.toml --only spec` at 46a4a50 against 275d20a by at most 0.003 dB of rejection (sf_hot), 0.007 mV of droop (ff_hot) and 0.23 degrees of margin: at fs_cold, 20 mA and 0.68 uF the margin went from 84.07 to 83.83 degrees, and the first crossing from 1.229 to 1.240 MHz. There the old op lay 0.032 mV from the settled VOUT and 0.53 mV from it at NM, the gate of the sink mirror, which Newton's tolerance of 0.1 % allows, while the new one lies within 0.005 mV. The old deck given the same nodeset of every node read 83.83 degrees as well, so the change comes from the operating point and not from the listing. The gain margins moved by at most 0.12 dB and the phase at 0.1 Hz by at most 0.04 degrees. The worst margin, at ss_cold, 20 mA and 0.68 uF, went from 83.728 to 83.705 degrees. The load-step bench's step now runs on in the settling transient, and its droops moved by at most 0.007 mV.
 
 Tian's probe is a 0 V source (vprobe) in series from VOUT to VSENSE and a current source (iprobe) into VOUT. With Tv = -v(vout)/v(vsense) under the voltage injection and Ti = (1 + i(vprobe))/(-i(vprobe)) under the current injection, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian and others, Striving for small-signal stability). The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least as margin_deg, so a resonance that lifts the gain above 1 again counts. pm_deg is that margin, and 0 where |T| never crosses 1, where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback, or where a check of the operating point fails. In the run below, that phase lay between -11.2 and 0 degrees. ugf_hz is the first crossing, and gm_db the gain margin where the phase first falls through -180 degrees above it. Where the phase never does so below 1 GHz, gm_db is -|T| at 1 GHz, which the true margin exceeds.
 
@@ -219,9 +223,15 @@ At tt the same run gave 1.78768 V, 1.80727 V and 47.660 uA for vout_min_v, vout_
 
 The loop gain is checked by a second method at one point. `pomgen size` runs the loop-gain bench and benches/vreg/loopgain_lc.spice, which breaks the loop at the same place with a 1 GH inductor and drives VSENSE through 1 F, at tt, 20 mA and 1 uF, and fails when f_u differs by more than 10 % or the phase margin by more than 3 degrees. Both gave 644 kHz and 94.9 degrees (doc/sizing/vreg.md, "Loop gain by a second method", runs second_tian and second_inductor). pomgen's runs do not load signoff's start-up file. In the inductor-break deck, lbreak (1 GH) closes the loop for DC and opens it for AC, since at 0.1 Hz it is 630 MOhm against the divider's few hundred kOhm. cinject (1 F) carries the AC source onto VSENSE, and T = -v(vout)/v(vsense) is read as in the loop-gain bench. VOUT then sees its own load and not the divider's, which at the output's few ohms changes nothing that shows. The deck's operating point is checked against a DC sweep rather than a settled transient, because 1 GH against the divider closes the loop for DC only over hours. The sweep raises VIN from 0 V at no load and then the load, and it is sound because pomgen runs the deck outside signoff's ngbehavior=hsa. Where op lies more than 2 mV from the sweep's end, the deck prints a phase margin of 0.
 
-tests/benches.rs runs the five decks and the inductor-break deck on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values. The regulation stand-in is a source that follows VIN behind rout, with an input current of its own plus the output current: the regulation bench must read the lowest and highest output with the full load giving either, the outputs at vdd on both ramps, and an input current of 51 uA also where VOUT rises with VIN steeply enough that the capacitor's current on the ramp would add 28 uA; the dropout, supply-rejection and load-step benches must read the output at 2.7 V and full load, the rejection at 10 kHz, and a droop of rout times iload. The dropout bench must also read a stand-in that has dropped out, whose source is VIN less 1.2 V behind 10 Ohm, at 2.7 V and 2.9 V, with the VIN and load current that it prints. The supply-rejection bench must read the divider of slope, rout, the load and the capacitor at 1 kHz, 10 kHz and 100 kHz within 0.01 dB, for rout of 2 Ohm and 20 Ohm. The load-step bench must read the dip of a first-order loop, in which the source takes kload of rout back through the pole of tsense (2 us): at the end of the 1 us ramp the output has fallen by iload (rout - kload (1 - tsense / 1 us (1 - exp(-1 us / tsense)))), 31.48 mV with kload = rout = 2 Ohm and 33.61 mV with kload = 1.5 Ohm, within 0.05 mV, before it returns to the static drop of iload (rout - kload). A slow low pass on the output must make each of these benches print its failing figures, a slow sense of the load current each one that reads a hold at full load, and a drift of the source by 0.26 V/s, which moves VOUT by 0.051 to 0.052 mV in 200 us, each one, where 0.24 V/s passes. A transient that settles 2.1 mV away from the operating point must fail the AC and load-step benches, and one 1.9 mV away pass. With the operating point 2.02 mV above or below the settled transient, the supply-rejection and load-step benches must fail, and at 1.98 mV pass, printing a distance within 0.01 mV of the one computed. The decks pass the settled VOUT to the guard as a string of six significant digits, and the printed distances lay up to 5.5 uV from the computed ones in these runs.
+tests/benches.rs runs the five decks and the inductor-break deck on stand-ins for vreg made of ideal elements (tests/cases/standin_*.spice), whose answers the test computes from their element values. The regulation stand-in is a source of 1.8 V plus lift that follows VIN behind rout, with an input current of its own plus the output current. The regulation bench must read the lowest and highest output with the full load giving either, the outputs at vdd on both ramps, and an input current of 51 uA also where VOUT rises with VIN steeply enough that the capacitor's current on the ramp would add 28 uA. The dropout, supply-rejection and load-step benches must read the output at 2.7 V and full load, the rejection at 10 kHz, and a droop of rout times iload. The dropout bench must also read a stand-in that has dropped out, whose source is VIN less 1.2 V behind 10 Ohm, at 2.7 V and 2.9 V, with the VIN and load current that it prints. The supply-rejection bench must read the divider of slope, rout, the load and the capacitor at 1 kHz, 10 kHz and 100 kHz within 0.01 dB, for rout of 2 Ohm and 20 Ohm, each with the lift that settles VOUT at 1.8 V at full load. The load-step bench must read the dip of a first-order loop with 0.2 nF on the output, in which the source takes kload of rout back through the pole of tsense (2 us). At the end of the 1 us ramp the output has fallen by iload (rout - kload (1 - tsense / 1 us (1 - exp(-1 us / tsense)))), 31.48 mV with kload = rout = 2 Ohm and 33.61 mV with kload = 1.5 Ohm, within 0.05 mV, before it returns to the static drop of iload (rout - kload). A slow low pass on the output must make each of these benches print its failing figures, a slow sense of the load current each one that reads a hold at full load, and a drift of the source by 0.26 V/s, which moves VOUT by 0.051 to 0.052 mV in 200 us, each one, where 0.24 V/s passes. In the supply-rejection bench, a transient that settles 2.1 mV from the ac run's operating point must fail and one 1.9 mV away pass. The same holds in the load-step bench for VOUT before the step against the hold's end, which the test moves by a shift of the source in the second microsecond after the hold. With the later reading 2.02 mV above or below the earlier, both benches must fail, and at 1.98 mV pass, printing a distance within 0.01 mV of the one computed. The decks pass the settled VOUT to the guard as a string of six significant digits, and the printed distances lay up to 5.5 uV from the computed ones in these runs. The loop-gain, supply-rejection and load-step benches must print their failing figure for a VOUT settled at 1.7455 V or 1.8545 V, and at 1.7465 V and 1.8535 V read the margin within 0.5 degrees, the rejection within 0.01 dB and the droop of 40 mV within 0.01 mV. The load-step, supply-rejection and loop-gain benches must also read a stand-in at 0.1 nF and 3.3 uF (load step) and 0.2 nF (the others), where the transient's last time point fell a rounding step short of its stop time and the read of VOUT there voided the run before the decks read their last point.
 
-The loop stand-in has a two-pole loop (12.42 kHz, 60.2 degrees), which both loop-gain decks read within 1 % and 0.5 degrees. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must read a negative margin. The positive-feedback and resonant loops run away in Tian's settling transient, so that bench prints a margin of 0 for both, and the resonant loop's negative margin as margin_deg. A drift of VOUT by 0.06 mV in 200 us, or a settled transient 2.1 mV from the operating point, must print a margin of 0, where 0.04 mV and 1.9 mV read the loop's margin. Both loop-gain decks must print a margin of 0 with the operating point 2.02 mV above or below their reference and read the margin at 1.98 mV. The inductor-break deck's reference is a DC sweep, which a shift in a transient does not reach, so the loop stand-in holds a latch that op from the nodeset sets and the sweep from 0 V leaves clear, and that adds latch to the offset when set. Each of these planted errors failed one of the tests: the capacitor's current left in the input current, the holds at full load left out of the settling check, the settling limit raised to 0.06 mV in the regulation bench and to 0.5 mV in each of the others, the full load left out of the regulation bench's extremes, the dropout read before the load, the guard of the operating point raised to 3 mV in the AC benches and to 20 mV in the load-step bench, the sign of Ti, and only the first crossing read. A missing check of the feedback's sign in Tian's deck failed none, since the positive-feedback loop also fails the settling check there; the inductor-break deck's test still holds that check. The planted decks were not kept. The cases of both directions and the first-order loop were checked the same way, and each of these failed one of them: the droop read at the end in place of the least VOUT, the guard raised to 2.05 mV in the supply-rejection and inductor-break decks, the absolute value left out of the distance in the load-step and loop-gain decks, and the rejection read at 1 kHz.
+The loop stand-in has a two-pole loop (12.42 kHz, 60.2 degrees), which both loop-gain decks read within 1 % and 0.5 degrees. A lift added to the reference settles VOUT at (1.2 V + lift) T / (1 + T): 0.80 V puts it at 1.8 V for Tian's deck, and the inductor-break deck runs at a lift of 0, where VOUT settles near 1.08 V. In Tian's deck each ac run's operating point must lie within 0.01 mV of the settled transient, also with ngspice in signoff's mode. A sense resistor of 100 Ohm against the 90 Ohm load makes Tian's current injection count. A loop that never reaches unity gain, lifted by 20.6 V with 10 nF so that VOUT settles at 1.8 V, or one with positive feedback, must print a margin of 0, and a resonance of Q = 20 at 50 kHz that lifts |T| above 1 again must read a negative margin. The positive-feedback and resonant loops run away in Tian's settling transient, so that bench prints a margin of 0 for both, and the resonant loop's negative margin as margin_deg. A drift of VOUT by 0.06 mV in 200 us, or a settled transient 2.1 mV from the ac runs' operating point, must print a margin of 0, where 0.04 mV and 1.9 mV read the loop's margin. Both loop-gain decks must print a margin of 0 with the operating point 2.02 mV above or below their reference and read the margin at 1.98 mV. The inductor-break deck's reference is a DC sweep, which a shift in a transient does not reach, so the loop stand-in holds a latch that op from the nodeset sets and the sweep from 0 V leaves clear, and that adds latch to the offset when set. Both stand-ins' latches can also be set by a kick between 0.5 and 0.6 ms of a transient, which moves VOUT by 20 mV, and both AC benches must then find their operating point in the set state, within 0.01 mV of the settled transient. Run on the listing without the nodeset of linearise.sh, or on the settling circuit itself, the operating point lay in the cleared state, 20 mV away.
+
+benches/vreg/linearise.sh is tested on its own. It must write the listing up to its .end, then a .nodeset of every node voltage at the raw file's last point, then .temp and .end. The last point is checked with two points in either order, some nodes rising and some falling, and currents and names with '#' take no nodeset. It must exit non-zero and write no deck for a missing or empty raw file, one cut inside its last point or inside the digits of its last value, a point count other than the header's, a garbled number, complex data, no node voltages, a missing listing or one without .end, and a temperature that is not a number (among them 1.2.3, 1e and 2-7, which hold only the characters of a number). Two of these cases found misses when they were written, the value cut inside its digits and the temperature of number characters, and the script was mended for them.
+
+tests/copies.rs runs the loop-gain, supply-rejection and load-step decks directly, with ngspice in signoff's mode and pomgen's model lines at signoff's pairing of transistor section and passives, on three copies of the input pair (tests/cases/vreg_pair_*.spice): mfb at 1.1 and at 0.9 times its finger width and mref at 1.1 times. The runs are those where the random draw's benign copy voided runs: the loop gain at ss_cold with no load and at ff_hot and sf_hot at 20 mA, each at 0.68 and 2.2 uF, the rejection at ff_cold and the load step at fs_cold. Each run's operating point must lie within 2 mV of its settled transient, the settled VOUT within 1.746 to 1.854 V, the hold's span under 0.05 mV, and the margin between 45 and 180 degrees, the rejection over 40 dB and the droop under 50 mV. The copies are test cases and not faults, because the design meets its rows with them. A further test fails when a copy no longer differs from views/vreg_pair.spice in exactly that one width.
+
+With the decks as they were before the linearisation, each of these planted errors failed one of the tests: the capacitor's current left in the input current, the holds at full load left out of the settling check, the settling limit raised to 0.06 mV in the regulation bench and to 0.5 mV in each of the others, the full load left out of the regulation bench's extremes, the dropout read before the load, the guard of the operating point raised to 3 mV in the AC benches and to 20 mV in the load-step bench, the sign of Ti, and only the first crossing read. A missing check of the feedback's sign in Tian's deck failed none, since the positive-feedback loop also fails the settling check there; the inductor-break deck's test still holds that check. The planted decks were not kept. The cases of both directions and the first-order loop were checked the same way, and each of these failed one of them: the droop read at the end in place of the least VOUT, the guard raised to 2.05 mV in the supply-rejection and inductor-break decks, the absolute value left out of the distance in the load-step and loop-gain decks, and the rejection read at 1 kHz. For the changed decks, each of these planted errors failed one of the tests: a band limit moved by 1 mV in either direction in each deck, the guard raised to 2.05 mV in each deck, the absolute value left out of each distance, the load step's VOUT before the step read at the hold's end, the guard reading the ac plot in place of the operating point's, and the ac runs made on the listing without the nodeset or on the settling circuit itself. In linearise.sh, each of these failed one: the first point or each node's largest value read, names with '#' kept, .temp left out, text after .end kept, and each of its checks removed in turn. The loop-gain deck's distance of the current injection's operating point, left out, failed none, since both ac runs land on the same point in the stand-in. The planted decks were not kept.
 
 ## Faults
 
