@@ -639,7 +639,7 @@ which is not built yet.
      - Severity
      - Fix
      - Covered by
-   * - 0
+   * - draw
      - A fresh ``op`` of the closed loop voids runs on a nearby design.
      - One half of the input pair 10 % wider (mfb W = 10.291 um) settles
        inside the band at every corner, but the ``op`` of the AC benches
@@ -656,7 +656,13 @@ which is not built yet.
        copies with mfb at 1.1 and 0.9 times its width and mref at 1.1 times
        (tests/cases/vreg_pair_*.spice) at the corners and loads where the
        draw voided runs, and requires every operating point within 2 mV of
-       its settled transient and every figure read. TESTS_GUARD.
+       its settled transient and every figure read. In tests/benches.rs,
+       ``the_ac_decks_linearise_at_the_state_that_the_settled_transient_left``
+       (a stand-in whose latch the transient sets, where an ``op`` without
+       the nodeset lands 20 mV away),
+       ``the_loop_gain_deck_reads_the_two_pole_loop_in_signoffs_mode``, the
+       2 mV guard cases and the ``linearise_*`` tests of
+       benches/vreg/linearise.sh.
    * - 1
      - The window bench still takes a fresh ``op`` of the closed loop.
      - The window rows read VBH from an operating point of the whole
@@ -694,5 +700,10 @@ which is not built yet.
      - minor
      - The loop-gain, supply-rejection and load-step benches print their
        failing figure unless the settled VOUT lies within 1.746 to 1.854 V.
-     - TESTS_BAND.
+     - In tests/benches.rs,
+       ``the_loop_gain_deck_reads_a_margin_only_where_vout_settles_in_the_band``,
+       ``the_supply_rejection_deck_reads_a_rejection_only_where_vout_settles_in_the_band``
+       and ``the_load_step_deck_reads_a_droop_only_where_vout_settles_in_the_band``,
+       each with a stand-in settled 0.5 mV outside and inside each end of
+       the band.
 

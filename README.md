@@ -201,7 +201,7 @@ The load-step bench runs the step on from the settled no-load hold in the same t
 
 A fresh op failed under signoff's mode because of the model bins, not the way a device is evaluated. With hs in ngbehavior, ngspice chooses each transistor's model bin as it reads the netlist and gives a size that lies exactly on a bin edge to the bin above, where ngspice without the mode gives it to the bin below. The regulator's lengths of 2 and 4 um and its 20 um fingers lie on edges, so 26 of its 32 transistors change bin (`showmod`). The bins differ by parts per million, but they decide where Newton's iteration goes from a nodeset of VOUT, VSENSE and FB, which breaks the loop while it holds. On the copy with mfb 10 % wider, at ss_cold with no load, that held phase settles with the bins of the mode. Once the nodeset is released, Newton throws VOUT to about 6.1 kV, past the 160 V or so across a res_xhigh_po segment at which the body's resistance falls to zero and turns negative, and converges on a point with FB at -191 V, 4.88 mA in the divider and VOUT at 2.65551 V. With the plain bins the held phase never settles, Newton fails, and gmin stepping finds 1.79520 V. The flattened netlist with the mode's bins landed at 2.65551 V with and without the mode, and with the plain bins at 1.79520 V with and without it. The wrong point is a solution of the circuit's equations: given as a nodeset of every node, it converged in 10 iterations with and without the mode. Under the mode, 10 uV more on VIN or 1e-6 um more on mfb's width moved that op to the right point, so an op from three nodes is no dependable check in either mode. A nodeset of every node at the settled point starts Newton at a solution, and it converged in 5 iterations on 1.7952026 V, the settled transient's VOUT. These runs were made on a copy of signoff's run folder of the loop-gain bench at ss_cold, 0.68 uF and no load, at 275d20a. benches/vreg/studies/op_nodeset.spice, run by run.sh as it is and with STUDY_NGBEHAVIOR=hsa, shows the two parts that a small circuit can show, with the same figures in both runs: the divider alone at 1.8 V settles at FB = 1.20019 V and 8.0 uA from rest and at FB = -191.9 V and 5767 uA from a nodeset far below ground, its bottom segment at -483.2 V and -83.8 kOhm, and a pfet_g5v0d10v5 of 4 um length takes the bin whose least length is 2 um without the mode and 4 um with it. The regulator itself lands on the right point at tt in both modes (1.79541 V), so the whole failure needs the ss_cold corner and the widened pair and has no study deck.
 
-On the nominal netlists the linearisation moved the figures of `signoff run signoff/vreg.toml --only spec` at 46a4a50 against 275d20a by at most 0.003 dB of rejection (sf_hot), 0.007 mV of droop (ff_hot) and 0.23 degrees of margin: at fs_cold, 20 mA and 0.68 uF the margin went from 84.07 to 83.83 degrees, and the first crossing from 1.229 to 1.240 MHz. There the old op lay 0.032 mV from the settled VOUT and 0.53 mV from it at NM, the gate of the sink mirror, which Newton's tolerance of 0.1 % allows, while the new one lies within 0.005 mV. The old deck given the same nodeset of every node read 83.83 degrees as well, so the change comes from the operating point and not from the listing. The gain margins moved by at most 0.12 dB and the phase at 0.1 Hz by at most 0.04 degrees. The worst margin, at ss_cold, 20 mA and 0.68 uF, went from 83.728 to 83.705 degrees. The load-step bench's step now runs on in the settling transient, and its droops moved by at most 0.007 mV.
+On the nominal netlists the linearisation moved the figures of `signoff run signoff/vreg.toml --only spec` at 46a4a50 against 6bfa965 by at most 0.003 dB of rejection (sf_hot), 0.007 mV of droop (ff_hot) and 0.23 degrees of margin: at fs_cold, 20 mA and 0.68 uF the margin went from 84.07 to 83.83 degrees, and the first crossing from 1.229 to 1.240 MHz. There the old op lay 0.032 mV from the settled VOUT and 0.53 mV from it at NM, the gate of the sink mirror, which Newton's tolerance of 0.1 % allows, while the new one lies within 0.005 mV. The old deck given the same nodeset of every node read 83.83 degrees as well, so the change comes from the operating point and not from the listing. The gain margins moved by at most 0.12 dB and the phase at 0.1 Hz by at most 0.04 degrees. The worst margin, at ss_cold, 20 mA and 0.68 uF, went from 83.728 to 83.705 degrees. The load-step bench's step now runs on in the settling transient, and its droops moved by at most 0.007 mV. Every settling bench now reads the end of its transient at the last time point, where a read at the stop time could fall outside the run, and the regulation and dropout benches' figures at tt moved by 0.01 mV with it (1.78768 to 1.78769 V).
 
 Tian's probe is a 0 V source (vprobe) in series from VOUT to VSENSE and a current source (iprobe) into VOUT. With Tv = -v(vout)/v(vsense) under the voltage injection and Ti = (1 + i(vprobe))/(-i(vprobe)) under the current injection, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian and others, Striving for small-signal stability). The loop-gain bench reads the margin at every crossing of |T| through 1, in either direction, and prints the least as margin_deg, so a resonance that lifts the gain above 1 again counts. pm_deg is that margin, and 0 where |T| never crosses 1, where the phase at 0.1 Hz lies further than 90 degrees from 0, which is positive feedback, or where a check of the operating point fails. In the run below, that phase lay between -11.2 and 0 degrees. ugf_hz is the first crossing, and gm_db the gain margin where the phase first falls through -180 degrees above it. Where the phase never does so below 1 GHz, gm_db is -|T| at 1 GHz, which the true margin exceeds.
 
@@ -231,6 +231,20 @@ benches/vreg/linearise.sh is tested on its own. It must write the listing up to 
 
 tests/copies.rs runs the loop-gain, supply-rejection and load-step decks directly, with ngspice in signoff's mode and pomgen's model lines at signoff's pairing of transistor section and passives, on three copies of the input pair (tests/cases/vreg_pair_*.spice): mfb at 1.1 and at 0.9 times its finger width and mref at 1.1 times. The runs are those where the random draw's benign copy voided runs: the loop gain at ss_cold with no load and at ff_hot and sf_hot at 20 mA, each at 0.68 and 2.2 uF, the rejection at ff_cold and the load step at fs_cold. Each run's operating point must lie within 2 mV of its settled transient, the settled VOUT within 1.746 to 1.854 V, the hold's span under 0.05 mV, and the margin between 45 and 180 degrees, the rejection over 40 dB and the droop under 50 mV. The copies are test cases and not faults, because the design meets its rows with them. A further test fails when a copy no longer differs from views/vreg_pair.spice in exactly that one width.
 
+Once, outside CI, each copy's netlist went into a copy of the built netlists of 6bfa965 and ran through `signoff run signoff/vreg.toml --only spec` (build/signoff/vreg/report.json and spec/values.csv of each). No run was voided and every loop row was met on the schematic. The worst figure of each row, with the nominal netlists' run of the same commit:
+
+| row | nominal | mfb 1.1 times | mfb 0.9 times | mref 1.1 times | where |
+|---|---|---|---|---|---|
+| vout_low (V) | 1.78078 | 1.76984 | 1.79309 | 1.79211 | sf_hot, 20 mA |
+| vout_high (V) | 1.81728 | 1.80567 | 1.83040 | 1.82850 | sf_hot |
+| mc_vout_low (V, mean less 3 sigma) | 1.76086 | 1.75020 | 1.77283 | 1.77209 | ss_hot |
+| mc_vout_high (V, mean plus 3 sigma) | 1.83380 | 1.82231 | 1.84678 | 1.84476 | ss_hot |
+| dropout (V) | 1.78078 | 1.76984 | 1.79309 | 1.79211 | sf_hot |
+| pm (deg) | 83.71 | 83.52 | 83.93 | 83.54 | ss_cold, 20 mA, 0.68 uF |
+| iq (uA) | 56.68 | 56.64 | 56.72 | 56.77 | ff_cold |
+| psrr (dB, stretch) | 45.13 | 45.46 | 44.74 | 44.93 | ss_hot |
+| droop (mV, stretch) | 32.18 | 31.89 | 32.55 | 31.76 | sf_hot |
+
 With the decks as they were before the linearisation, each of these planted errors failed one of the tests: the capacitor's current left in the input current, the holds at full load left out of the settling check, the settling limit raised to 0.06 mV in the regulation bench and to 0.5 mV in each of the others, the full load left out of the regulation bench's extremes, the dropout read before the load, the guard of the operating point raised to 3 mV in the AC benches and to 20 mV in the load-step bench, the sign of Ti, and only the first crossing read. A missing check of the feedback's sign in Tian's deck failed none, since the positive-feedback loop also fails the settling check there; the inductor-break deck's test still holds that check. The planted decks were not kept. The cases of both directions and the first-order loop were checked the same way, and each of these failed one of them: the droop read at the end in place of the least VOUT, the guard raised to 2.05 mV in the supply-rejection and inductor-break decks, the absolute value left out of the distance in the load-step and loop-gain decks, and the rejection read at 1 kHz. For the changed decks, each of these planted errors failed one of the tests: a band limit moved by 1 mV in either direction in each deck, the guard raised to 2.05 mV in each deck, the absolute value left out of each distance, the load step's VOUT before the step read at the hold's end, the guard reading the ac plot in place of the operating point's, and the ac runs made on the listing without the nodeset or on the settling circuit itself. In linearise.sh, each of these failed one: the first point or each node's largest value read, names with '#' kept, .temp left out, text after .end kept, and each of its checks removed in turn. The loop-gain deck's distance of the current injection's operating point, left out, failed none, since both ac runs land on the same point in the stand-in. The planted decks were not kept.
 
 ## Faults
@@ -257,6 +271,15 @@ The runs at 00ee58a applied the same two draws to copies of its built netlists a
 
 The draw of mla at 0.69 of its width met every row at 8460ba1, but one mismatch run at tt was voided by "out of range for ^" in the body equation of rstart1 (res_xhigh_po) during the DC sweep's gmin stepping. This is one more case for the rule that no bench under signoff walks a DC sweep through a res_xhigh_po body, rstart's included. At 00ee58a, whose benches settle in a transient, the same draw met every row and no run was voided (pm 82.2 deg at fs_cold, mc_vout_low 1.757004 V at ss_hot).
 
+A second random draw (seed 20261230) was applied to copies of the built netlists of 46a4a50 and run through the same command. Two of its draws are listed here, with their figures at 46a4a50 and on copies of the built netlists of 6bfa965, whose AC benches linearise at the settled transient's state:
+
+| draw | at 46a4a50 | at 6bfa965 | row expected to catch it |
+|---|---|---|---|
+| vreg_pair: mfb 10 % wider (W = 10.291 um) | benign, every settled figure met; 6 of the 28 pm runs, psrr at ff_cold and the load step at fs_cold voided by an op at VOUT 2.66 to 5.2 V or an overflow | every row met and no run voided (the table under Testbenches) | none: the wider half lies within the specification |
+| vreg_bias: RB7 open, the bias resistor broken (Xrb7 cut from RB8 in the copy of 6bfa965) | every settled figure met, iq 10.6 to 15 uA; failed only where an op landed 1.48 V (loop gain at fs_cold, no load) and 3.43 V (load step at tt) from the settled transient | caught by pm: 39.00 deg at fs_cold and 39.12 deg at ss_cold, 20 mA and 0.68 uF, each op within 0.002 mV of its settled transient; iq 15.0 uA at sf_hot; every other row met | pm, read at the settled state; the start-up rows once built, whose current source takes its reference from the bias current |
+
+Without its bias resistor the bias cell runs on its start-up leg alone, iq falls from about 57 to 15 uA, and the margin at the cold corners with the smallest capacitor falls below 45 degrees. At 46a4a50 no pm run read that margin at the settled point, so the draw was caught only by accident. It is a real catch at 6bfa965, but the start-up rows stay the ones that state this leg.
+
 ## Files
 
 | path | contents |
@@ -265,10 +288,10 @@ The draw of mla at 0.69 of its width met every row at 8460ba1, but one mismatch 
 | design/vreg.toml | orders and ports of the drawn cells, the choices of the sizing, and what the device tables sweep |
 | views/ | committed sizes, netlists and LEF, equal to the build (signoff's rebuilt check); `make refresh` copies the build over them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| benches/vreg/ | testbenches that signoff runs, and the inductor-break deck of the second method |
+| benches/vreg/ | testbenches that signoff runs, linearise.sh, which writes the circuit with a nodeset of the settled state for the AC benches, and the inductor-break deck of the second method |
 | benches/vreg/studies/ | study decks of the design review, run by their run.sh |
 | checks/ | the guard ring and dummy check and its tests |
 | tests/faults/ | fault patches for signoff's fault check |
 | doc/ | design review, device tables and sizing report (both generated, with their plots), CI step times |
-| tests/cases/ | design files with faults, a small table sweep, a stand-in for ngspice and stand-ins for vreg, for pomgen's tests |
+| tests/cases/ | design files with faults, a small table sweep, a stand-in for ngspice, stand-ins for vreg, a listing for the tests of linearise.sh and three copies of the input pair, for pomgen's tests |
 | tests/common/ | the typical corner that the benches' tests and the sizing's unit tests share |
