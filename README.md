@@ -199,7 +199,7 @@ The loop-gain and supply-rejection benches linearise each ac run at the settled 
 
 The load-step bench runs the step on from the settled no-load hold in the same transient, with no operating point of its own. VIN rises to vdd and holds at no load, and at 20 us after the hold's end a current source draws a load that rises from 0 to iload in 1 us. droop_mv is VOUT 100 ns before the step less the least VOUT in the 300 us after it, so it holds the static load regulation as well as the transient dip. start_shift_mv compares VOUT before the step with the end of the hold, and a distance over 2 mV prints a droop of 1000 mV. The time step is held to at most 2 us over the whole run. With longer steps the trapezoidal rule overshot the first-order stand-in's settled drop after the step by 0.006 mV at 5 us and 0.017 mV at 10 us, where its test allows 0.01 mV.
 
-A fresh op failed under signoff's mode because of the model bins, not the way a device is evaluated. With hs in ngbehavior, ngspice chooses each transistor's model bin as it reads the netlist and gives a size that lies exactly on a bin edge to the bin above, where ngspice without the mode gives it to the bin below. The regulator's lengths of 2 and 4 um and its 20 um fingers lie on edges, so 26 of its 32 transistors change bin (`showmod`). The bins differ by parts per million, but they decide where Newton's iteration goes from a nodeset of VOUT, VSENSE and FB, which breaks the loop while it holds. On the copy with mfb 10 % wider, at ss_cold with no load, that held phase settles with the bins of the mode. Once the nodeset is released, Newton throws VOUT to about 6.1 kV, past the 160 V or so across a res_xhigh_po segment at which the body's resistance falls to zero and turns negative, and converges on a point with FB at -191 V, 4.88 mA in the divider and VOUT at 2.65551 V. With the plain bins the held phase never settles, Newton fails, and gmin stepping finds 1.79520 V. The flattened netlist with the mode's bins landed at 2.65551 V with and without the mode, and with the plain bins at 1.79520 V with and without it. The wrong point is a solution of the circuit's equations: given as a nodeset of every node, it converged in 10 iterations with and without the mode. Under the mode, 10 uV more on VIN or 1e-6 um more on mfb's width moved that op to the right point, so an op from three nodes is no dependable check in either mode. A nodeset of every node at the settled point starts Newton at a solution, and it converged in 5 iterations on 1.7952026 V, the settled transient's VOUT. These runs were made on a copy of signoff's run folder of the loop-gain bench at ss_cold, 0.68 uF and no load, at 275d20a. benches/vreg/studies/op_nodeset.spice, run by run.sh as it is and with STUDY_NGBEHAVIOR=hsa, shows the two parts that a small circuit can show, with the same figures in both runs: the divider alone at 1.8 V settles at FB = 1.20019 V and 8.0 uA from rest and at FB = -191.9 V and 5767 uA from a nodeset far below ground, its bottom segment at -483.2 V and -83.8 kOhm, and a pfet_g5v0d10v5 of 4 um length takes the bin whose least length is 2 um without the mode and 4 um with it. The regulator itself lands on the right point at tt in both modes (1.79541 V), so the whole failure needs the ss_cold corner and the widened pair and has no study deck.
+A fresh op failed under signoff's mode because of the model bins, not the way a device is evaluated. With hs in ngbehavior, ngspice chooses each transistor's model bin as it reads the netlist and gives a size that lies exactly on a bin edge to the bin above, where ngspice without the mode gives it to the bin below. The regulator's lengths of 2 and 4 um and its 20 um fingers lie on edges, so 26 of its 32 transistors change bin (`showmod`). The bins differ by parts per million, but they decide where Newton's iteration goes from a nodeset of VOUT, VSENSE and FB, which breaks the loop while it holds. On the copy with mfb 10 % wider, at ss_cold with no load, that held phase settles with the bins of the mode. Once the nodeset is released, Newton throws VOUT to about 6.1 kV, past the 160 V or so across a res_xhigh_po segment at which the body's resistance falls to zero and turns negative, and converges on a point with FB at -191 V, 4.88 mA in the divider and VOUT at 2.65551 V. With the plain bins the held phase never settles, Newton fails, and gmin stepping finds 1.79520 V. The flattened netlist with the mode's bins landed at 2.65551 V with and without the mode, and with the plain bins at 1.79520 V with and without it. The wrong point is a solution of the circuit's equations: given as a nodeset of every node, it converged in 10 iterations with and without the mode. Under the mode, 10 uV more on VIN or 1e-6 um more on mfb's width moved that op to the right point, so an op from three nodes is no dependable check in either mode. A nodeset of every node at the settled point starts Newton at a solution, and it converged in 5 iterations on 1.7952026 V, the settled transient's VOUT. These runs were made on a copy of signoff's run folder of the loop-gain bench at ss_cold, 0.68 uF and no load, at 46a4a50. benches/vreg/studies/op_nodeset.spice, run by run.sh as it is and with STUDY_NGBEHAVIOR=hsa, shows the two parts that a small circuit can show, with the same figures in both runs: the divider alone at 1.8 V settles at FB = 1.20019 V and 8.0 uA from rest and at FB = -191.9 V and 5767 uA from a nodeset far below ground, its bottom segment at -483.2 V and -83.8 kOhm, and a pfet_g5v0d10v5 of 4 um length takes the bin whose least length is 2 um without the mode and 4 um with it. The regulator itself lands on the right point at tt in both modes (1.79541 V), so the whole failure needs the ss_cold corner and the widened pair and has no study deck.
 
 On the nominal netlists the linearisation moved the figures of `signoff run signoff/vreg.toml --only spec` at 46a4a50 against 6bfa965 by at most 0.003 dB of rejection (sf_hot), 0.007 mV of droop (ff_hot) and 0.23 degrees of margin: at fs_cold, 20 mA and 0.68 uF the margin went from 84.07 to 83.83 degrees, and the first crossing from 1.229 to 1.240 MHz. There the old op lay 0.032 mV from the settled VOUT and 0.53 mV from it at NM, the gate of the sink mirror, which Newton's tolerance of 0.1 % allows, while the new one lies within 0.005 mV. The old deck given the same nodeset of every node read 83.83 degrees as well, so the change comes from the operating point and not from the listing. The gain margins moved by at most 0.12 dB and the phase at 0.1 Hz by at most 0.04 degrees. The worst margin, at ss_cold, 20 mA and 0.68 uF, went from 83.728 to 83.705 degrees. The load-step bench's step now runs on in the settling transient, and its droops moved by at most 0.007 mV. Every settling bench now reads the end of its transient at the last time point, where a read at the stop time could fall outside the run, and the regulation and dropout benches' figures at tt moved by 0.01 mV with it (1.78768 to 1.78769 V).
 
