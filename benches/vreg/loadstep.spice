@@ -43,11 +43,7 @@ if span_mv >= 0.05
   let droop_mv = 1000
 end
 * a hold that ends in the protected state or away from regulation has no loop to step
-if vout_none < 1.746
-  echo "loadstep: VOUT settles at $&vout_none V, outside 1.746 to 1.854 V, so no droop is read"
-  let droop_mv = 1000
-end
-if vout_none > 1.854
+if vout_none < 1.746 | vout_none > 1.854
   echo "loadstep: VOUT settles at $&vout_none V, outside 1.746 to 1.854 V, so no droop is read"
   let droop_mv = 1000
 end

@@ -83,11 +83,7 @@ if $op_shift_mv > 2
   let psrr_db = 0
 end
 * a transient that ends in the protected state or away from regulation gives a rejection of no working loop
-if $vout_settled < 1.746
-  echo "psrr: VOUT settles at $vout_settled V, outside 1.746 to 1.854 V, so no rejection is read"
-  let psrr_db = 0
-end
-if $vout_settled > 1.854
+if $vout_settled < 1.746 | $vout_settled > 1.854
   echo "psrr: VOUT settles at $vout_settled V, outside 1.746 to 1.854 V, so no rejection is read"
   let psrr_db = 0
 end
