@@ -2,7 +2,7 @@
 
 pomgen is a sizing tool and layout generator for analog blocks on the sky130 process. It characterises the kit's devices in ngspice, sizes a block from its specification by the gm/ID method, measures every predicted figure again in ngspice, draws every transistor, matched row and guard ring itself, and writes for each cell a SPICE netlist, a GDS and a LEF. One typed device value renders both the netlist line and the shapes, so the width, length and finger count of a device cannot differ between the views.
 
-The proof block is `vreg`, a 1.8 V regulator for 2.7 to 5.5 V inputs and loads of 0 to 20 mA, with the voltage-detecting short-circuit protection of A Power MOSFET Driver with Protection Circuits, section III.1.
+The proof block is `vreg`, a 1.8 V regulator for 2.7 to 5.5 V inputs and loads of 0 to 20 mA, and a capacitor of 0.68 to 2.2 uF from VOUT to GND (10 mOhm of ESR in the testbenches), with the voltage-detecting short-circuit protection of A Power MOSFET Driver with Protection Circuits, section III.1. The phase margin is held only in that range of capacitance. The protection is not built yet. vreg is the regulation loop alone, so it has no trip and no current limit, and with its output shorted the pass device conducts fully and the short_current row fails.
 
 ## Use
 
